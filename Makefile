@@ -1,0 +1,56 @@
+# Build every netlist and layout from the design point, then sign off.
+
+PYTHON ?= python3
+VENV := .venv
+MILCOS := $(VENV)/bin/milcos
+CONFIG := signoff/pierce_xo.toml
+
+.PHONY: all setup netlists layouts build signoff test timing core-op pending clean
+
+all: signoff
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+setup: $(VENV)/.installed
+
+netlists: setup
+	$(MILCOS) netlist
+
+layouts: setup
+	$(MILCOS) layout
+
+build: netlists layouts
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: build pending
+	signoff run $(CONFIG)
+
+test: build pending
+	$(VENV)/bin/pytest -q
+	signoff run $(CONFIG)
+
+# crystal transient on the extracted core, for doc/budget.rst
+timing: build
+	signoff extract $(CONFIG) pierce_core load_caps
+	$(MILCOS) timing --report build/timing/report.txt
+
+# core operating points at the corners that bound the PTAT current (process temp vdd reference current)
+OP_CORNERS := ss:-20:1.62:13.75u tt:27:1.8:20u ff:125:1.98:27u
+core-op: netlists
+	@mkdir -p build/core_op
+	@for corner in $(OP_CORNERS); do \
+	    set -- $$(echo $$corner | tr ':' ' '); \
+	    sed -e "s#{models}#$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" -e "s/{process}/$$1/" \
+	        -e "s/{temp}/$$2/" -e "s/{vdd}/$$3/g" -e "s/{iref}/$$4/" benches/core_op.sp > build/core_op/$$1.sp; \
+	    echo "== $$1 $$2 C $$3 V, reference $$4"; \
+	    (cd build/core_op && ngspice -b $$1.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|@m)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below is a failing case that they worked through, with the fix that went into the plan. Findings 13 to 17 came from a second reading of the plan, without simulation. A finding whose part is not built yet says so in its last column, and its case stands in ``signoff/pending`` until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The crystal preset by ``.ic`` on its inner nodes. The motional arm is a DC short, so the bias solution drags XIN and XOUT towards the 2 kV Cm voltage and every ``osc`` figure is void.
+     - high
+     - A PWL source in series with Cm holds the predicted voltage at DC and drops to 0 V at the first time point. The first window must lie within 10 % of the preset.
+     - Not covered yet. The timing deck (``benches/timing_core.sp``) already presets this way; the ``osc`` bench and its lone-arm test are not built.
+   * - 2
+     - ISF steps read from CLKOUT edges 20 cycles after a kick. The feedback resistor's bias loop still moves the edge by 2 to 3 ps against a 15 fs step.
+     - high
+     - Persistent step from the motional current's phase over whole cycles, injection spacing from the slowest measured mode, +q/-q pairs and a zero-charge gate.
+     - Not covered yet (the ISF method is not built).
+   * - 3
+     - Numerical warp of a Q of 25,000. Trapezoidal integration at 0.2 ns slows 25 MHz by 82 ppm, Gear damps the arm like 20 ohm of ESR, and breakpoints bias small steps.
+     - high
+     - Trapezoidal only, a witness arm in every transient deck, frequency against the witness, a zero-amplitude reference in the same session.
+     - Not covered yet. The timing deck carries a witness and reports how much of its swing it keeps; no test gates on it.
+   * - 4
+     - A self-biased buffer under a clipped input holds its input at the output's mean, so a trip point 0.15 V low gives 45 % duty.
+     - high
+     - First stage biased from a replica inverter whose input is tied to its output.
+     - Not covered yet (``clock_buffer`` is not built).
+   * - 5
+     - Every self-biased buffer stage sits at its trip point at rest, so the block draws 911 uA at fast_high_hot.
+     - high
+     - Both states budgeted at fast_high_hot, buffer stages current-limited, supply current held at rest and in oscillation.
+     - Not covered yet (the ``supply_current_rest`` and ``supply_current`` rows wait for the block).
+   * - 6
+     - A self-biased PTAT mirror needs about 1.96 V at slow_low_cold and cannot conduct at 1.62 V.
+     - high
+     - Emitters equalised by an nfet-input amplifier driving pfet sources, every stack checked at slow_low_cold.
+     - Not covered yet (``ptat_bias`` is not built).
+   * - 7
+     - No binding check starts from rest, so a block that never starts can pass ``nr`` and ``osc``.
+     - high
+     - ``.nodeset`` of the PTAT's zero-current state in ``nr``, ``osc`` raises EN from a solved EN-low point, ``startup`` gives no figure below 0.8 Vpp.
+     - Not covered yet (``nr``, ``osc`` and ``startup`` are not built).
+   * - 8
+     - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
+     - medium
+     - Core budget of 430 uA at rest at fast_high_hot, VGS of 0.6 V or more, drive level corrected.
+     - Partly. The core was sized by ngspice operating points (see ``doc/core.rst``); the ``gain_margin`` row waits for the ``nr`` bench.
+   * - 9
+     - CI run time of 120 to 145 CPU minutes against a 60-minute limit on 2 cores.
+     - high
+     - Budgets in time points measured on the first extracted cell, ``startup`` with an early stop, rest current from ``nr``, CI prints its times.
+     - ``make timing`` and ``doc/budget.rst``. CI's per-bench printout waits for the benches.
+   * - 10
+     - The 1/f^2 trnoise comparison needs a 10 to 20 ms record, which CI cannot afford.
+     - medium
+     - CI compares at 1 MHz, and the 1/f^2 comparison runs through make with its run time stated.
+     - Not covered yet (the trnoise check is not built).
+   * - 11
+     - The MiM corners move the load by about +1 and -0.9 pF, a 39 ppm spread against 30 ppm.
+     - medium
+     - Recorded as out of reach by analysis. The stretch row stays printed as unmet with its best figure until a trimmable load bank exists.
+     - Not covered yet (the ``frequency_error`` row needs ``osc``).
+   * - 12
+     - The shortened PTAT resistor may stop ``osc`` from settling, which voids a run instead of failing it, and a checker that accepts any closed loop passes with the p+ ring deleted.
+     - medium
+     - The resistor fault fails ``supply_current_rest`` at the DC point, and the checker requires a closed p+ tap ring around the core's nfets.
+     - Not covered yet (faults and the layout checker come with the first whole block).
+   * - 13
+     - Flicker noise of the clock buffer's first inverter and its replica moves the switching threshold but hardly disturbs the crystal, so an ISF read from the motional current misses it. With 0.25 mS per inverter and a flicker level 1000 times the white one at 1 kHz, this alone gives about -124 dBc/Hz on a CLKOUT edge.
+     - high
+     - The phase noise at every offset from 1 kHz up adds the transfer from each buffer, replica and bias-resistor noise source, flicker included, to the CLKOUT edge.
+     - Not covered yet (``clock_buffer`` and the phase-noise method are not built).
+   * - 14
+     - With the regulator out of range, the envelope settles with 2 Lm / Rm = 324 us. A preset of 0.815 Vpp against a true final swing of 0.76 Vpp drifts only 0.41 % in 20 us, so it passes the 0.5 % steadiness test and the swing row passes falsely.
+     - high
+     - The bench bounds the remaining error, not the drift per window. It estimates the final amplitude from the measured drift and the envelope's time constant, corrects the preset and repeats until the estimated error is under 0.5 %.
+     - Not covered yet (``osc`` is not built).
+   * - 15
+     - Start-up with EN tied high while VDD ramps has no gated figure. A regulator with a second stable state that holds the core off would pass every binding row.
+     - high
+     - The ``startup`` bench fails at any corner where either case (EN rising, VDD ramping) does not reach a steady 0.8 Vpp. The 2 ms time stays a stretch figure.
+     - Not covered yet (``startup`` and the regulator are not built).
+   * - 16
+     - The CI check of the ISF at 1 MHz cannot see the ISF's mean, because crystal-borne noise is about 66 dB below the additive noise there. A factor of 2 or a sign error in the mean would pass and give a false 1 kHz figure.
+     - high
+     - CI also applies a small DC current at XOUT and compares the frequency shift with the ISF's mean, and runs the trnoise comparison on a low-Q test crystal inside its 1/f^2 region.
+     - Not covered yet (the ISF method is not built).
+   * - 17
+     - Injecting 32 phases at ten node pairs with 50 cycles of settling each takes 6.4 M time points an ``osc`` run, about 75 minutes of CI on 2 cores.
+     - high
+     - Inject only at XIN and XOUT, refer bias and regulator noise to those nodes by small-signal transfer, treat the regulator's slow mode analytically, and budget from the measured rate.
+     - ``doc/budget.rst`` budgets ``osc`` this way. The injection scheme itself is not built.

@@ -1,0 +1,1 @@
+"""Sizing tool and generators for the pierce_xo crystal oscillator."""

@@ -1,0 +1,113 @@
+"""Design point and crystal files, read with every key checked."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN_POINT = ROOT / "design" / "pierce_xo.toml"
+DESIGN_CRYSTAL = ROOT / "design" / "crystal.toml"
+
+
+class DesignError(ValueError):
+    pass
+
+
+# key: (kind, low bound, high bound); bounds are inclusive and None means open
+DESIGN_KEYS = {
+    "core.finger_width": (float, 0.42, 100.0),
+    "core.length": (float, 0.15, 20.0),
+    "core.fingers": (int, 1, 200),
+    "source.unit_width": (float, 0.42, 100.0),
+    "source.unit_fingers": (int, 1, 20),
+    "source.length": (float, 0.15, 20.0),
+    "source.source_units": (int, 1, 200),
+    "source.reference_units": (int, 1, 20),
+    "feedback.segment_length": (float, 0.5, 500.0),
+    "feedback.segments": (int, 1, 100),
+    "load_caps.unit_width": (float, 2.0, 30.0),
+    "load_caps.unit_length": (float, 2.0, 30.0),
+    "load_caps.units": (int, 1, 64),
+    "bias.reference_current": (float, 1e-7, 1e-3),
+}
+
+CRYSTAL_KEYS = {
+    "frequency": (float, 1e5, 1e9),
+    "rm": (float, 1e-3, 1e6),
+    "c0": (float, 1e-15, 1e-9),
+    "cm": (float, 1e-19, 1e-9),
+    "cl": (float, 1e-15, 1e-9),
+    "c_pin": (float, 0.0, 1e-9),
+}
+
+
+def _lookup(table, dotted):
+    node = table
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise DesignError(f"missing key {dotted}")
+        node = node[part]
+    return node
+
+
+def _checked(table, keys, source):
+    values = {}
+    for key, (kind, low, high) in keys.items():
+        try:
+            value = _lookup(table, key)
+        except DesignError as error:
+            raise DesignError(f"{source}: {error}") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{source}: {key} must be a number, not {value!r}")
+        if kind is int and not (isinstance(value, int) or float(value).is_integer()):
+            raise DesignError(f"{source}: {key} must be a whole number, not {value!r}")
+        value = kind(value)
+        if not math.isfinite(value):
+            raise DesignError(f"{source}: {key} must be finite, not {value!r}")
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise DesignError(f"{source}: {key} = {value} lies outside {low} to {high}")
+        values[key] = value
+    return values
+
+
+def _read_toml(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+@dataclass(frozen=True)
+class DesignPoint:
+    values: dict
+
+    def __getitem__(self, key):
+        return self.values[key]
+
+
+@dataclass(frozen=True)
+class Crystal:
+    frequency: float
+    rm: float
+    c0: float
+    cm: float
+    cl: float
+    c_pin: float
+
+    @property
+    def lm(self):
+        return 1.0 / ((2 * math.pi * self.frequency) ** 2 * self.cm)
+
+
+def load_design(path=DESIGN_POINT):
+    return DesignPoint(_checked(_read_toml(path), DESIGN_KEYS, path))
+
+
+def load_crystal(path=DESIGN_CRYSTAL):
+    values = _checked(_read_toml(path), CRYSTAL_KEYS, path)
+    return Crystal(**values)

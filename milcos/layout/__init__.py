@@ -1,0 +1,1 @@
+"""Layout generators: Magic Tcl written from the design point."""

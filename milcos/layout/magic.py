@@ -1,0 +1,111 @@
+"""Batch Magic runner and the small drawing vocabulary shared by the cell generators."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from milcos.design import ROOT
+
+LAYOUT_DIR = ROOT / "build" / "layout"
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise LayoutError(f"no magicrc at {path}")
+    return path
+
+
+def um(value):
+    """Magic internal units (5 nm with magscale 1 2) from um, for box and paint commands."""
+    return round(value * 200)
+
+
+class Script:
+    """Tcl lines for one cell, in um, drawn into the cell being edited."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = [
+            "drc off",
+            "snap internal",
+            f"load {cell}",
+        ]
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def box(self, x0, y0, x1, y1):
+        self.add(f"box {um(min(x0, x1))} {um(min(y0, y1))} {um(max(x0, x1))} {um(max(y0, y1))}")
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.box(x0, y0, x1, y1)
+        self.add(f"paint {layer}")
+
+    def label(self, text, layer, x0, y0, x1, y1, port=None):
+        self.box(x0, y0, x1, y1)
+        self.add(f"label {text} c {layer}")
+        if port is not None:
+            self.add(f"port make {port}")
+
+    def device(self, name, generator, parameters, x, y):
+        """Draws a kit device with Magic's own sky130 procedure into a child cell, placed centred at (x, y)."""
+        pairs = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.add(f"load {name}")
+        self.add("box 0 0 0 0")
+        self.add(f"sky130::{generator}_draw [dict merge [sky130::{generator}_defaults] {{{pairs}}}]")
+        self.add(f"load {self.cell}")
+        self.box(x, y, x, y)
+        self.add(f"getcell {name} child 0 0")
+
+    def text(self, directory):
+        directory = Path(directory)
+        return "\n".join(
+            self.lines
+            + [
+                "select top cell",
+                "writeall force",
+                f"gds write {directory / self.cell}.gds",
+                "quit -noprompt",
+                "",
+            ]
+        )
+
+
+def run(script, directory=LAYOUT_DIR, timeout=600):
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    directory = Path(directory).resolve()
+    (directory / "mag").mkdir(parents=True, exist_ok=True)
+
+    # Magic loads a cell from disk if it finds one, so the last run's views go first
+    for stale in [*(directory / "mag").glob(f"{script.cell}.mag"), *(directory / "mag").glob(f"{script.cell}_*.mag")]:
+        stale.unlink()
+    tcl = directory / f"{script.cell}.tcl"
+    tcl.write_text(script.text(directory))
+    log = directory / f"{script.cell}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+            cwd=directory / "mag",
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            timeout=timeout,
+        )
+    gds = directory / f"{script.cell}.gds"
+    if result.returncode != 0 or not gds.is_file():
+        raise LayoutError(f"magic failed on {script.cell}, see {log}")
+    text = log.read_text(errors="replace")
+    for marker in ("Error", "error:", "Unknown command", "invalid command"):
+        if marker in text:
+            raise LayoutError(f"magic reported '{marker}' on {script.cell}, see {log}")
+    return gds

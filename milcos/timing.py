@@ -1,0 +1,83 @@
+"""Time-point rate of a crystal transient on the extracted core, for the bench budgets."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from milcos.design import ROOT
+
+DECK = ROOT / "benches" / "timing_core.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+RUN_DIR = ROOT / "build" / "timing"
+STEPS = {"0p2": "0.2n", "0p1": "0.1n"}
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+def models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TimingError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise TimingError(f"no model library at {path}")
+    return path
+
+
+def parse(text):
+    figures = {}
+    for name in ("points", "xout_pp", "witness_pp", "witness_start"):
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            raise TimingError(f"ngspice printed no {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def run_step(label, step, timeout=1800):
+    if shutil.which("ngspice") is None:
+        raise TimingError("ngspice is not on PATH")
+    for cell in ("pierce_core", "load_caps"):
+        if not (EXTRACTED / f"{cell}.spice").is_file():
+            raise TimingError(f"no extracted netlist of {cell}; run signoff extract first")
+    folder = RUN_DIR / label
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "timing.sp"
+    deck.write_text(DECK.read_text().format(models=models(), extracted=EXTRACTED, step=step))
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout, env=environment, stdin=subprocess.DEVNULL)
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TimingError(f"ngspice failed at step {step}, see {folder / 'ngspice.out'}")
+
+    figures = parse(result.stdout)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures.update(step=step, wall_s=wall, cpu_s=cpu, points_per_s=figures["points"] / cpu)
+    return figures
+
+
+def run_timing(report=None):
+    rows = [run_step(label, step) for label, step in STEPS.items()]
+    lines = ["step  points  cpu_s  wall_s  points_per_cpu_s  xout_pp_V  witness_kept"]
+    for row in rows:
+        kept = row["witness_pp"] / row["witness_start"]
+        lines.append(f"{row['step']}  {row['points']:.0f}  {row['cpu_s']:.1f}  {row['wall_s']:.1f}  "
+                     f"{row['points_per_s']:.0f}  {row['xout_pp']:.3f}  {kept:.4f}")
+    text = "\n".join(lines)
+    print(text)
+    if report:
+        Path(report).write_text(text + "\n")
+    return rows

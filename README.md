@@ -1,0 +1,40 @@
+# Milcos
+
+Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. The crystal sits off chip between XIN and XOUT.
+
+Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/crystal.toml`. Python generators read them and write the schematic netlists (hdl21 with sky130-hdl21) and the layouts (Magic Tcl, run in batch Magic with the PDK's magicrc) into `build/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sets up the virtual environment, builds every netlist and layout from the design point for the built-in design crystal, prints the open items and runs sign-off |
+| `make test` | the same build, then the tests and sign-off; CI runs this through `.ci/run` |
+
+`make timing` times a crystal transient on the extracted core for the bench budgets in `doc/budget.rst`.
+
+## Sign-off
+
+The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| `signoff` | DRC, LVS, extraction and the specification's rows |
+| ngspice 45 | every simulation, on sky130A's combined model library |
+| Magic, Netgen, KLayout | layout, extraction and the checks that `signoff` runs |
+| Python 3.11 | the `milcos` package in `.venv`, with hdl21 7.0.0, sky130-hdl21 7.0.0, numpy, scipy, optuna, matplotlib and pytest at the versions pinned in `pyproject.toml` |
+
+`PDK_ROOT` must point at the folder that holds sky130A. Every Python package named in the statement of work is served by PyPI here, so no substitute is used.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `milcos/` | the tool and the schematic and layout generators |
+| `design/` | the design point and the design crystal |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `doc/` | design notes, the design-review table and the budget |
+| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere |
