@@ -21,6 +21,7 @@ netlists: setup
 
 layouts: setup
 	$(MILCOS) layout
+	$(MILCOS) extract
 
 build: netlists layouts
 
@@ -35,10 +36,11 @@ test: build pending
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 
-# crystal transient on the extracted core, for doc/budget.rst
+# crystal transient on the extracted core, ours and Magic's unmerged one, for doc/budget.rst
 timing: build
 	signoff extract $(CONFIG) pierce_core load_caps
-	$(MILCOS) timing --report build/timing/report.txt
+	$(MILCOS) timing --report build/timing/merged.txt
+	$(MILCOS) timing --extracted build/extracted --report build/timing/unmerged.txt
 
 # core operating points at the corners that bound the PTAT current (process temp vdd reference current)
 OP_CORNERS := ss:-20:1.62:13.75u tt:27:1.8:20u ff:125:1.98:27u
@@ -49,7 +51,7 @@ core-op: netlists
 	    sed -e "s#{models}#$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" -e "s/{process}/$$1/" \
 	        -e "s/{temp}/$$2/" -e "s/{vdd}/$$3/g" -e "s/{iref}/$$4/" benches/core_op.sp > build/core_op/$$1.sp; \
 	    echo "== $$1 $$2 C $$3 V, reference $$4"; \
-	    (cd build/core_op && ngspice -b $$1.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|@m)' || exit 1; \
+	    (cd build/core_op && ngspice -b $$1.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
 	done
 
 clean:

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from milcos.design import DESIGN_POINT, DesignError, load_design
+from milcos.layout.magic import LayoutError
 
 
 def netlist(arguments):
@@ -25,10 +26,17 @@ def layout(arguments):
         print(f"wrote {generators[cell](design)}")
 
 
+def extract(arguments):
+    from milcos.layout.extract import extract as extract_cell
+
+    for cell in arguments.cells or ("pierce_core", "load_caps"):
+        print(f"wrote {extract_cell(cell)}")
+
+
 def timing(arguments):
     from milcos.timing import run_timing
 
-    run_timing(arguments.report)
+    run_timing(arguments.report, arguments.extracted)
 
 
 def main(argv=None):
@@ -42,14 +50,19 @@ def main(argv=None):
     layout_parser.add_argument("cells", nargs="*")
     layout_parser.set_defaults(run=layout)
 
+    extract_parser = commands.add_parser("extract", help="extract the layouts with merged fingers for simulation")
+    extract_parser.add_argument("cells", nargs="*")
+    extract_parser.set_defaults(run=extract)
+
     timing_parser = commands.add_parser("timing", help="time the crystal transient on the extracted core")
     timing_parser.add_argument("--report", type=Path, default=None)
+    timing_parser.add_argument("--extracted", type=Path, default=None, help="folder of extracted netlists")
     timing_parser.set_defaults(run=timing)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except DesignError as error:
+    except (DesignError, LayoutError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

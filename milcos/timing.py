@@ -11,7 +11,7 @@ from pathlib import Path
 from milcos.design import ROOT
 
 DECK = ROOT / "benches" / "timing_core.sp"
-EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED = ROOT / "build" / "extracted_merged"
 RUN_DIR = ROOT / "build" / "timing"
 STEPS = {"0p2": "0.2n", "0p1": "0.1n"}
 
@@ -40,16 +40,17 @@ def parse(text):
     return figures
 
 
-def run_step(label, step, timeout=1800):
+def run_step(label, step, extracted=EXTRACTED, timeout=3600):
     if shutil.which("ngspice") is None:
         raise TimingError("ngspice is not on PATH")
+    extracted = Path(extracted).resolve()
     for cell in ("pierce_core", "load_caps"):
-        if not (EXTRACTED / f"{cell}.spice").is_file():
-            raise TimingError(f"no extracted netlist of {cell}; run signoff extract first")
-    folder = RUN_DIR / label
+        if not (extracted / f"{cell}.spice").is_file():
+            raise TimingError(f"no extracted netlist of {cell} in {extracted}")
+    folder = RUN_DIR / f"{extracted.name}_{label}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "timing.sp"
-    deck.write_text(DECK.read_text().format(models=models(), extracted=EXTRACTED, step=step))
+    deck.write_text(DECK.read_text().format(models=models(), extracted=extracted, step=step))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
@@ -69,8 +70,9 @@ def run_step(label, step, timeout=1800):
     return figures
 
 
-def run_timing(report=None):
-    rows = [run_step(label, step) for label, step in STEPS.items()]
+def run_timing(report=None, extracted=None):
+    extracted = extracted or EXTRACTED
+    rows = [run_step(label, step, extracted) for label, step in STEPS.items()]
     lines = ["step  points  cpu_s  wall_s  points_per_cpu_s  xout_pp_V  witness_kept"]
     for row in rows:
         kept = row["witness_pp"] / row["witness_start"]

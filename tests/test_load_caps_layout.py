@@ -1,8 +1,4 @@
-import os
-import shutil
 from dataclasses import replace
-
-import pytest
 
 from milcos.design import load_design
 from milcos.layout import load_caps
@@ -68,9 +64,6 @@ def test_ports_in_order():
     assert all(line.endswith("metal3") for line in script.lines if line.startswith("label "))
 
 
-@pytest.mark.skipif(
-    shutil.which("magic") is None or not os.environ.get("PDK_ROOT"), reason="needs Magic and the kit"
-)
 def test_generate_writes_gds(tmp_path):
     design = load_design()
     gds = load_caps.generate(design, tmp_path)

@@ -1,0 +1,60 @@
+import re
+
+import pytest
+
+from milcos.design import load_design
+from milcos.layout import pierce_core
+from milcos.layout.extract import extract
+from milcos.layout.magic import LayoutError
+from milcos.timing import TimingError, parse
+
+
+@pytest.fixture(scope="module")
+def core_layout(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("layout")
+    pierce_core.generate(load_design(), directory)
+    return directory
+
+
+def test_rows_carry_a_dummy_at_each_end(core_layout):
+    design = load_design()
+    tcl = (core_layout / "pierce_core.tcl").read_text()
+    nfet = re.search(r"nfet_01v8_draw .*\{w (\S+) l (\S+) nf (\d+)", tcl)
+    pfet = re.search(r"pfet_01v8_draw .*\{w (\S+) l (\S+) nf (\d+)", tcl)
+    assert int(nfet.group(3)) == design["core.fingers"] + 2
+    units = design["source.source_units"] + design["source.reference_units"]
+    assert int(pfet.group(3)) == units * design["source.unit_fingers"] + 2
+
+
+def test_layout_uses_one_cell_a_row(core_layout):
+    cell = (core_layout / "mag" / "pierce_core.mag").read_text()
+    uses = re.findall(r"^use (\S+)", cell, re.MULTILINE)
+    assert sorted(uses) == ["pierce_core_feedback", "pierce_core_nfet", "pierce_core_pfet"]
+
+
+def test_extraction_merges_fingers_and_keeps_ports(core_layout, tmp_path):
+    netlist = extract("pierce_core", core_layout, tmp_path).read_text()
+    design = load_design()
+    assert ".subckt pierce_core VDD VSS XIN XOUT IBIAS" in netlist
+    core = re.search(r"^X\S* XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    assert int(core.group(1)) == design["core.fingers"]
+    source = re.search(r"^X\S* VDD IBIAS XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    assert int(source.group(1)) == design["source.source_units"] * design["source.unit_fingers"]
+    resistors = re.findall(r"sky130_fd_pr__res_high_po_0p35", netlist)
+    assert len(resistors) == design["feedback.segments"]
+
+
+def test_extraction_of_missing_layout_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no layout"):
+        extract("pierce_core", tmp_path, tmp_path)
+
+
+def test_timing_parse_reads_figures():
+    text = "points = 5.0e+05\nxout_pp = 9.7e-01 from=1 to=2\nwitness_pp = 1.9e-03\nwitness_start = 2.5e-03\n"
+    assert parse(text)["points"] == 5e5
+
+
+@pytest.mark.parametrize("text", ["", "points = 5.0e+05\n", "points = lots\nxout_pp = 1\nwitness_pp = 1\nwitness_start = 1\n"])
+def test_timing_parse_refuses_missing_or_garbled(text):
+    with pytest.raises(TimingError):
+        parse(text)
