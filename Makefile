@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/milcos
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts build signoff test timing core-op pending clean
+.PHONY: all setup netlists layouts build signoff test timing core-op review-flicker pending clean
 
 all: signoff
 
@@ -53,6 +53,13 @@ core-op: netlists
 	    echo "== $$1 $$2 C $$3 V, reference $$4"; \
 	    (cd build/core_op && ngspice -b $$1.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
 	done
+
+# design-review finding 13: inverter flicker referred to a CLKOUT edge
+review-flicker:
+	@mkdir -p build/review
+	sed -e "s#{models}#$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" benches/review_buffer_flicker.sp \
+	    > build/review/buffer_flicker.sp
+	cd build/review && ngspice -b buffer_flicker.sp 2>&1 | grep -E '^(gm_total_ms|noise_|pn_1k_dbc)'
 
 clean:
 	rm -rf build

@@ -33,6 +33,7 @@ print points
 meas tran xout_pp pp v(xout) from=90u to=100u
 meas tran witness_pp pp i(vwitness) from=90u to=100u
 meas tran witness_start pp i(vwitness) from=0 to=2u
+rusage all
 quit
 .endc
 .end

@@ -76,12 +76,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Flicker noise of the clock buffer's first inverter and its replica moves the switching threshold but hardly disturbs the crystal, so an ISF read from the motional current misses it. With 0.25 mS per inverter and a flicker level 1000 times the white one at 1 kHz, this alone gives about -124 dBc/Hz on a CLKOUT edge.
      - high
      - The phase noise at every offset from 1 kHz up adds the transfer from each buffer, replica and bias-resistor noise source, flicker included, to the CLKOUT edge.
-     - Not covered yet (``clock_buffer`` and the phase-noise method are not built).
+     - ``make review-flicker`` shows that the case holds. A self-biased inverter of 0.24 mS at tt refers 1.46e-13 V^2/Hz to its input at 1 kHz, which is -123.4 dBc/Hz on the rising edge of a 0.4 V sine, from this inverter alone. The fix is not built yet (``clock_buffer`` and the phase-noise method do not exist).
    * - 14
      - With the regulator out of range, the envelope settles with 2 Lm / Rm = 324 us. A preset of 0.815 Vpp against a true final swing of 0.76 Vpp drifts only 0.41 % in 20 us, so it passes the 0.5 % steadiness test and the swing row passes falsely.
      - high
      - The bench bounds the remaining error, not the drift per window. It estimates the final amplitude from the measured drift and the envelope's time constant, corrects the preset and repeats until the estimated error is under 0.5 %.
-     - Not covered yet (``osc`` is not built).
+     - The case holds by calculation. A net loss of 3.4 ohm in 2 Lm decays the envelope by 0.42 % in 20 us. Not covered yet (``osc`` is not built).
    * - 15
      - Start-up with EN tied high while VDD ramps has no gated figure. A regulator with a second stable state that holds the core off would pass every binding row.
      - high
@@ -91,7 +91,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The CI check of the ISF at 1 MHz cannot see the ISF's mean, because crystal-borne noise is about 66 dB below the additive noise there. A factor of 2 or a sign error in the mean would pass and give a false 1 kHz figure.
      - high
      - CI also applies a small DC current at XOUT and compares the frequency shift with the ISF's mean, and runs the trnoise comparison on a low-Q test crystal inside its 1/f^2 region.
-     - Not covered yet (the ISF method is not built).
+     - The case holds by calculation, since (491 Hz / 1 MHz)^2 is -66 dB. Not covered yet (the ISF method is not built).
    * - 17
      - Injecting 32 phases at ten node pairs with 50 cycles of settling each takes 6.4 M time points an ``osc`` run, about 75 minutes of CI on 2 cores.
      - high

@@ -30,13 +30,23 @@ def models():
     return path
 
 
+FIGURES = {
+    "points": "points",
+    "xout_pp": "xout_pp",
+    "witness_pp": "witness_pp",
+    "witness_start": "witness_start",
+    "load_s": "Netlist loading time",
+    "transient_s": "Transient analysis time",
+}
+
+
 def parse(text):
     figures = {}
-    for name in ("points", "xout_pp", "witness_pp", "witness_start"):
-        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    for key, name in FIGURES.items():
+        match = re.search(rf"^\s*{name}\s*(?:\(seconds\))?\s*=\s*([-+0-9.eE]+)\s", text, re.MULTILINE)
         if not match:
             raise TimingError(f"ngspice printed no {name}")
-        figures[name] = float(match.group(1))
+        figures[key] = float(match.group(1))
     return figures
 
 
@@ -73,11 +83,12 @@ def run_step(label, step, extracted=EXTRACTED, timeout=3600):
 def run_timing(report=None, extracted=None):
     extracted = extracted or EXTRACTED
     rows = [run_step(label, step, extracted) for label, step in STEPS.items()]
-    lines = ["step  points  cpu_s  wall_s  points_per_cpu_s  xout_pp_V  witness_kept"]
+    lines = ["step  points  cpu_s  load_s  transient_s  points_per_transient_s  xout_pp_V  witness_kept"]
     for row in rows:
         kept = row["witness_pp"] / row["witness_start"]
-        lines.append(f"{row['step']}  {row['points']:.0f}  {row['cpu_s']:.1f}  {row['wall_s']:.1f}  "
-                     f"{row['points_per_s']:.0f}  {row['xout_pp']:.3f}  {kept:.4f}")
+        lines.append(f"{row['step']}  {row['points']:.0f}  {row['cpu_s']:.1f}  {row['load_s']:.1f}  "
+                     f"{row['transient_s']:.1f}  {row['points'] / row['transient_s']:.0f}  "
+                     f"{row['xout_pp']:.3f}  {kept:.4f}")
     text = "\n".join(lines)
     print(text)
     if report:

@@ -50,8 +50,12 @@ def test_extraction_of_missing_layout_fails(tmp_path):
 
 
 def test_timing_parse_reads_figures():
-    text = "points = 5.0e+05\nxout_pp = 9.7e-01 from=1 to=2\nwitness_pp = 1.9e-03\nwitness_start = 2.5e-03\n"
-    assert parse(text)["points"] == 5e5
+    text = (
+        "points = 5.0e+05\nxout_pp = 9.7e-01 from=1 to=2\nwitness_pp = 1.9e-03\nwitness_start = 2.5e-03\n"
+        "Netlist loading time = 8.3 \nTotal analysis time (seconds) = 40.1 \nTransient analysis time = 39.9 \n"
+    )
+    figures = parse(text)
+    assert figures["points"] == 5e5 and figures["transient_s"] == 39.9 and figures["load_s"] == 8.3
 
 
 @pytest.mark.parametrize("text", ["", "points = 5.0e+05\n", "points = lots\nxout_pp = 1\nwitness_pp = 1\nwitness_start = 1\n"])
