@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/milcos
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts build signoff test timing core-op review-flicker pending clean
+.PHONY: all setup netlists layouts tables build signoff test timing core-op proof review-flicker pending clean
 
 all: signoff
 
@@ -23,7 +23,10 @@ layouts: setup
 	$(MILCOS) layout
 	$(MILCOS) extract
 
-build: netlists layouts
+tables: setup
+	$(MILCOS) tables
+
+build: netlists layouts tables
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -36,11 +39,15 @@ test: build pending
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 
+# tool against ngspice on two crystals, for doc/negres.rst
+proof: netlists tables
+	$(MILCOS) proof
+
 # crystal transient on the extracted core, ours and Magic's unmerged one, for doc/budget.rst
 timing: build
-	signoff extract $(CONFIG) pierce_core load_caps
+	$(MILCOS) extract --unmerged
 	$(MILCOS) timing --report build/timing/merged.txt
-	$(MILCOS) timing --extracted build/extracted --report build/timing/unmerged.txt
+	$(MILCOS) timing --extracted build/extracted_unmerged --report build/timing/unmerged.txt
 
 # core operating points at the corners that bound the PTAT current (process temp vdd reference current)
 OP_CORNERS := ss:-20:1.62:13.75u tt:27:1.8:20u ff:125:1.98:27u
@@ -48,17 +55,18 @@ core-op: netlists
 	@mkdir -p build/core_op
 	@for corner in $(OP_CORNERS); do \
 	    set -- $$(echo $$corner | tr ':' ' '); \
-	    sed -e "s#{models}#$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" -e "s/{process}/$$1/" \
-	        -e "s/{temp}/$$2/" -e "s/{vdd}/$$3/g" -e "s/{iref}/$$4/" benches/core_op.sp > build/core_op/$$1.sp; \
+	    mkdir -p build/core_op/$$1; \
+	    $(MILCOS) models $$1 $$2 > build/core_op/$$1/models.sp || exit 1; \
+	    sed -e "s/{vdd}/$$3/g" -e "s/{iref}/$$4/" -e "s#../netlist/#../../netlist/#" benches/core_op.sp > build/core_op/$$1/core_op.sp; \
 	    echo "== $$1 $$2 C $$3 V, reference $$4"; \
-	    (cd build/core_op && ngspice -b $$1.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
+	    (cd build/core_op/$$1 && ngspice -b core_op.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
 	done
 
 # design-review finding 13: inverter flicker referred to a CLKOUT edge
-review-flicker:
+review-flicker: setup
 	@mkdir -p build/review
-	sed -e "s#{models}#$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" benches/review_buffer_flicker.sp \
-	    > build/review/buffer_flicker.sp
+	$(MILCOS) models tt 27 > build/review/models.sp
+	cp benches/review_buffer_flicker.sp build/review/buffer_flicker.sp
 	cd build/review && ngspice -b buffer_flicker.sp 2>&1 | grep -E '^(gm_total_ms|noise_|pn_1k_dbc)'
 
 clean:

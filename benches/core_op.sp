@@ -1,8 +1,7 @@
 * Core and mirror operating points at one corner, for hand-sizing
-.lib {models} {process}
+.include models.sp
 .include ../netlist/pierce_core.spice
 .include ../netlist/load_caps.spice
-.temp {temp}
 
 * core current forced into XOUT with the feedback resistor closing the bias loop
 Vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 * Input-referred noise of a self-biased inverter of about 0.25 mS, for design-review finding 13
-.lib {models} tt
+.include models.sp
 .param inv_wn=3.3 inv_wp=6.6 inv_l=0.5
-.temp 27
 
 * The bias resistor is noiseless so that only the two devices are counted.
 Vdd vdd 0 1.8

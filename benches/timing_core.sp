@@ -1,8 +1,7 @@
 * Crystal transient on the extracted core and load caps, for the time-point budget
-.lib {models} tt
+{models}
 .include {extracted}/pierce_core.spice
 .include {extracted}/load_caps.spice
-.temp 27
 .options method=trap
 
 Vdd vdd 0 1.8

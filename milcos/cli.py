@@ -4,8 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from milcos.design import DESIGN_POINT, DesignError, load_design
+from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_design
 from milcos.layout.magic import LayoutError
+from milcos.negres import ModelError
+from milcos.spice import SpiceError
+from milcos.tables import TableError
 
 
 def netlist(arguments):
@@ -27,10 +30,59 @@ def layout(arguments):
 
 
 def extract(arguments):
-    from milcos.layout.extract import extract as extract_cell
+    from milcos.layout.extract import MERGED_DIR, UNMERGED_DIR, extract as extract_cell
 
+    folder = UNMERGED_DIR if arguments.unmerged else MERGED_DIR
     for cell in arguments.cells or ("pierce_core", "load_caps"):
-        print(f"wrote {extract_cell(cell)}")
+        print(f"wrote {extract_cell(cell, out_dir=folder, merge=not arguments.unmerged)}")
+
+
+def models(arguments):
+    from milcos.spice import model_lines
+
+    print("\n".join(model_lines(arguments.process, arguments.temp, arguments.res, arguments.cap)))
+
+
+def predict(arguments):
+    from milcos.corners import corner
+    from milcos.design import load_crystal
+    from milcos.predict import operating_point, plot, summary
+
+    design = load_design(arguments.design)
+    crystal = load_crystal(arguments.crystal)
+    where = corner(arguments.corner)
+    point = operating_point(design, crystal, where, arguments.reference)
+    print(summary(crystal, where, point))
+    path = arguments.plot or ROOT / "build" / "predict" / f"{arguments.crystal.stem}_{where.name}.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    print(f"wrote {plot(crystal, where, point, path)}")
+
+
+def proof(arguments):
+    from milcos.design import load_crystal
+    from milcos.proof import RUN_DIR, prove, report
+
+    crystals = {"design": load_crystal(), "second": load_crystal(ROOT / "tests" / "cases" / "crystal_second.toml")}
+    points = prove(load_design(arguments.design), crystals)
+    text = report(points)
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / "report.txt").write_text(text + "\n")
+    print(text)
+    misses = [point.key for point in points if point.misses]
+    print(f"{len(points) - len(misses)} of {len(points)} points within tolerance")
+
+
+def tables(arguments):
+    from milcos.tables import TABLES, TableError, build_tables
+
+    try:
+        paths = build_tables()
+    except TableError as error:
+        print(f"milcos: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    for path in paths:
+        print(f"wrote {path}")
+    print((TABLES / "timing.txt").read_text(), end="")
 
 
 def timing(arguments):
@@ -50,9 +102,28 @@ def main(argv=None):
     layout_parser.add_argument("cells", nargs="*")
     layout_parser.set_defaults(run=layout)
 
+    predict_parser = commands.add_parser("predict", help="gm_crit, gm and -Re(Z) of the design point for a crystal")
+    predict_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
+    predict_parser.add_argument("--corner", default="typical")
+    predict_parser.add_argument("--reference", type=float, default=None, help="mirror reference current, A")
+    predict_parser.add_argument("--plot", type=Path, default=None)
+    predict_parser.set_defaults(run=predict)
+
+    commands.add_parser("proof", help="the tool's gm and -Re(Z) against ngspice for two crystals").set_defaults(run=proof)
+
+    models_parser = commands.add_parser("models", help="print the model lines of one corner for a deck")
+    models_parser.add_argument("process")
+    models_parser.add_argument("temp", type=float)
+    models_parser.add_argument("--res", default="nom")
+    models_parser.add_argument("--cap", default="nom")
+    models_parser.set_defaults(run=models)
+
     extract_parser = commands.add_parser("extract", help="extract the layouts with merged fingers for simulation")
     extract_parser.add_argument("cells", nargs="*")
+    extract_parser.add_argument("--unmerged", action="store_true", help="one instance a finger, for timing")
     extract_parser.set_defaults(run=extract)
+
+    commands.add_parser("tables", help="write the gm/ID tables into build/tables").set_defaults(run=tables)
 
     timing_parser = commands.add_parser("timing", help="time the crystal transient on the extracted core")
     timing_parser.add_argument("--report", type=Path, default=None)
@@ -62,7 +133,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, LayoutError) as error:
+    except (DesignError, LayoutError, SpiceError, TableError, ModelError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

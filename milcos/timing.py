@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from milcos.design import ROOT
+from milcos.spice import SpiceError, model_lines
 
 DECK = ROOT / "benches" / "timing_core.sp"
 EXTRACTED = ROOT / "build" / "extracted_merged"
@@ -18,16 +19,6 @@ STEPS = {"0p2": "0.2n", "0p1": "0.1n"}
 
 class TimingError(RuntimeError):
     pass
-
-
-def models():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TimingError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise TimingError(f"no model library at {path}")
-    return path
 
 
 FIGURES = {
@@ -60,7 +51,11 @@ def run_step(label, step, extracted=EXTRACTED, timeout=3600):
     folder = RUN_DIR / f"{extracted.name}_{label}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "timing.sp"
-    deck.write_text(DECK.read_text().format(models=models(), extracted=extracted, step=step))
+    try:
+        models = "\n".join(model_lines("tt", 27))
+    except SpiceError as error:
+        raise TimingError(str(error)) from None
+    deck.write_text(DECK.read_text().format(models=models, extracted=extracted, step=step))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 

@@ -75,3 +75,23 @@ def test_centroid_order_symmetric():
 def test_centroid_order_refuses_asymmetric():
     with pytest.raises(DesignError, match="symmetrically"):
         centroid_order(15, 2)
+
+
+@pytest.mark.parametrize(
+    "case, field",
+    [
+        ("crystal_missing_rm.toml", "rm"),
+        ("crystal_text_c0.toml", "c0"),
+        ("crystal_negative_cm.toml", "cm"),
+        ("crystal_zero_c0.toml", "c0"),
+        ("crystal_zero_cl.toml", "cl"),
+    ],
+)
+def test_bad_crystal_names_field(case, field):
+    with pytest.raises(DesignError, match=rf"\b{field}\b"):
+        load_crystal(CASES / case)
+
+
+def test_second_crystal_reads():
+    crystal = load_crystal(CASES / "crystal_second.toml")
+    assert crystal.frequency == 16e6 and crystal.rm == 80.0

@@ -62,3 +62,10 @@ def test_timing_parse_reads_figures():
 def test_timing_parse_refuses_missing_or_garbled(text):
     with pytest.raises(TimingError):
         parse(text)
+
+
+def test_unmerged_extraction_keeps_one_instance_a_finger(core_layout, tmp_path):
+    netlist = extract("pierce_core", core_layout, tmp_path, merge=False).read_text()
+    assert " M=" not in netlist
+    core = re.findall(r"^X\S* (?:XOUT XIN VSS|VSS XIN XOUT) VSS sky130_fd_pr__nfet_01v8 ", netlist, re.MULTILINE)
+    assert len(core) == load_design()["core.fingers"]

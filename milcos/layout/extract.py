@@ -8,6 +8,7 @@ from milcos.design import ROOT
 from milcos.layout.magic import LAYOUT_DIR, LayoutError, magicrc
 
 MERGED_DIR = ROOT / "build" / "extracted_merged"
+UNMERGED_DIR = ROOT / "build" / "extracted_unmerged"
 
 SCRIPT = """\
 crashbackups stop
@@ -28,13 +29,13 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
+{merge}
 ext2spice -o {out}
 quit -noprompt
 """
 
 
-def extract(cell, layout_dir=LAYOUT_DIR, out_dir=MERGED_DIR, timeout=600):
+def extract(cell, layout_dir=LAYOUT_DIR, out_dir=MERGED_DIR, timeout=600, merge=True):
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     gds = Path(layout_dir).resolve() / f"{cell}.gds"
@@ -45,7 +46,8 @@ def extract(cell, layout_dir=LAYOUT_DIR, out_dir=MERGED_DIR, timeout=600):
     out = Path(out_dir).resolve() / f"{cell}.spice"
     out.unlink(missing_ok=True)
     tcl = work / "extract.tcl"
-    tcl.write_text(SCRIPT.format(gds=gds, cell=cell, out=out))
+    merging = "ext2spice merge conservative" if merge else "ext2spice merge none"
+    tcl.write_text(SCRIPT.format(gds=gds, cell=cell, out=out, merge=merging))
     log = work / "extract.log"
     with log.open("w") as handle:
         result = subprocess.run(

@@ -1,0 +1,73 @@
+* nr: negative resistance that the crystal's motional arm sees, at the DC operating point
+.param iref=20u
+.param crystal_frequency=25e6 crystal_rm=50 crystal_c0=3e-12 crystal_cm=5e-15 crystal_cpin=1e-12
+.csparam frequency={crystal_frequency}
+.csparam rm={crystal_rm}
+.csparam c0={crystal_c0}
+.csparam cm={crystal_cm}
+
+Vdd vdd 0 {vdd}
+Ibias ibias 0 {iref}
+Xdut vdd 0 xin xout ibias pierce_xo
+Cpin_in xin 0 {crystal_cpin}
+Cpin_out xout 0 {crystal_cpin}
+C0 xin xout {crystal_c0}
+
+* test currents: into XIN and out of XOUT
+Iin 0 xin dc 0 ac 1
+Iout xout 0 dc 0 ac 1
+
+.control
+op
+let idd_ua = -i(vdd) * 1e6
+print idd_ua
+
+* Three passes find the loaded resonance, where w Lm - 1/(w Cm) + Im(Z) = 0.
+* Results are kept in the const plot, because each ac run opens a plot of its own.
+setplot const
+let lm = 1 / ((2 * pi * frequency)^2 * cm)
+let f = frequency
+ac lin 1 $&f $&f
+setplot const
+let x = imag(ac1.v(xin) - ac1.v(xout))
+let f = (-x + sqrt(x^2 + 4 * lm / cm)) / (4 * pi * lm)
+ac lin 1 $&f $&f
+setplot const
+let x = imag(ac2.v(xin) - ac2.v(xout))
+let f = (-x + sqrt(x^2 + 4 * lm / cm)) / (4 * pi * lm)
+ac lin 1 $&f $&f
+setplot const
+let z = ac3.v(xin) - ac3.v(xout)
+let w = 2 * pi * f
+
+* single-ended runs give the two-port, for gm and the pin capacitances
+alter @iout[acmag] = 0
+ac lin 1 $&f $&f
+alter @iout[acmag] = 1
+alter @iin[acmag] = 0
+ac lin 1 $&f $&f
+setplot const
+let z11 = ac4.v(xin)
+let z21 = ac4.v(xout)
+let z12 = -ac5.v(xin)
+let z22 = -ac5.v(xout)
+let det = z11 * z22 - z12 * z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -z21 / det
+let y22 = z11 / det
+let gm = real(y21 - y12)
+let c1 = imag(y11 + y12) / w
+let c2 = imag(y22 + y12) / w
+let cl = c1 * c2 / (c1 + c2)
+let gm_crit = rm * w^2 * c1 * c2 * (1 + c0 / cl)^2
+let zarm = 1 / (1 / z - j(w * c0))
+
+let rneg_ohm = -real(z)
+let gain_margin = rneg_ohm / rm
+let gm_ratio = gm / gm_crit
+let cload_pf = -1e12 / (w * imag(zarm))
+let f_loaded_hz = f
+print gain_margin rneg_ohm gm_ratio cload_pf f_loaded_hz
+.endc
+.end

@@ -1,0 +1,84 @@
+Simulation budget
+=================
+
+Every bench is budgeted in ngspice time points, because the time points a run takes do not depend on the machine, while the rate at which they are computed does. The rate below was measured on the first extracted cell, and every budget here follows from it.
+
+Measured rate
+-------------
+
+``make timing`` runs ``benches/timing_core.sp`` on the extracted ``pierce_core`` and ``load_caps``, with the design crystal's BVD model, a witness arm, a 20 uA testbench bias and 1 pF on each pin. It simulates 100 us at the typical corner with trapezoidal integration, on one thread, at a maximum step of 0.2 ns and of 0.1 ns. The crystal is preset through a source in series with Cm, which holds 1600 V and drops to 0 V at the first time point.
+
+The figures below are from ``make timing`` on 2026-12-19, on this project's 8-core machine with ngspice 45, sky130A's combined model library and the design point of that day. The merged netlist is our own extraction (``milcos extract``), which sign-off simulates. The unmerged one is sign-off's own, with one instance per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Maximum step
+     - Time points
+     - Model loading
+     - Transient
+     - Points per second
+   * - merged (5 MOS instances)
+     - 0.2 ns
+     - 500,024
+     - 0.4 s
+     - 39.3 s
+     - 12,700
+   * - merged
+     - 0.1 ns
+     - 1,000,023
+     - 0.4 s
+     - 72.7 s
+     - 13,700
+   * - unmerged (52 MOS instances)
+     - 0.2 ns
+     - UNMERGED_0P2_POINTS
+     - UNMERGED_0P2_LOAD
+     - UNMERGED_0P2_TRANSIENT
+     - UNMERGED_0P2_RATE
+   * - unmerged
+     - 0.1 ns
+     - UNMERGED_0P1_POINTS
+     - UNMERGED_0P1_LOAD
+     - UNMERGED_0P1_TRANSIENT
+     - UNMERGED_0P1_RATE
+
+The two netlists differ only in how the fingers are written, so the difference in rate comes from the number of BSIM4 instances. Every extra transistor of the whole block will therefore slow the benches. The plan assumed about 50,000 points a second, four times faster than the merged core alone.
+
+Loading the models takes 0.4 s a run, because the decks include the model files of a corner directly, as sign-off's own decks do. Reading the same files through the combined library's ``.lib`` sections is many times slower, so the project's decks never use it.
+
+The witness arm kept 0.7576 of its swing between the first 2 us and the window from 90 to 100 us at both steps. Its own Rm predicts exp(-90 us / 324 us) = 0.7575, so neither step adds visible damping.
+
+Budget
+------
+
+CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 CPU minutes go to the install, the build, the unit tests and sign-off's DRC, LVS and extraction (a whole ``.ci/run`` with two cells took 107 s of wall time on this 8-core machine). The table gives each bench's budget in time points per run and its CPU time at the merged core's rate at 0.2 ns plus 0.4 s of loading a run. Runs are 13 corners and, for binding rows, 30 mismatch samples at the typical corner. The ``startup`` figure assumes the same rate a point at 1 ns as at 0.2 ns, which has not been measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Budget per run
+     - CPU minutes at the measured rate
+   * - ``nr`` (DC and AC)
+     - 43, and 26 for two faults
+     - no transient
+     - 1
+   * - ``osc`` (settling, 20 measured cycles, ISF injections at XIN and XOUT)
+     - 43
+     - 700,000 points at 0.2 ns
+     - 40
+   * - ``startup`` (early stop, 1 ns step)
+     - 13
+     - 2,000,000 points
+     - 34
+   * - ``psrr``
+     - 1
+     - 1,500,000 points
+     - 2
+
+With the 10 minutes for the rest, the total is about 87 CPU minutes, or 44 minutes on 2 cores, which leaves 16 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
+
+Two consequences follow. The ``osc`` budget of 700,000 points holds 128 injections (32 phases, +q and -q, at XIN and XOUT) only if each is spaced by about 20 cycles, so the slow bias modes must be fitted out rather than waited for. The whole block will compute more slowly than the core alone, so its rate must be measured again once it is extracted. Until the benches exist and fit, the 2-core overrun stands as an item in ``signoff/pending``.

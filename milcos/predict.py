@@ -1,0 +1,162 @@
+"""Operating point of the core from the gm/ID tables, and the negative-resistance curve."""
+
+import functools
+import math
+import re
+from dataclasses import dataclass
+
+from milcos.design import DesignError
+from milcos.negres import Pierce, effective_load, gm_crit, loaded_resonance, negative_resistance
+from milcos.spice import combined_models
+from milcos.tables import Table
+
+# res_high_po as Magic's sky130 procedure draws it: sheet resistance and each contacted end
+RHO_HIGH_PO = 319.8
+END_RESISTANCE = 194.82
+RESISTOR_WIDTH = 0.35
+
+MIRROR_PASSES = 30
+CURVE_RATIOS = (0.5, 1, 2, 3, 5, 7, 10, 15, 20)
+
+
+def mim_coefficients(cap):
+    """Area capacitance (F/um^2) and edge growth (um) of cap_mim_m3_1 at a capacitor corner."""
+    path = combined_models() / "continuous" / f"parameters_cap_{cap}.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise DesignError(f"no capacitor parameters at {path}") from None
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(
+            rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+            text,
+            re.MULTILINE,
+        )
+        if not match:
+            raise DesignError(f"{path}: no {name}")
+        values[name] = float(match.group(1)) + float(match.group(2))
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def feedback_resistance(design):
+    segment = RHO_HIGH_PO * design["feedback.segment_length"] / RESISTOR_WIDTH + 2 * END_RESISTANCE
+    return design["feedback.segments"] * segment
+
+
+def load_cap_array(design, cap):
+    area, growth = mim_coefficients(cap)
+    unit = area * (design["load_caps.unit_width"] + growth) * (design["load_caps.unit_length"] + growth)
+    return design["load_caps.units"] * unit
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    reference_current: float
+    core_current: float
+    vgs: float
+    vsg: float
+    gm: float
+    circuit: Pierce
+
+
+@functools.lru_cache(maxsize=16)
+def cached_table(process, temp, directory):
+    return Table.load(process, temp, directory)
+
+
+def operating_point(design, crystal, corner, reference_current=None, tables_dir=None):
+    table = cached_table(corner.process, corner.temp, tables_dir)
+    reference = design["bias.reference_current"] if reference_current is None else reference_current
+
+    core_width = design["core.finger_width"] * design["core.fingers"]
+    core_length = design["core.length"]
+    reference_width = design["source.unit_width"] * design["source.reference_units"]
+    source_width = design["source.unit_width"] * design["source.source_units"]
+    source_length = design["source.length"]
+
+    # mirror output depends on XOUT, which sits at the core's VGS
+    vsg = table.vgs_for_current("pfet", source_length, reference / reference_width)
+    current = reference * source_width / reference_width
+    for _ in range(MIRROR_PASSES):
+        vgs = table.vgs_for_current("nfet", core_length, current / core_width)
+        updated = source_width * table.point("pfet", source_length, vsg, corner.vdd - vgs, noise=False)["id"]
+        settled = abs(updated - current) <= 1e-9 * current
+        current = updated
+        if settled:
+            break
+    else:
+        raise DesignError(f"the mirror did not settle in {MIRROR_PASSES} passes")
+    vgs = table.vgs_for_current("nfet", core_length, current / core_width)
+
+    core = table.point("nfet", core_length, vgs, vgs, noise=False)
+    source = table.point("pfet", source_length, vsg, corner.vdd - vgs, noise=False)
+    array = load_cap_array(design, corner.cap)
+    circuit = Pierce(
+        c1=array + crystal.c_pin + core_width * (core["cgg"] - core["cgd"]),
+        c2=array + crystal.c_pin + core_width * core["cdb"] + source_width * (source["cdb"] + source["cgd"]),
+        gm=core_width * core["gm"],
+        cgd=core_width * core["cgd"],
+        go=core_width * core["gds"] + source_width * source["gds"],
+        rf=feedback_resistance(design),
+    )
+    return OperatingPoint(reference, current, vgs, vsg, circuit.gm, circuit)
+
+
+def curve(crystal, circuit, ratios=CURVE_RATIOS):
+    critical = gm_crit(crystal, circuit.c1, circuit.c2)
+    return [(ratio, ratio * critical, negative_resistance(crystal, circuit.with_gm(ratio * critical)))
+            for ratio in ratios]
+
+
+def summary(crystal, corner, point):
+    circuit = point.circuit
+    critical = gm_crit(crystal, circuit.c1, circuit.c2)
+    omega, impedance = loaded_resonance(crystal, circuit)
+    lines = [
+        f"crystal      {crystal.frequency / 1e6:.4g} MHz, Rm {crystal.rm:g} ohm, C0 {crystal.c0 * 1e12:g} pF, "
+        f"Cm {crystal.cm * 1e15:g} fF, Lm {crystal.lm * 1e3:.4g} mH",
+        f"corner       {corner.name}: {corner.process}, {corner.temp:g} C, {corner.vdd:g} V, "
+        f"res {corner.res}, cap {corner.cap}",
+        f"bias         reference {point.reference_current * 1e6:.3g} uA, core {point.core_current * 1e6:.4g} uA, "
+        f"VGS {point.vgs:.3f} V, mirror VSG {point.vsg:.3f} V",
+        f"pins         C1 {circuit.c1 * 1e12:.3f} pF, C2 {circuit.c2 * 1e12:.3f} pF, Cgd {circuit.cgd * 1e15:.1f} fF, "
+        f"go {circuit.go * 1e6:.1f} uS, Rf {circuit.rf / 1e3:.0f} kohm",
+        f"gm           {circuit.gm * 1e3:.3f} mS, gm_crit {critical * 1e3:.3f} mS, ratio {circuit.gm / critical:.2f}",
+        f"crystal port -Re(Z) {-impedance.real:.1f} ohm, gain margin {-impedance.real / crystal.rm:.2f}, "
+        f"load {effective_load(crystal, circuit) * 1e12:.3f} pF, "
+        f"pulled {(omega / (2 * math.pi) / crystal.frequency - 1) * 1e6:.1f} ppm",
+        "",
+        f"{'gm/gm_crit':>10} {'gm_mS':>8} {'-Re(Z)_ohm':>11} {'margin':>7}",
+    ]
+    for ratio, gm, resistance in curve(crystal, circuit):
+        lines.append(f"{ratio:>10g} {gm * 1e3:>8.3f} {resistance:>11.1f} {resistance / crystal.rm:>7.2f}")
+    return "\n".join(lines)
+
+
+def plot(crystal, corner, point, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    circuit = point.circuit
+    critical = gm_crit(crystal, circuit.c1, circuit.c2)
+    ratios = np.geomspace(0.2, 40, 120)
+    resistance = [negative_resistance(crystal, circuit.with_gm(ratio * critical)) for ratio in ratios]
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    axes.semilogx(ratios * critical * 1e3, resistance, label="-Re(Z) at the crystal port")
+    axes.axhline(crystal.rm, color="gray", linestyle="--", label="ESR")
+    axes.axhline(5 * crystal.rm, color="black", linestyle=":", label="5 x ESR")
+    axes.plot([circuit.gm * 1e3], [negative_resistance(crystal, circuit)], "o", label="operating point")
+    axes.set_xlabel("core gm (mS)")
+    axes.set_ylabel("-Re(Z) (ohm)")
+    axes.set_title(f"{crystal.frequency / 1e6:g} MHz crystal, {corner.name}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return path

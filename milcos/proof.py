@@ -1,0 +1,144 @@
+"""The tool against ngspice: gm and -Re(Z) at points from 0.5 to 10 gm_crit."""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from milcos.corners import corner as find_corner
+from milcos.design import ROOT, DesignError
+from milcos.negres import gm_crit, negative_resistance
+from milcos.predict import operating_point
+from milcos.spice import SpiceError, figure, model_lines, run
+
+NR_DECK = ROOT / "benches" / "nr.sp"
+NETLIST = ROOT / "build" / "netlist" / "pierce_xo.spice"
+RUN_DIR = ROOT / "build" / "proof"
+
+CORNERS = ("typical", "slow_low_cold", "fast_high_hot")
+RATIOS = (0.5, 1, 2, 5, 10)
+GM_TOLERANCE = 0.15
+RESISTANCE_TOLERANCE = 0.20
+SEARCH_STEPS = 60
+CORE_GM = "@m.xdut.xcore.xcore.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def with_param(deck, name, value):
+    pattern = re.compile(rf"(\b{re.escape(name)}\s*=\s*)\S+")
+    if not pattern.search(deck):
+        raise SpiceError(f"the nr deck has no parameter {name}")
+    return pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", deck, count=1)
+
+
+def nr_deck(corner, crystal, reference, netlist=NETLIST):
+    """The nr bench as sign-off runs it, on the schematic, with the core's op gm printed too."""
+    body = NR_DECK.read_text().split("\n", 1)[1]
+    for name, value in (
+        ("iref", reference),
+        ("crystal_frequency", crystal.frequency),
+        ("crystal_rm", crystal.rm),
+        ("crystal_c0", crystal.c0),
+        ("crystal_cm", crystal.cm),
+        ("crystal_cpin", crystal.c_pin),
+    ):
+        body = with_param(body, name, value)
+    if "print idd_ua" not in body:
+        raise SpiceError("the nr deck does not print idd_ua after its operating point")
+    body = body.replace("print idd_ua", f"print idd_ua\nlet gm_op = {CORE_GM}\nprint gm_op", 1)
+    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
+    return "\n".join([f"* nr proof at {corner.name}", *header, f".param vdd={corner.vdd}",
+                      f".include {Path(netlist).resolve()}", body])
+
+
+def run_nr(corner, crystal, reference, folder):
+    output = run(nr_deck(corner, crystal, reference), folder)
+    return {name: figure(output, name) for name in ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua")}
+
+
+def reference_for_ratio(design, crystal, corner, ratio, tables_dir=None):
+    """Mirror reference current at which the tool predicts gm = ratio x gm_crit."""
+
+    def predicted(reference):
+        point = operating_point(design, crystal, corner, reference, tables_dir)
+        return point.gm / gm_crit(crystal, point.circuit.c1, point.circuit.c2)
+
+    low, high = math.log(1e-9), math.log(60e-6)
+    if not predicted(math.exp(low)) < ratio < predicted(math.exp(high)):
+        raise DesignError(f"gm/gm_crit = {ratio} is out of the mirror's reach at {corner.name}")
+    for _ in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        if predicted(math.exp(middle)) < ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+@dataclass(frozen=True)
+class ProofPoint:
+    crystal: str
+    corner: str
+    ratio: float
+    reference: float
+    tool_gm: float
+    spice_gm: float
+    tool_resistance: float
+    spice_resistance: float
+
+    @property
+    def gm_error(self):
+        return self.tool_gm / self.spice_gm - 1
+
+    @property
+    def resistance_error(self):
+        return self.tool_resistance / self.spice_resistance - 1
+
+    @property
+    def key(self):
+        return f"{self.crystal}:{self.corner}:{self.ratio:g}"
+
+    @property
+    def misses(self):
+        reasons = []
+        if not abs(self.gm_error) <= GM_TOLERANCE:
+            reasons.append(f"gm off by {self.gm_error:+.1%}")
+        if not abs(self.resistance_error) <= RESISTANCE_TOLERANCE:
+            reasons.append(f"-Re(Z) off by {self.resistance_error:+.1%}")
+        return reasons
+
+
+def prove(design, crystals, corners=CORNERS, ratios=RATIOS, tables_dir=None, run_dir=RUN_DIR, workers=None):
+    """crystals maps a short name to a Crystal; returns one ProofPoint a crystal, corner and ratio."""
+    jobs = []
+    for name, crystal in crystals.items():
+        for corner_name in corners:
+            where = find_corner(corner_name)
+            for ratio in ratios:
+                reference = reference_for_ratio(design, crystal, where, ratio, tables_dir)
+                point = operating_point(design, crystal, where, reference, tables_dir)
+                jobs.append((name, crystal, where, ratio, reference, point))
+
+    def simulate(job):
+        name, crystal, where, ratio, reference, point = job
+        folder = Path(run_dir) / name / where.name / f"ratio_{ratio:g}"
+        spice = run_nr(where, crystal, reference, folder)
+        return ProofPoint(name, where.name, ratio, reference, point.gm, spice["gm_op"],
+                          negative_resistance(crystal, point.circuit), spice["rneg_ohm"])
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def report(points):
+    lines = [f"{'crystal':<10} {'corner':<14} {'ratio':>5} {'iref_uA':>8} {'gm_tool':>8} {'gm_spice':>8} "
+             f"{'gm_err':>7} {'rneg_tool':>9} {'rneg_spice':>10} {'rneg_err':>8}  verdict"]
+    for point in points:
+        verdict = "; ".join(point.misses) or "within"
+        lines.append(
+            f"{point.crystal:<10} {point.corner:<14} {point.ratio:>5g} {point.reference * 1e6:>8.3f} "
+            f"{point.tool_gm * 1e3:>8.3f} {point.spice_gm * 1e3:>8.3f} {point.gm_error:>+7.1%} "
+            f"{point.tool_resistance:>9.1f} {point.spice_resistance:>10.1f} {point.resistance_error:>+8.1%}  {verdict}"
+        )
+    return "\n".join(lines)

@@ -1,0 +1,107 @@
+"""ngspice in batch mode: one thread a run, one folder a run."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def combined_models():
+    path = pdk_root() / "sky130A" / "libs.tech" / "combined"
+    if not (path / "sky130.lib.spice").is_file():
+        raise SpiceError(f"no combined model library in {path}")
+    return path
+
+
+MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+def model_lines(process, temp, res="nom", cap="nom"):
+    """The combined library's section for a corner, written out as plain includes.
+
+    ngspice reads '.lib FILE SECTION' by scanning the whole library, which costs 7 to 10 s a run;
+    the same files included directly load in well under a second.
+    """
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SpiceError(f"unknown process {process!r}")
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in ("nom", "high", "low"):
+            raise SpiceError(f"unknown {name} corner {value!r}")
+    if (res == "nom") != (cap == "nom"):
+        raise SpiceError("the kit pairs a nominal resistor corner only with a nominal capacitor corner")
+    base = combined_models()
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        *(f"continuous/models_{name}.spice" for name in MODEL_FILES),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for name in files:
+        if not (base / name).is_file():
+            raise SpiceError(f"no model file {base / name}")
+        lines.append(f".include {base / name}")
+    lines.append(f".temp {temp}")
+    return lines
+
+
+def run(deck, folder, timeout=600):
+    """Runs one deck in its own folder and returns what ngspice printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed in {folder}")
+    for line in output.splitlines():
+        if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line:
+            raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
+    return output
+
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def figure(output, name):
+    """The value printed as 'name = number'; a missing or garbled one is an error."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not matches:
+        raise SpiceError(f"ngspice printed no {name}")
+    text = matches[-1]
+    if not re.fullmatch(NUMBER, text):
+        raise SpiceError(f"{name} = {text} is not a number")
+    return float(text)

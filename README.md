@@ -11,7 +11,16 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist and layout from the design point for the built-in design crystal, prints the open items and runs sign-off |
 | `make test` | the same build, then the tests and sign-off; CI runs this through `.ci/run` |
 
-`make timing` times a crystal transient on the extracted core for the bench budgets in `doc/budget.rst`.
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13.
+
+The tool itself is the `milcos` command in the virtual environment:
+
+| Command | What it does |
+|---|---|
+| `milcos netlist`, `milcos layout`, `milcos extract` | schematic netlists, Magic layouts and our own extraction with merged fingers, all into `build/` |
+| `milcos tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners |
+| `milcos predict [--crystal FILE] [--corner NAME]` | gm_crit, the core's gm from the tables and the negative-resistance curve, as a table and a plot |
+| `milcos proof` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, for the design crystal and a second one |
 
 ## Sign-off
 
