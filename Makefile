@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 VENV := .venv
-MILCOS := $(VENV)/bin/milcos
+MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
 .PHONY: all setup netlists layouts tables build signoff test timing core-op proof review-flicker pending clean

@@ -22,15 +22,15 @@ The figures below are from ``make timing`` on 2026-12-19, on this project's 8-co
    * - merged (5 MOS instances)
      - 0.2 ns
      - 500,024
-     - 0.4 s
-     - 39.3 s
-     - 12,700
+     - 0.2 s
+     - 39.6 s
+     - 12,600
    * - merged
      - 0.1 ns
      - 1,000,023
      - 0.4 s
-     - 72.7 s
-     - 13,700
+     - 75.5 s
+     - 13,300
    * - unmerged (52 MOS instances)
      - 0.2 ns
      - UNMERGED_0P2_POINTS
@@ -49,6 +49,11 @@ The two netlists differ only in how the fingers are written, so the difference i
 Loading the models takes 0.4 s a run, because the decks include the model files of a corner directly, as sign-off's own decks do. Reading the same files through the combined library's ``.lib`` sections is many times slower, so the project's decks never use it.
 
 The witness arm kept 0.7576 of its swing between the first 2 us and the window from 90 to 100 us at both steps. Its own Rm predicts exp(-90 us / 324 us) = 0.7575, so neither step adds visible damping.
+
+Tables and short benches
+------------------------
+
+``make tables`` builds the gm/ID tables in seven ngspice runs, one for each process and temperature of the specification's corners, side by side. On 2026-12-19 it took 17.6 CPU seconds of ngspice and 2.3 s of Python, 4.4 s of wall time on this machine, within the 3 CPU minutes that the tables may take. The ``nr`` bench is a DC and AC run of about half a second, so its 43 sign-off runs take about 20 CPU seconds (``signoff sim signoff/pierce_xo.toml nr --schematic`` took 22 CPU seconds on 2026-12-19). The proof of ``tests/test_proof.py`` runs 30 such benches and spends most of its 30 s in the tool's own search for the bias points.
 
 Budget
 ------

@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
      - medium
      - Core budget of 430 uA at rest at fast_high_hot, VGS of 0.6 V or more, drive level corrected.
-     - Partly. The core was sized by ngspice operating points (see ``doc/core.rst``); the ``gain_margin`` row waits for the ``nr`` bench.
+     - Partly. The core was sized by ngspice operating points (``doc/core.rst``). The ``nr`` bench meets ``gain_margin`` on the schematic at every corner with a 20 uA testbench reference, and ``tests/test_proof.py`` holds the tool's gm and -Re(Z) to ngspice (``doc/negres.rst``). The rows on the extracted block wait for the PTAT bias, and ``milcos size`` is not built.
    * - 9
      - CI run time of 120 to 145 CPU minutes against a 60-minute limit on 2 cores.
      - high
