@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build signoff test timing core-op proof review-flicker pending clean
+.PHONY: all setup netlists layouts tables build signoff test timing core-op proof review-flicker headroom pending clean
 
 all: signoff
 
@@ -27,6 +27,11 @@ tables: setup
 	$(MILCOS) tables
 
 build: netlists layouts tables
+
+.PHONY: check-layout
+# centroids, end dummies and the p+ ring of every cell in signoff/layout_checks.toml
+check-layout: layouts
+	$(MILCOS) check-layout
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -68,6 +73,13 @@ review-flicker: setup
 	$(MILCOS) models tt 27 > build/review/models.sp
 	cp benches/review_buffer_flicker.sp build/review/buffer_flicker.sp
 	cd build/review && ngspice -b buffer_flicker.sp 2>&1 | grep -E '^(gm_total_ms|noise_|pn_1k_dbc)'
+
+# stack headroom of the whole block at slow_low_cold, for doc/ptat.rst
+headroom: netlists
+	@mkdir -p build/headroom/slow_low_cold
+	$(MILCOS) models ss -20 --res high --cap high > build/headroom/slow_low_cold/models.sp
+	sed -e "s/{vdd}/1.62/g" benches/headroom.sp > build/headroom/slow_low_cold/headroom.sp
+	cd build/headroom/slow_low_cold && ngspice -b headroom.sp 2>&1 | grep -E '^[a-z_@].* = '
 
 clean:
 	rm -rf build

@@ -1,14 +1,15 @@
 * nr: negative resistance that the crystal's motional arm sees, at the DC operating point
-.param iref=20u
 .param crystal_frequency=25e6 crystal_rm=50 crystal_c0=3e-12 crystal_cm=5e-15 crystal_cpin=1e-12
 .csparam frequency={crystal_frequency}
 .csparam rm={crystal_rm}
 .csparam c0={crystal_c0}
 .csparam cm={crystal_cm}
 
-Vdd vdd 0 {vdd}
-Ibias ibias 0 {iref}
-Xdut vdd 0 xin xout ibias pierce_xo
+* The supply and EN ramp together from 0 V in the transient that checks the start-up;
+* every DC and AC analysis takes the DC values.
+Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+Ven en 0 dc {vdd} pwl(0 0 2u {vdd})
+Xdut vdd 0 xin xout en pierce_xo
 Cpin_in xin 0 {crystal_cpin}
 Cpin_out xout 0 {crystal_cpin}
 C0 xin xout {crystal_c0}
@@ -63,11 +64,22 @@ let cl = c1 * c2 / (c1 + c2)
 let gm_crit = rm * w^2 * c1 * c2 * (1 + c0 / cl)^2
 let zarm = 1 / (1 / z - j(w * c0))
 
+* Start-up: from every node at 0 V, the supply current 20 us after the ramp must reach half
+* of the DC value, else the block is taken as never started and its margin as zero. A DC
+* solution alone cannot show this, because ngspice's stepping finds the biased state even
+* when the start-up circuit is missing.
+tran 10n 20u uic
+meas tran idd_started avg i(vdd) from=18u to=20u
+let started = -idd_started * 1e6 / op1.idd_ua
+
 let rneg_ohm = -real(z)
 let gain_margin = rneg_ohm / rm
+if started < 0.5
+  let gain_margin = 0
+end
 let gm_ratio = gm / gm_crit
 let cload_pf = -1e12 / (w * imag(zarm))
 let f_loaded_hz = f
-print gain_margin rneg_ohm gm_ratio cload_pf f_loaded_hz
+print gain_margin rneg_ohm gm_ratio cload_pf f_loaded_hz started
 .endc
 .end

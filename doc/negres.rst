@@ -38,9 +38,9 @@ Until the PTAT bias exists the bench feeds the mirror's reference from a 20 uA t
 Agreement with ngspice
 ----------------------
 
-``make proof`` compares the tool with ngspice on the schematic netlist, for the design crystal (25 MHz, Rm 50 ohm, C0 3 pF, Cm 5 fF) and a second crystal from ``tests/cases`` (16 MHz, Rm 80 ohm, C0 2 pF, Cm 3 fF, CL 10 pF). At each corner the tool picks the reference current that puts gm at 0.5, 1, 2, 5 and 10 times gm_crit, and ngspice then runs the ``nr`` bench at that current. The tool's gm is held to the core's operating-point gm within 15 %, and its -Re(Z) to the bench's within 20 %.
+``make proof`` compares the tool with ngspice on the schematic netlist, for the design crystal (25 MHz, Rm 50 ohm, C0 3 pF, Cm 5 fF) and a second crystal from ``tests/cases`` (16 MHz, Rm 80 ohm, C0 2 pF, Cm 3 fF, CL 10 pF). At each corner the tool picks the reference current that puts gm at 0.5, 1, 2, 5 and 10 times gm_crit, and ngspice then runs the ``nr`` bench at that current. The tool's gm is held to the core's operating-point gm within 15 %, and its -Re(Z) to the bench's within 20 %. The bench's own ``gm_ratio`` is held to the ratio the tool aimed at within 15 %, and its ``cload_pf`` to the tool's load capacitance within 5 %, which checks the bench's two-port arithmetic against a second calculation.
 
-In ``make proof`` on 2026-12-19, all 30 points were within the tolerances. The largest errors were as follows.
+In ``make proof`` on 2026-12-19, all 30 points were within the tolerances. The bench's ``gm_ratio`` differed from the tool's by 0.9 % at most and its load capacitance by 0.4 % at most. The largest errors in gm and -Re(Z) were as follows.
 
 .. list-table::
    :header-rows: 1

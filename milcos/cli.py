@@ -91,6 +91,14 @@ def timing(arguments):
     run_timing(arguments.report, arguments.extracted)
 
 
+def check_layout(arguments):
+    from milcos.layout.checker import RULES, run_checks
+    from milcos.layout.magic import LAYOUT_DIR
+
+    if not run_checks(arguments.cells, arguments.rules or RULES, arguments.layouts or LAYOUT_DIR):
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="milcos")
     parser.add_argument("--design", type=Path, default=DESIGN_POINT, help="design point (TOML)")
@@ -129,6 +137,12 @@ def main(argv=None):
     timing_parser.add_argument("--report", type=Path, default=None)
     timing_parser.add_argument("--extracted", type=Path, default=None, help="folder of extracted netlists")
     timing_parser.set_defaults(run=timing)
+
+    check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
+    check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
+    check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
+    check_parser.add_argument("--layouts", type=Path, default=None, help="folder of the GDS, build/layout if not given")
+    check_parser.set_defaults(run=check_layout)
 
     arguments = parser.parse_args(argv)
     try:

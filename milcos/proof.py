@@ -9,18 +9,29 @@ from pathlib import Path
 
 from milcos.corners import corner as find_corner
 from milcos.design import ROOT, DesignError
-from milcos.negres import gm_crit, negative_resistance
+from milcos.negres import effective_load, gm_crit, negative_resistance
 from milcos.predict import operating_point
 from milcos.spice import SpiceError, figure, model_lines, run
 
 NR_DECK = ROOT / "benches" / "nr.sp"
-NETLIST = ROOT / "build" / "netlist" / "pierce_xo.spice"
+NETLIST_DIR = ROOT / "build" / "netlist"
+
+# The proof holds the core to the model, so its wrapper feeds the mirror from a testbench
+# current in place of the PTAT bias.
+CORE_WRAPPER = """\
+.subckt pierce_xo VDD VSS XIN XOUT EN
+xcore VDD VSS XIN XOUT ibias pierce_core
+xcaps XIN XOUT VSS load_caps
+Ireference ibias VSS {reference:.9g}
+.ends pierce_xo
+"""
 RUN_DIR = ROOT / "build" / "proof"
 
 CORNERS = ("typical", "slow_low_cold", "fast_high_hot")
 RATIOS = (0.5, 1, 2, 5, 10)
 GM_TOLERANCE = 0.15
 RESISTANCE_TOLERANCE = 0.20
+LOAD_TOLERANCE = 0.05
 SEARCH_STEPS = 60
 CORE_GM = "@m.xdut.xcore.xcore.msky130_fd_pr__nfet_01v8[gm]"
 
@@ -32,11 +43,10 @@ def with_param(deck, name, value):
     return pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", deck, count=1)
 
 
-def nr_deck(corner, crystal, reference, netlist=NETLIST):
-    """The nr bench as sign-off runs it, on the schematic, with the core's op gm printed too."""
+def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
+    """The nr bench as sign-off runs it, on the core's schematic, with the core's op gm printed too."""
     body = NR_DECK.read_text().split("\n", 1)[1]
     for name, value in (
-        ("iref", reference),
         ("crystal_frequency", crystal.frequency),
         ("crystal_rm", crystal.rm),
         ("crystal_c0", crystal.c0),
@@ -47,14 +57,25 @@ def nr_deck(corner, crystal, reference, netlist=NETLIST):
     if "print idd_ua" not in body:
         raise SpiceError("the nr deck does not print idd_ua after its operating point")
     body = body.replace("print idd_ua", f"print idd_ua\nlet gm_op = {CORE_GM}\nprint gm_op", 1)
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
     header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    return "\n".join([f"* nr proof at {corner.name}", *header, f".param vdd={corner.vdd}",
+    netlists = [f".include {(Path(netlist_dir) / f'{cell}.spice').resolve()}" for cell in ("pierce_core", "load_caps")]
+    return "\n".join([f"* nr proof at {corner.name}", *header, f".param vdd={corner.vdd}", *netlists,
+                      CORE_WRAPPER.format(reference=reference), body])
+
+
+def block_nr_deck(corner, netlist):
+    """The nr bench unchanged, on a pierce_xo netlist of our choosing."""
+    body = NR_DECK.read_text().split("\n", 1)[1]
+    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
+    return "\n".join([f"* nr at {corner.name}", *header, f".param vdd={corner.vdd}",
                       f".include {Path(netlist).resolve()}", body])
 
 
 def run_nr(corner, crystal, reference, folder):
     output = run(nr_deck(corner, crystal, reference), folder)
-    return {name: figure(output, name) for name in ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua")}
+    names = ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua", "cload_pf")
+    return {name: figure(output, name) for name in names}
 
 
 def reference_for_ratio(design, crystal, corner, ratio, tables_dir=None):
@@ -86,6 +107,9 @@ class ProofPoint:
     spice_gm: float
     tool_resistance: float
     spice_resistance: float
+    spice_ratio: float
+    tool_load: float
+    spice_load: float
 
     @property
     def gm_error(self):
@@ -94,6 +118,14 @@ class ProofPoint:
     @property
     def resistance_error(self):
         return self.tool_resistance / self.spice_resistance - 1
+
+    @property
+    def ratio_error(self):
+        return self.ratio / self.spice_ratio - 1
+
+    @property
+    def load_error(self):
+        return self.tool_load / self.spice_load - 1
 
     @property
     def key(self):
@@ -106,6 +138,10 @@ class ProofPoint:
             reasons.append(f"gm off by {self.gm_error:+.1%}")
         if not abs(self.resistance_error) <= RESISTANCE_TOLERANCE:
             reasons.append(f"-Re(Z) off by {self.resistance_error:+.1%}")
+        if not abs(self.ratio_error) <= GM_TOLERANCE:
+            reasons.append(f"gm/gm_crit off by {self.ratio_error:+.1%}")
+        if not abs(self.load_error) <= LOAD_TOLERANCE:
+            reasons.append(f"load capacitance off by {self.load_error:+.1%}")
         return reasons
 
 
@@ -125,7 +161,8 @@ def prove(design, crystals, corners=CORNERS, ratios=RATIOS, tables_dir=None, run
         folder = Path(run_dir) / name / where.name / f"ratio_{ratio:g}"
         spice = run_nr(where, crystal, reference, folder)
         return ProofPoint(name, where.name, ratio, reference, point.gm, spice["gm_op"],
-                          negative_resistance(crystal, point.circuit), spice["rneg_ohm"])
+                          negative_resistance(crystal, point.circuit), spice["rneg_ohm"], spice["gm_ratio"],
+                          effective_load(crystal, point.circuit), spice["cload_pf"] * 1e-12)
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         return list(pool.map(simulate, jobs))
@@ -133,12 +170,14 @@ def prove(design, crystals, corners=CORNERS, ratios=RATIOS, tables_dir=None, run
 
 def report(points):
     lines = [f"{'crystal':<10} {'corner':<14} {'ratio':>5} {'iref_uA':>8} {'gm_tool':>8} {'gm_spice':>8} "
-             f"{'gm_err':>7} {'rneg_tool':>9} {'rneg_spice':>10} {'rneg_err':>8}  verdict"]
+             f"{'gm_err':>7} {'rneg_tool':>9} {'rneg_spice':>10} {'rneg_err':>8} {'ratio_nr':>8} "
+             f"{'load_pF':>7} {'load_nr':>7}  verdict"]
     for point in points:
         verdict = "; ".join(point.misses) or "within"
         lines.append(
             f"{point.crystal:<10} {point.corner:<14} {point.ratio:>5g} {point.reference * 1e6:>8.3f} "
             f"{point.tool_gm * 1e3:>8.3f} {point.spice_gm * 1e3:>8.3f} {point.gm_error:>+7.1%} "
-            f"{point.tool_resistance:>9.1f} {point.spice_resistance:>10.1f} {point.resistance_error:>+8.1%}  {verdict}"
+            f"{point.tool_resistance:>9.1f} {point.spice_resistance:>10.1f} {point.resistance_error:>+8.1%} "
+            f"{point.spice_ratio:>8.3f} {point.tool_load * 1e12:>7.3f} {point.spice_load * 1e12:>7.3f}  {verdict}"
         )
     return "\n".join(lines)

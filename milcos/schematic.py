@@ -66,20 +66,88 @@ def load_caps(design):
     return load_caps
 
 
+def ptat_bias(design):
+    def nfet(width, length):
+        return sky130.primitives.NMOS_1p8V_STD(mos_params(width, length, 1))
+
+    def pfet(width, length):
+        return sky130.primitives.PMOS_1p8V_STD(mos_params(width, length, 1))
+
+    source = pfet(design["ptat.source_width"], design["ptat.source_length"])
+    diode_length = design["ptat.diode_length"]
+    switch = (design["ptat.switch_width"], design["ptat.switch_length"])
+    segments = design["ptat.resistor_segments"]
+
+    @h.module
+    class ptat_bias:
+        VDD, VSS, EN, IBIAS = h.Ports(4)
+        pgate, e1, ea, e8, nd, tail, load, su, kick, enb = h.Signals(10)
+
+        # one pnp against eight, their bases and collectors on VSS
+        single = sky130.primitives.PNP_5p0V_3p40x3p40(sky130.Sky130BipolarParams(m=1))(c=VSS, b=VSS, e=e1)
+        eight = sky130.primitives.PNP_5p0V_3p40x3p40(
+            sky130.Sky130BipolarParams(m=design["ptat.pnp_ratio"]))(c=VSS, b=VSS, e=e8)
+
+        # equal pfet sources
+        source_single = source(d=e1, g=pgate, s=VDD, b=VDD)
+        source_eight = source(d=ea, g=pgate, s=VDD, b=VDD)
+        source_diode = source(d=nd, g=pgate, s=VDD, b=VDD)
+
+        # nfet diode, amplifier tail and the sink to the core's mirror
+        diode = nfet(design["ptat.diode_width"], diode_length)(d=nd, g=nd, s=VSS, b=VSS)
+        tail_source = nfet(design["ptat.tail_width"], diode_length)(d=tail, g=nd, s=VSS, b=VSS)
+        sink = nfet(design["ptat.diode_width"] * design["ptat.sink_units"], diode_length)(d=IBIAS, g=nd, s=VSS, b=VSS)
+
+        # amplifier: the resistor side drives the diode-connected load, the single emitter the output
+        input_resistor = nfet(design["ptat.input_width"], design["ptat.input_length"])(d=load, g=ea, s=tail, b=VSS)
+        input_single = nfet(design["ptat.input_width"], design["ptat.input_length"])(d=pgate, g=e1, s=tail, b=VSS)
+        load_diode = pfet(design["ptat.load_width"], design["ptat.load_length"])(d=load, g=load, s=VDD, b=VDD)
+        load_output = pfet(design["ptat.load_width"], design["ptat.load_length"])(d=pgate, g=load, s=VDD, b=VDD)
+        compensation = sky130.primitives.MIM_M3(
+            sky130.Sky130MimParams(w=design["ptat.compensation_width"], l=design["ptat.compensation_length"])
+        )(p=VDD, n=pgate)
+
+        # start-up: with no current in the diode the pull-up wins and the kick pulls the pfet gates down
+        pullup = pfet(design["ptat.pullup_width"], design["ptat.pullup_length"])(d=su, g=VSS, s=VDD, b=VDD)
+        detector = nfet(design["ptat.detector_width"], design["ptat.detector_length"])(d=su, g=nd, s=VSS, b=VSS)
+        kick_device = nfet(design["ptat.kick_width"], design["ptat.kick_length"])(d=pgate, g=su, s=kick, b=VSS)
+        kick_enable = nfet(*switch)(d=kick, g=EN, s=VSS, b=VSS)
+
+        # EN low: pfet gates and the core's mirror to VDD, the diode to VSS
+        gate_off = pfet(*switch)(d=pgate, g=EN, s=VDD, b=VDD)
+        mirror_off = pfet(*switch)(d=IBIAS, g=EN, s=VDD, b=VDD)
+        diode_off = nfet(*switch)(d=nd, g=enb, s=VSS, b=VSS)
+        invert_p = pfet(2 * switch[0], switch[1])(d=enb, g=EN, s=VDD, b=VDD)
+        invert_n = nfet(*switch)(d=enb, g=EN, s=VSS, b=VSS)
+
+    # PTAT resistor from the amplifier's input down to the eight emitters
+    nodes = [ptat_bias.ea]
+    for index in range(1, segments):
+        nodes.append(ptat_bias.add(h.Signal(name=f"resistor_{index}")))
+    nodes.append(ptat_bias.e8)
+    segment = sky130.primitives.PP_PREC_1p41(sky130.Sky130PrecResParams(l=design["ptat.resistor_segment_length"]))
+    for index in range(segments):
+        ptat_bias.add(segment(p=nodes[index], n=nodes[index + 1], b=ptat_bias.VSS), name=f"resistor{index}")
+    return ptat_bias
+
+
 def pierce_xo(design):
     core_module = pierce_core(design)
     caps_module = load_caps(design)
+    bias_module = ptat_bias(design)
 
     @h.module
     class pierce_xo:
-        VDD, VSS, XIN, XOUT, IBIAS = h.Ports(5)
-        core = core_module(VDD=VDD, VSS=VSS, XIN=XIN, XOUT=XOUT, IBIAS=IBIAS)
+        VDD, VSS, XIN, XOUT, EN = h.Ports(5)
+        ibias = h.Signal()
+        core = core_module(VDD=VDD, VSS=VSS, XIN=XIN, XOUT=XOUT, IBIAS=ibias)
         caps = caps_module(XIN=XIN, XOUT=XOUT, VSS=VSS)
+        ptat = bias_module(VDD=VDD, VSS=VSS, EN=EN, IBIAS=ibias)
 
     return pierce_xo
 
 
-GENERATORS = {"pierce_core": pierce_core, "load_caps": load_caps, "pierce_xo": pierce_xo}
+GENERATORS = {"pierce_core": pierce_core, "load_caps": load_caps, "ptat_bias": ptat_bias, "pierce_xo": pierce_xo}
 
 
 def write_netlist(cell, design, directory=NETLIST_DIR):

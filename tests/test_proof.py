@@ -21,10 +21,10 @@ def test_with_param_refuses_unknown_name():
 def test_nr_deck_takes_the_crystal_and_corner():
     crystal = load_crystal(CASES / "crystal_second.toml")
     deck = nr_deck(corner("slow_low_cold"), crystal, 3e-6)
-    assert "crystal_frequency=16000000" in deck and "iref=3e-06" in deck
+    assert "crystal_frequency=16000000" in deck and "Ireference ibias VSS 3e-06" in deck
     assert "parameters_fet_ss.spice" in deck and "parameters_cap_high.spice" in deck
     assert ".param vdd=1.62" in deck and ".temp -20" in deck
-    assert "print gm_op" in deck
+    assert "print gm_op" in deck and ".nodeset" not in deck
 
 
 def test_tool_agrees_with_ngspice(tmp_path):

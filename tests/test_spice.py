@@ -1,0 +1,55 @@
+import pytest
+
+from milcos import spice
+from milcos.spice import SpiceError, figure, model_lines, run
+
+DECK = """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+print v(b)
+let half = v(b)
+print half
+.endc
+.end
+"""
+
+
+def test_run_reads_a_figure(tmp_path):
+    assert figure(run(DECK, tmp_path), "half") == pytest.approx(0.5)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        run(DECK, tmp_path)
+
+
+def test_failed_run_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        run(DECK.replace("R2 b 0 1k", "X2 b 0 no_such_subcircuit"), tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "other = 1\n", "half = 5.0e-01x\n", "half = nan\n"])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(SpiceError):
+        figure(text, "half")
+
+
+def test_last_printed_value_counts():
+    assert figure("half = 1\nhalf = 2\n", "half") == 2
+
+
+def test_model_lines_refuse_unknown_corners():
+    with pytest.raises(SpiceError, match="nokit"):
+        model_lines("nokit", 27)
+    with pytest.raises(SpiceError):
+        model_lines("tt", 27, res="high", cap="nom")
+
+
+def test_model_lines_need_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        spice.model_lines("tt", 27)
