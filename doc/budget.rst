@@ -8,7 +8,7 @@ Measured rate
 
 ``make timing`` runs ``benches/timing_core.sp`` on the extracted ``pierce_core`` and ``load_caps``, with the design crystal's BVD model, a witness arm, a 20 uA testbench bias and 1 pF on each pin. It simulates 100 us at the typical corner with trapezoidal integration, on one thread, at a maximum step of 0.2 ns and of 0.1 ns. The crystal is preset through a source in series with Cm, which holds 1600 V and drops to 0 V at the first time point.
 
-The figures below are from ``make timing`` on 2026-12-19, on this project's 8-core machine with ngspice 45, sky130A's combined model library and the design point of that day. The merged netlist is our own extraction (``milcos extract``), which sign-off simulates. The unmerged one is sign-off's own, with one instance per finger.
+The figures below are from ``make timing`` on 2026-12-19, on this project's 8-core machine with ngspice 45, sky130A's combined model library and the design point of that day. The merged netlist is our own extraction (``milcos extract``), which sign-off simulates. The unmerged one is the same extraction with one instance per finger, as sign-off's own extraction writes it (``milcos extract --unmerged``).
 
 .. list-table::
    :header-rows: 1
@@ -31,20 +31,20 @@ The figures below are from ``make timing`` on 2026-12-19, on this project's 8-co
      - 0.4 s
      - 75.5 s
      - 13,300
-   * - unmerged (52 MOS instances)
+   * - unmerged (54 MOS instances)
      - 0.2 ns
-     - UNMERGED_0P2_POINTS
-     - UNMERGED_0P2_LOAD
-     - UNMERGED_0P2_TRANSIENT
-     - UNMERGED_0P2_RATE
+     - 500,024
+     - 0.3 s
+     - 282.5 s
+     - 1,770
    * - unmerged
      - 0.1 ns
-     - UNMERGED_0P1_POINTS
-     - UNMERGED_0P1_LOAD
-     - UNMERGED_0P1_TRANSIENT
-     - UNMERGED_0P1_RATE
+     - 1,000,023
+     - 0.4 s
+     - 508.8 s
+     - 1,970
 
-The two netlists differ only in how the fingers are written, so the difference in rate comes from the number of BSIM4 instances. Every extra transistor of the whole block will therefore slow the benches. The plan assumed about 50,000 points a second, four times faster than the merged core alone.
+The two netlists differ only in how the fingers are written, so the factor of seven in rate comes from the number of BSIM4 instances. Every extra transistor of the whole block will therefore slow the benches. The plan assumed about 50,000 points a second, four times faster than the merged core alone.
 
 Loading the models takes 0.4 s a run, because the decks include the model files of a corner directly, as sign-off's own decks do. Reading the same files through the combined library's ``.lib`` sections is many times slower, so the project's decks never use it.
 
