@@ -4,6 +4,7 @@
 .csparam rm={crystal_rm}
 .csparam c0={crystal_c0}
 .csparam cm={crystal_cm}
+.csparam supply={vdd}
 
 * The supply and EN ramp together from 0 V in the transient that checks the start-up;
 * every DC and AC analysis takes the DC values.
@@ -64,13 +65,24 @@ let cl = c1 * c2 / (c1 + c2)
 let gm_crit = rm * w^2 * c1 * c2 * (1 + c0 / cl)^2
 let zarm = 1 / (1 / z - j(w * c0))
 
-* Start-up: from every node at 0 V, the supply current 20 us after the ramp must reach half
-* of the DC value, else the block is taken as never started and its margin as zero. A DC
-* solution alone cannot show this, because ngspice's stepping finds the biased state even
-* when the start-up circuit is missing.
+* Start-up: from every node at 0 V, the supply current must reach half of its DC value 20 us
+* after VDD ramps up with EN tied to it, and again 20 us after EN rises on a steady supply;
+* else the block is taken as never started and its margin as zero. A DC solution alone cannot
+* show this, because ngspice's stepping finds the biased state even without a start-up circuit.
 tran 10n 20u uic
-meas tran idd_started avg i(vdd) from=18u to=20u
-let started = -idd_started * 1e6 / op1.idd_ua
+meas tran idd_after_ramp avg i(vdd) from=18u to=20u
+let started_ramp = -idd_after_ramp * 1e6 / op1.idd_ua
+* a control variable carries the ratio past the next transient, which opens a plot of its own
+set ramp_ratio = "$&started_ramp"
+alter @vdd[pwl] = [ 0 $&supply 20u $&supply ]
+alter @ven[pwl] = [ 0 0 1u 0 2u $&supply ]
+tran 10n 22u uic
+meas tran idd_after_enable avg i(vdd) from=20u to=22u
+let started = -idd_after_enable * 1e6 / op1.idd_ua
+let started_ramp = $ramp_ratio
+if started_ramp < started
+  let started = started_ramp
+end
 
 let rneg_ohm = -real(z)
 let gain_margin = rneg_ohm / rm

@@ -53,7 +53,7 @@ The witness arm kept 0.7576 of its swing between the first 2 us and the window f
 Tables and short benches
 ------------------------
 
-``make tables`` builds the gm/ID tables in seven ngspice runs, one for each process and temperature of the specification's corners, side by side. On 2026-12-19 it took 17.6 CPU seconds of ngspice and 2.3 s of Python, 4.4 s of wall time on this machine, within the 3 CPU minutes that the tables may take. The ``nr`` bench is a DC and AC run of about half a second, so its 43 sign-off runs take about 20 CPU seconds (``signoff sim signoff/pierce_xo.toml nr --schematic`` took 22 CPU seconds on 2026-12-19). The proof of ``tests/test_proof.py`` runs 30 such benches and spends most of its 30 s in the tool's own search for the bias points.
+``make tables`` builds the gm/ID tables in seven ngspice runs, one for each process and temperature of the specification's corners, side by side. On 2026-12-19 it took 17.6 CPU seconds of ngspice and 2.3 s of Python, 4.4 s of wall time on this machine, within the 3 CPU minutes that the tables may take. The ``nr`` bench is a DC and AC run with a 20 us start-up transient, about 1.3 CPU seconds on the schematic, so its 43 sign-off runs take about a minute (``signoff sim signoff/pierce_xo.toml nr --schematic`` took 57 CPU seconds and 12 s of wall time on 2026-12-19). The proof of ``tests/test_proof.py`` runs 30 such benches on the core alone and spends most of its 30 s in the tool's own search for the bias points.
 
 Budget
 ------
@@ -69,8 +69,8 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 
      - CPU minutes at the measured rate
    * - ``nr`` (DC and AC)
      - 43, and 26 for two faults
-     - no transient
-     - 1
+     - 20 us start-up transient
+     - 2
    * - ``osc`` (settling, 20 measured cycles, ISF injections at XIN and XOUT)
      - 43
      - 700,000 points at 0.2 ns
@@ -84,6 +84,6 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 
      - 1,500,000 points
      - 2
 
-With the 10 minutes for the rest, the total is about 87 CPU minutes, or 44 minutes on 2 cores, which leaves 16 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
+With the 10 minutes for the rest, the total is about 88 CPU minutes, or 44 minutes on 2 cores, which leaves 16 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
 
 Two consequences follow. The ``osc`` budget of 700,000 points holds 128 injections (32 phases, +q and -q, at XIN and XOUT) only if each is spaced by about 20 cycles, so the slow bias modes must be fitted out rather than waited for. The whole block will compute more slowly than the core alone, so its rate must be measured again once it is extracted. Until the benches exist and fit, the 2-core overrun stands as an item in ``signoff/pending``.

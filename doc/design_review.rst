@@ -41,12 +41,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A self-biased PTAT mirror needs about 1.96 V at slow_low_cold and cannot conduct at 1.62 V.
      - high
      - Emitters equalised by an nfet-input amplifier driving pfet sources, every stack checked at slow_low_cold.
-     - Not covered yet (``ptat_bias`` is not built).
+     - ``make headroom`` and ``doc/ptat.rst``: every stack of the block is in saturation at slow_low_cold. The ``gain_margin`` rows at the 1.62 V cold corners are met on the schematic; on the extracted block they wait for its layout.
    * - 7
      - No binding check starts from rest, so a block that never starts can pass ``nr`` and ``osc``.
      - high
      - ``.nodeset`` of the PTAT's zero-current state in ``nr``, ``osc`` raises EN from a solved EN-low point, ``startup`` gives no figure below 0.8 Vpp.
-     - Not covered yet (``nr``, ``osc`` and ``startup`` are not built).
+     - Partly. A DC solution with ``.nodeset`` alone turned out not to show this, because ngspice's gmin stepping found the biased state with the start-up device removed. The ``nr`` bench therefore also runs two transients from every node at 0 V (VDD ramping with EN tied to it, and EN rising on a steady supply) and reports a margin of zero when the bias does not come up. ``tests/test_startup.py`` removes the kick device from a copy and shows the margin at zero. ``osc`` and ``startup`` are not built.
    * - 8
      - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The shortened PTAT resistor may stop ``osc`` from settling, which voids a run instead of failing it, and a checker that accepts any closed loop passes with the p+ ring deleted.
      - medium
      - The resistor fault fails ``supply_current_rest`` at the DC point, and the checker requires a closed p+ tap ring around the core's nfets.
-     - Not covered yet (faults and the layout checker come with the first whole block).
+     - The resistor fault targets ``supply_current_rest``, which the ``nr`` bench measures at the DC point; on the schematic the shortened resistor gives 1.63 mA at fast_high_hot. The layout checker (``milcos check-layout``) accepts only a closed p+ tap ring outside any n-well, and ``tests/test_layout_checker.py`` shows an n+ ring in an n-well alone failing. The faults are planted once the whole block is laid out.
    * - 13
      - Flicker noise of the clock buffer's first inverter and its replica moves the switching threshold but hardly disturbs the crystal, so an ISF read from the motional current misses it. With 0.25 mS per inverter and a flicker level 1000 times the white one at 1 kHz, this alone gives about -124 dBc/Hz on a CLKOUT edge.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Start-up with EN tied high while VDD ramps has no gated figure. A regulator with a second stable state that holds the core off would pass every binding row.
      - high
      - The ``startup`` bench fails at any corner where either case (EN rising, VDD ramping) does not reach a steady 0.8 Vpp. The 2 ms time stays a stretch figure.
-     - Not covered yet (``startup`` and the regulator are not built).
+     - Partly. The ``nr`` bench gates the bias start-up for both cases at every corner and sample through the binding ``gain_margin`` rows. Reaching a steady 0.8 Vpp waits for the ``startup`` bench and the regulator.
    * - 16
      - The CI check of the ISF at 1 MHz cannot see the ISF's mean, because crystal-borne noise is about 66 dB below the additive noise there. A factor of 2 or a sign error in the mean would pass and give a false 1 kHz figure.
      - high

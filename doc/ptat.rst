@@ -12,7 +12,7 @@ The amplifier's diode-connected load sits on the resistor side, so a rise of ``e
 
 The cell has a zero-current state. A weak pfet pulls the start-up node ``su`` high while the nfet diode carries no current, and ``su`` then turns on a long nfet that pulls ``pgate`` down. Once the diode conducts, the detector pulls ``su`` low and the kick turns off. With EN low a pfet holds ``pgate`` at VDD, a second one holds ``ibias`` at VDD so that the core's mirror is off, an nfet shorts the diode and the kick is disconnected.
 
-The ``nr`` bench checks the start-up. From every node at 0 V it ramps VDD and EN together and requires the supply current 20 us later to reach half of its DC value, else the gain margin is reported as zero. ``tests/test_startup.py`` removes the kick device from a copy of the block and shows the margin falling to zero, while the intact block starts. In ``signoff sim signoff/pierce_xo.toml nr --schematic`` on 2026-12-19 the ratio ``started`` was 1.000 at all 13 corners and in all 30 mismatch samples.
+The ``nr`` bench checks the start-up twice, from every node at 0 V. VDD ramps up with EN tied to it, and then, in a second run, EN rises on a steady supply. Each time the supply current must reach half of its DC value 20 us later, else the gain margin is reported as zero. ``tests/test_startup.py`` removes the kick device from a copy of the block and shows the margin falling to zero, while the intact block starts. In ``signoff sim signoff/pierce_xo.toml nr --schematic`` on 2026-12-19 the ratio ``started`` was 1.000 at all 13 corners and in all 30 mismatch samples.
 
 Headroom at slow_low_cold
 -------------------------

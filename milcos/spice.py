@@ -88,7 +88,7 @@ def run(deck, folder, timeout=600):
     if result.returncode != 0:
         raise SpiceError(f"ngspice failed in {folder}")
     for line in output.splitlines():
-        if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line:
+        if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line or "is not available" in line:
             raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
     return output
 

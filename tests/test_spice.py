@@ -53,3 +53,8 @@ def test_model_lines_need_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpiceError, match="PDK_ROOT"):
         spice.model_lines("tt", 27)
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(SpiceError, match="not available"):
+        run(DECK.replace("print half", "let third = no_such_vector / 3\nprint half"), tmp_path)

@@ -66,6 +66,24 @@ class Script:
         self.box(x, y, x, y)
         self.add(f"getcell {name} child 0 0")
 
+    def draw(self, name, generator, parameters):
+        """Draws a kit device with Magic's own sky130 procedure into the child cell name, placing nothing."""
+        pairs = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.add(f"load {name}")
+        self.add("box 0 0 0 0")
+        self.add(f"sky130::{generator}_draw [dict merge [sky130::{generator}_defaults] {{{pairs}}}]")
+        self.add(f"load {self.cell}")
+
+    def place(self, name, x, y, orientation=None):
+        """Places an existing cell with its origin at (x, y), turned first by a Magic orientation such as 90."""
+        self.box(x, y, x, y)
+        turn = f" {orientation}" if orientation else ""
+        self.add(f"getcell {name}{turn} child 0 0")
+
+    def keep(self, cell):
+        """Leaves a kit library cell out of writeall. Run as root, Magic would otherwise rewrite the kit's own .mag."""
+        self.add(f"cellname writeable {cell} false")
+
     def text(self, directory):
         directory = Path(directory)
         return "\n".join(
