@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build signoff test timing core-op proof review-flicker headroom pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op proof review-flicker headroom pending clean
 
 all: signoff
 
@@ -28,7 +28,6 @@ tables: setup
 
 build: netlists layouts tables
 
-.PHONY: check-layout
 # centroids, end dummies and the p+ ring of every cell in signoff/layout_checks.toml
 check-layout: layouts
 	$(MILCOS) check-layout
@@ -38,10 +37,12 @@ pending:
 	@cat signoff/pending
 
 signoff: build pending
+	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
 test: build pending
 	$(VENV)/bin/pytest -q
+	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
 # tool against ngspice on two crystals, for doc/negres.rst

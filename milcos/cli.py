@@ -19,10 +19,15 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from milcos.layout import load_caps, pierce_core
+    from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias
 
     design = load_design(arguments.design)
-    generators = {"pierce_core": pierce_core.generate, "load_caps": load_caps.generate}
+    generators = {
+        "pierce_core": pierce_core.generate,
+        "load_caps": load_caps.generate,
+        "ptat_bias": ptat_bias.generate,
+        "pierce_xo": pierce_xo.generate,
+    }
     for cell in arguments.cells or generators:
         if cell not in generators:
             raise DesignError(f"no layout generator for {cell}")
@@ -33,7 +38,7 @@ def extract(arguments):
     from milcos.layout.extract import MERGED_DIR, UNMERGED_DIR, extract as extract_cell
 
     folder = UNMERGED_DIR if arguments.unmerged else MERGED_DIR
-    for cell in arguments.cells or ("pierce_core", "load_caps"):
+    for cell in arguments.cells or ("pierce_core", "load_caps", "ptat_bias", "pierce_xo"):
         print(f"wrote {extract_cell(cell, out_dir=folder, merge=not arguments.unmerged)}")
 
 

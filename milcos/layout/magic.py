@@ -34,6 +34,7 @@ class Script:
 
     def __init__(self, cell):
         self.cell = cell
+        self.drawn = [cell]
         self.lines = [
             "drc off",
             "snap internal",
@@ -58,17 +59,14 @@ class Script:
 
     def device(self, name, generator, parameters, x, y):
         """Draws a kit device with Magic's own sky130 procedure into a child cell, placed centred at (x, y)."""
-        pairs = " ".join(f"{key} {value}" for key, value in parameters.items())
-        self.add(f"load {name}")
-        self.add("box 0 0 0 0")
-        self.add(f"sky130::{generator}_draw [dict merge [sky130::{generator}_defaults] {{{pairs}}}]")
-        self.add(f"load {self.cell}")
-        self.box(x, y, x, y)
-        self.add(f"getcell {name} child 0 0")
+        self.draw(name, generator, parameters)
+        self.place(name, x, y)
 
     def draw(self, name, generator, parameters):
         """Draws a kit device with Magic's own sky130 procedure into the child cell name, placing nothing."""
         pairs = " ".join(f"{key} {value}" for key, value in parameters.items())
+        if name not in self.drawn:
+            self.drawn.append(name)
         self.add(f"load {name}")
         self.add("box 0 0 0 0")
         self.add(f"sky130::{generator}_draw [dict merge [sky130::{generator}_defaults] {{{pairs}}}]")
@@ -80,17 +78,17 @@ class Script:
         turn = f" {orientation}" if orientation else ""
         self.add(f"getcell {name}{turn} child 0 0")
 
-    def keep(self, cell):
-        """Leaves a kit library cell out of writeall. Run as root, Magic would otherwise rewrite the kit's own .mag."""
-        self.add(f"cellname writeable {cell} false")
-
     def text(self, directory):
+        # Only the cells drawn here are saved. Magic's writeall would also write back the kit's own
+        # fixed cells (the pnp's), which a root session is allowed to overwrite.
         directory = Path(directory)
+        saves = [line for name in self.drawn for line in (f"load {name}", f"save {name}")]
         return "\n".join(
             self.lines
+            + saves
             + [
+                f"load {self.cell}",
                 "select top cell",
-                "writeall force",
                 f"gds write {directory / self.cell}.gds",
                 "quit -noprompt",
                 "",

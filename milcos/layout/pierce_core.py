@@ -69,6 +69,13 @@ def centroid_order(source_units, reference_units):
     return order
 
 
+def split_buses(centre, half, inset):
+    """Upper and lower metal2 bus spans over a row's strips; narrow fingers shrink the gap and insets."""
+    gap = min(0.5, 0.3 * half)
+    inset = min(inset, 0.3 * half)
+    return (centre + gap, centre + half - inset), (centre - half + inset, centre - gap)
+
+
 def via1(script, x, y0, y1):
     """A via1 column on a vertical metal1 strip, cuts from y0 to y1."""
     script.paint("metal1", x - VIA_SIZE / 2, y0 - 0.05, x + VIA_SIZE / 2, y1 + 0.05)
@@ -86,6 +93,11 @@ def ring(script, layers, x0, y0, x1, y1, width=RING_WIDTH):
         ]
         for side in sides:
             script.paint(layer, *side)
+
+
+def guard_ring(script, x0, y0, x1, y1):
+    """The core's p+ tap ring up to its local interconnect; its metal1 is drawn apart."""
+    ring(script, [("psubdiff", 0.0), ("psubdiffcont", 0.2), ("locali", 0.1), ("viali", 0.2)], x0, y0, x1, y1)
 
 
 def tap_ring(script, kind, x0, y0, x1, y1):
@@ -126,8 +138,7 @@ def generate(design, directory=LAYOUT_DIR):
     )
     top = nrow.y + nrow.half_height
     bottom = nrow.y - nrow.half_height
-    drain_bus = (nrow.y + 0.5, top - 1.0)
-    source_bus = (bottom + 1.0, nrow.y - 0.5)
+    drain_bus, source_bus = split_buses(nrow.y, nrow.half_height, 1.0)
     for strip in range(nrow.fingers + 1):
         x = nrow.strip_x(strip)
         inside = 1 <= strip <= nrow.fingers - 1
@@ -175,7 +186,8 @@ def generate(design, directory=LAYOUT_DIR):
     ring_right = bar_x(segments - 1) + 2.0
     ring_bottom = min(bottom - 2.0, pad_bottom[0] - 2.0)
     ring_top = max(top + 2.0, pad_top[1] + 2.0)
-    tap_ring(script, "p", ring_left, ring_bottom, ring_right, ring_top)
+    guard_ring(script, ring_left, ring_bottom, ring_right, ring_top)
+    ring(script, [("metal1", 0.1)], ring_left, ring_bottom, ring_right, ring_top)
     script.paint("metal2", ring_left, source_bus[0], ring_right - 1.5, source_bus[1])
     via1(script, ring_left + RING_WIDTH / 2, *source_bus)
     script.paint("metal2", nrow.left, drain_bus[0], ring_right + 3.0, drain_bus[1])
@@ -197,8 +209,7 @@ def generate(design, directory=LAYOUT_DIR):
     )
     ptop = prow.y + prow.half_height
     pbottom = prow.y - prow.half_height
-    supply_bus = (prow.y + 0.5, ptop - 0.8)
-    output_bus = (pbottom + 0.8, prow.y - 0.5)
+    supply_bus, output_bus = split_buses(prow.y, prow.half_height, 0.8)
     for unit, kind in enumerate(order):
         first = 1 + unit * unit_fingers
         for offset in range(unit_fingers + 1):

@@ -1,0 +1,90 @@
+import re
+from dataclasses import replace
+
+import pytest
+
+from milcos.design import DesignError, load_design
+from milcos.layout import checker, ptat_bias, route
+from milcos.layout.extract import extract
+
+PNP_USE = re.compile(rf"^use {ptat_bias.PNP_CELL} .*\ntimestamp \d+\ntransform 1 0 (-?\d+) 0 1 (-?\d+)$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def bias_layout(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("layout")
+    gds = ptat_bias.generate(load_design(), directory)
+    return gds, (directory / "mag" / "ptat_bias.mag").read_text()
+
+
+def labels(mag):
+    """(name, port number or None) of every label, in the order Magic wrote them."""
+    found = re.findall(r"^rlabel \S+ (?:-?\d+ ){5}(\S+)\n(?:port (\d+))?", mag, re.MULTILINE)
+    return [(name, int(port) if port else None) for name, port in found]
+
+
+def test_generate_writes_gds(bias_layout):
+    gds, _ = bias_layout
+    assert gds.name == "ptat_bias.gds" and gds.stat().st_size > 0
+
+
+def test_pnps_form_a_three_by_three_array(bias_layout):
+    _, mag = bias_layout
+    unit = 0.005 if "magscale 1 2" in mag else 0.01
+    places = [(int(x) * unit, int(y) * unit) for x, y in PNP_USE.findall(mag)]
+    assert len(places) == 9
+    xs = sorted({round(x, 3) for x, _ in places})
+    ys = sorted({round(y, 3) for _, y in places})
+    assert len(xs) == 3 and len(ys) == 3
+    assert [b - a for a, b in zip(xs, xs[1:])] == pytest.approx([ptat_bias.PNP_PITCH] * 2)
+    assert [b - a for a, b in zip(ys, ys[1:])] == pytest.approx([ptat_bias.PNP_PITCH] * 2)
+
+
+def test_single_pnp_sits_in_the_centre_of_the_eight(bias_layout, tmp_path):
+    gds, _ = bias_layout
+    layout, top = checker.read_layout(gds, ptat_bias.CELL)
+    records = checker.parse_ext(checker.run_magic(gds, ptat_bias.CELL, tmp_path), {ptat_bias.PNP})
+    devices = checker.locate(records, checker.device_regions(layout, top), layout.dbu)
+
+    emitters = {}
+    for device in devices:
+        emitter = dict(zip(checker.ROLES["pnp"], device.terminals))["emitter"]
+        emitters.setdefault(emitter, []).append(device.centre)
+    assert sorted((net, len(centres)) for net, centres in emitters.items()) == [("e1", 1), ("e8", 8)]
+    [single] = emitters["e1"]
+    eight = emitters["e8"]
+    assert sum(point.x for point in eight) / 8 == pytest.approx(single.x, abs=1e-3)
+    assert sum(point.y for point in eight) / 8 == pytest.approx(single.y, abs=1e-3)
+    assert min(single.distance(point) for point in eight) == pytest.approx(ptat_bias.PNP_PITCH, abs=1e-3)
+
+
+def test_ports_in_order_and_probed_nets_labelled(bias_layout):
+    _, mag = bias_layout
+    found = labels(mag)
+    assert [(name, port) for name, port in found if port] == [
+        (name, index) for index, name in enumerate(ptat_bias.PORTS, start=1)
+    ]
+    assert {"pgate", "e1", "ea", "nd"} <= {name for name, port in found if port is None}
+
+
+def test_extraction_keeps_the_ports_and_merges_the_sink(bias_layout, tmp_path):
+    gds, _ = bias_layout
+    netlist = extract(ptat_bias.CELL, gds.parent, tmp_path).read_text()
+    design = load_design()
+    assert ".subckt ptat_bias VDD VSS EN IBIAS" in netlist
+    sink = re.search(r"^X\S* (?:IBIAS nd VSS|VSS nd IBIAS) VSS sky130_fd_pr__nfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    assert int(sink.group(1)) == design["ptat.sink_units"]
+    assert len(re.findall(r"sky130_fd_pr__res_high_po_1p41", netlist)) == design["ptat.resistor_segments"]
+
+
+def test_strip_tracks_keep_their_pitch():
+    plan = ptat_bias.Plan(load_design())
+    for channel in (plan.nstrips, plan.ngates, plan.pstrips, plan.pgates):
+        ys = sorted(channel.y.values())
+        assert all(b - a >= route.TRACK_PITCH - 1e-9 for a, b in zip(ys, ys[1:]))
+
+
+def test_a_pnp_ratio_the_array_cannot_hold_is_refused():
+    design = load_design()
+    with pytest.raises(DesignError, match="3 x 3"):
+        ptat_bias.Plan(replace(design, values={**design.values, "ptat.pnp_ratio": 6}))

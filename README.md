@@ -1,6 +1,6 @@
 # Milcos
 
-Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. The crystal sits off chip between XIN and XOUT.
+Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. A PTAT bias built on pnp_05v5 devices sets the core current, and EN turns it on. The crystal sits off chip between XIN and XOUT. The amplitude regulator and the clock buffer are not built yet (see `signoff/pending`).
 
 Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/crystal.toml`. Python generators read them and write the schematic netlists (hdl21 with sky130-hdl21) and the layouts (Magic Tcl, run in batch Magic with the PDK's magicrc) into `build/`.
 
@@ -8,10 +8,10 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 
 | Command | What it does |
 |---|---|
-| `make` | sets up the virtual environment, builds every netlist and layout from the design point for the built-in design crystal, prints the open items and runs sign-off |
-| `make test` | the same build, then the tests and sign-off; CI runs this through `.ci/run` |
+| `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
+| `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13.
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make headroom` prints the block's stacks at slow_low_cold (`doc/ptat.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13.
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -21,6 +21,7 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners |
 | `milcos predict [--crystal FILE] [--corner NAME]` | gm_crit, the core's gm from the tables and the negative-resistance curve, as a table and a plot |
 | `milcos proof` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, for the design crystal and a second one |
+| `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets |
 
 ## Sign-off
 
