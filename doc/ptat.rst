@@ -53,3 +53,5 @@ Currents over the corners
 -------------------------
 
 ``signoff sim signoff/pierce_xo.toml nr --schematic`` on 2026-12-19 gave a rest current of 261 uA at slow_low_cold, 341 uA at the typical corner and 480 uA at fast_high_hot, with gain margins from 6.57 (slow_low_hot) to 9.99. The current spreads 1.84 times from fast_high_hot to slow_low_cold, a little less than the 1.94 of the hand analysis. In 30 mismatch samples at the typical corner the current lay between 285 and 389 uA and the margin between 7.44 and 9.03. The amplifier's offset appears directly across the 46 mV of the resistor, so a few millivolts of offset move the current by several percent.
+
+After extraction, sign-off on 2026-12-19 met the rest-current rows with 227 to 455 uA over the corners (fast_high_hot the highest) and 219 to 373 uA in 30 samples, and the gain-margin rows with 5.63 to 8.90 over the corners (slow_low_cold the lowest) and 5.68 to 8.24 in the samples. The layout adds about 0.75 pF of wiring to each pin (sign-off's pex figure for load_caps is 1488 fF for both), which raises gm_crit, and the margin is correspondingly lower than on the schematic.
