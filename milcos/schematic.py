@@ -14,6 +14,16 @@ def mos_params(width, length, fingers):
     return sky130.Sky130MosParams(w=width, l=length, nf=fingers, m=1)
 
 
+def series_chain(module, segment, count, first, last, name):
+    """count resistor segments in series from first to last, their bodies on VSS."""
+    nodes = [first]
+    for index in range(1, count):
+        nodes.append(module.add(h.Signal(name=f"{name}_{index}")))
+    nodes.append(last)
+    for index in range(count):
+        module.add(segment(p=nodes[index], n=nodes[index + 1], b=module.VSS), name=f"{name}{index}")
+
+
 def pierce_core(design):
     core_width = design["core.finger_width"] * design["core.fingers"]
     unit_width = design["source.unit_width"]
@@ -39,13 +49,8 @@ def pierce_core(design):
         )(d=IBIAS, g=IBIAS, s=VDD, b=VDD)
 
     # feedback resistor chain from XIN to XOUT
-    nodes = [pierce_core.XIN]
-    for index in range(1, segments):
-        nodes.append(pierce_core.add(h.Signal(name=f"feedback_{index}")))
-    nodes.append(pierce_core.XOUT)
     segment = sky130.primitives.PP_PREC_0p35(sky130.Sky130PrecResParams(l=design["feedback.segment_length"]))
-    for index in range(segments):
-        pierce_core.add(segment(p=nodes[index], n=nodes[index + 1], b=pierce_core.VSS), name=f"feedback{index}")
+    series_chain(pierce_core, segment, segments, pierce_core.XIN, pierce_core.XOUT, "feedback")
     return pierce_core
 
 
@@ -121,13 +126,8 @@ def ptat_bias(design):
         invert_n = nfet(*switch)(d=enb, g=EN, s=VSS, b=VSS)
 
     # PTAT resistor from the amplifier's input down to the eight emitters
-    nodes = [ptat_bias.ea]
-    for index in range(1, segments):
-        nodes.append(ptat_bias.add(h.Signal(name=f"resistor_{index}")))
-    nodes.append(ptat_bias.e8)
     segment = sky130.primitives.PP_PREC_1p41(sky130.Sky130PrecResParams(l=design["ptat.resistor_segment_length"]))
-    for index in range(segments):
-        ptat_bias.add(segment(p=nodes[index], n=nodes[index + 1], b=ptat_bias.VSS), name=f"resistor{index}")
+    series_chain(ptat_bias, segment, segments, ptat_bias.ea, ptat_bias.e8, "resistor")
     return ptat_bias
 
 

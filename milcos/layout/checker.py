@@ -2,8 +2,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
@@ -12,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from milcos.design import ROOT
-from milcos.layout.magic import LAYOUT_DIR, LayoutError, magicrc
+from milcos.layout.extract import run_flat
+from milcos.layout.magic import LAYOUT_DIR, LayoutError
 
 RULES = ROOT / "signoff" / "layout_checks.toml"
 WORK_DIR = ROOT / "build" / "layout_check"
@@ -39,22 +38,11 @@ ROW_TOLERANCE = 0.005
 
 # The (si) style keeps the .ext's scale line in centimicrons, as ext(5) documents; the kit's
 # default style scales it by 1e6 to suit the kit's SPICE models.
-SCRIPT = """\
-crashbackups stop
-drc off
-gds read {gds}
-cellname rename {cell} {cell}_drawn
-load {cell}_drawn
-select top cell
-expand
-flatten {cell}
-load {cell}
-select top cell
+EXTRACT = """\
 extract style ngspice(si)
 extract no all
 extract do local
 extract all
-quit -noprompt
 """
 
 
@@ -228,28 +216,11 @@ def device_regions(layout, top):
 # Magic extraction
 
 def run_magic(gds, cell, work, timeout=300):
-    if shutil.which("magic") is None:
-        raise CheckError("magic is not on PATH")
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    ext = work / f"{cell}.ext"
-    ext.unlink(missing_ok=True)
-    tcl = work / "extract.tcl"
-    tcl.write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell))
-    log = work / "extract.log"
     try:
-        with log.open("w") as handle:
-            result = subprocess.run(
-                ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
-                cwd=work, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout,
-            )
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"magic took over {timeout} s to extract {cell}, see {log}") from None
-    if result.returncode != 0 or not ext.is_file():
-        raise CheckError(f"magic did not extract {cell}, see {log}")
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("Error")]
-    if errors:
-        raise CheckError(f"magic reported '{errors[0]}' on {cell}, see {log}")
+        ext = run_flat(gds, cell, work, EXTRACT, work / f"{cell}.ext", timeout)
+    except LayoutError as error:
+        raise CheckError(str(error)) from None
     return ext.read_text()
 
 

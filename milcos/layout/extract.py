@@ -10,7 +10,7 @@ from milcos.layout.magic import LAYOUT_DIR, LayoutError, magicrc
 MERGED_DIR = ROOT / "build" / "extracted_merged"
 UNMERGED_DIR = ROOT / "build" / "extracted_unmerged"
 
-SCRIPT = """\
+FLATTEN = """\
 crashbackups stop
 drc off
 gds read {gds}
@@ -21,6 +21,9 @@ expand
 flatten {cell}
 load {cell}
 select top cell
+"""
+
+EXTRACT = """\
 extract do local
 extract no resistance
 extract do aliases
@@ -31,29 +34,41 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 {merge}
 ext2spice -o {out}
-quit -noprompt
 """
 
 
-def extract(cell, layout_dir=LAYOUT_DIR, out_dir=MERGED_DIR, timeout=600, merge=True):
+def run_flat(gds, cell, work, commands, product, timeout=600):
+    """Reads a cell's GDS into batch Magic, flattens it, runs commands and returns the product file."""
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
-    gds = Path(layout_dir).resolve() / f"{cell}.gds"
+    gds = Path(gds).resolve()
     if not gds.is_file():
         raise LayoutError(f"no layout at {gds}")
-    work = Path(out_dir).resolve() / cell
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    out = Path(out_dir).resolve() / f"{cell}.spice"
-    out.unlink(missing_ok=True)
+    product = Path(product)
+    product.unlink(missing_ok=True)
     tcl = work / "extract.tcl"
-    merging = "ext2spice merge conservative" if merge else "ext2spice merge none"
-    tcl.write_text(SCRIPT.format(gds=gds, cell=cell, out=out, merge=merging))
+    tcl.write_text(FLATTEN.format(gds=gds, cell=cell) + commands + "quit -noprompt\n")
     log = work / "extract.log"
-    with log.open("w") as handle:
-        result = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
-            cwd=work, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout,
-        )
-    if result.returncode != 0 or not out.is_file():
+    try:
+        with log.open("w") as handle:
+            result = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+                cwd=work, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout,
+            )
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic took over {timeout} s on {cell}, see {log}") from None
+    if result.returncode != 0 or not product.is_file():
         raise LayoutError(f"magic did not extract {cell}, see {log}")
-    return out
+    errors = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("Error")]
+    if errors:
+        raise LayoutError(f"magic reported '{errors[0]}' on {cell}, see {log}")
+    return product
+
+
+def extract(cell, layout_dir=LAYOUT_DIR, out_dir=MERGED_DIR, timeout=600, merge=True):
+    out = Path(out_dir).resolve() / f"{cell}.spice"
+    merging = "ext2spice merge conservative" if merge else "ext2spice merge none"
+    commands = EXTRACT.format(out=out, merge=merging)
+    return run_flat(Path(layout_dir) / f"{cell}.gds", cell, Path(out_dir) / cell, commands, out, timeout)
