@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import time
-import tomllib
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,10 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from milcos import spice
-from milcos.design import ROOT
+from milcos.corners import LIMITS, load_corners
+from milcos.design import ROOT, DesignError
 
 TABLES = ROOT / "build" / "tables"
-LIMITS = ROOT / "signoff" / "pierce_xo.limits.toml"
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = (0.15, 0.5, 1.0, 2.0)
@@ -49,18 +48,12 @@ class TableError(ValueError):
 def table_corners(limits=LIMITS):
     """Distinct (process, temp) pairs of the limits file's corners, in order of first use."""
     try:
-        with open(limits, "rb") as handle:
-            entries = tomllib.load(handle).get("corner")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits}: cannot read the corners ({error})") from None
-    if not isinstance(entries, list) or not entries:
-        raise TableError(f"{limits}: no [[corner]] entries")
+        corners = load_corners(limits)
+    except DesignError as error:
+        raise TableError(str(error)) from None
     pairs = []
-    for entry in entries:
-        process, temp = entry.get("process"), entry.get("temp")
-        if not isinstance(process, str) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
-            raise TableError(f"{limits}: corner {entry.get('name', '?')} lacks a process or a temperature")
-        pair = (process, temp)
+    for corner in corners:
+        pair = (corner.process, corner.temp)
         if pair not in pairs:
             pairs.append(pair)
     return pairs

@@ -1,15 +1,12 @@
 """Time-point rate of a crystal transient on the extracted core, for the bench budgets."""
 
-import os
 import re
 import resource
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
 from milcos.design import ROOT
-from milcos.spice import SpiceError, model_lines
+from milcos.spice import SpiceError, model_lines, run
 
 DECK = ROOT / "benches" / "timing_core.sp"
 EXTRACTED = ROOT / "build" / "extracted_merged"
@@ -42,34 +39,23 @@ def parse(text):
 
 
 def run_step(label, step, extracted=EXTRACTED, timeout=3600):
-    if shutil.which("ngspice") is None:
-        raise TimingError("ngspice is not on PATH")
     extracted = Path(extracted).resolve()
     for cell in ("pierce_core", "load_caps"):
         if not (extracted / f"{cell}.spice").is_file():
             raise TimingError(f"no extracted netlist of {cell} in {extracted}")
     folder = RUN_DIR / f"{extracted.name}_{label}"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "timing.sp"
-    try:
-        models = "\n".join(model_lines("tt", 27))
-    except SpiceError as error:
-        raise TimingError(str(error)) from None
-    deck.write_text(DECK.read_text().format(models=models, extracted=extracted, step=step))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout, env=environment, stdin=subprocess.DEVNULL)
+    try:
+        models = "\n".join(model_lines("tt", 27))
+        output = run(DECK.read_text().format(models=models, extracted=extracted, step=step), folder, timeout)
+    except SpiceError as error:
+        raise TimingError(f"step {step}: {error}") from None
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise TimingError(f"ngspice failed at step {step}, see {folder / 'ngspice.out'}")
 
-    figures = parse(result.stdout)
+    figures = parse(output)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures.update(step=step, wall_s=wall, cpu_s=cpu, points_per_s=figures["points"] / cpu)
     return figures

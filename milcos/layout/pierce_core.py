@@ -5,11 +5,10 @@ from dataclasses import dataclass
 
 from milcos.design import DesignError
 from milcos.layout.magic import LAYOUT_DIR, Script, run
+from milcos.layout.route import CONTACTED_PITCH, STRIP_HALF
 
 # Magic's sky130 procedures draw fingers at a pitch of L + 0.29 um, metal1 source and drain
 # strips 0.23 um wide, and gate pads from 0.16 um past the diffusion edge.
-CONTACTED_PITCH = 0.29
-STRIP_HALF = 0.115
 PAD_START = 0.16
 PAD_END = 0.44
 RESISTOR_PITCH = 0.83
