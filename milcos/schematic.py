@@ -14,6 +14,10 @@ def mos_params(width, length, fingers):
     return sky130.Sky130MosParams(w=width, l=length, nf=fingers, m=1)
 
 
+def unit_params(width, length, units):
+    return sky130.Sky130MosParams(w=width, l=length, nf=1, m=units, mult=units)
+
+
 def series_chain(module, segment, count, first, last, name):
     """count resistor segments in series from first to last, their bodies on VSS."""
     nodes = [first]
@@ -72,13 +76,18 @@ def load_caps(design):
 
 
 def ptat_bias(design):
-    def nfet(width, length):
-        return sky130.primitives.NMOS_1p8V_STD(mos_params(width, length, 1))
+    # Matched devices are written as the layout's units, m of them with mult = m, so that the
+    # kit draws their mismatch for the whole area as it does for the drawn units.
+    def nfet(width, length, units=1):
+        return sky130.primitives.NMOS_1p8V_STD(unit_params(width, length, units))
 
-    def pfet(width, length):
-        return sky130.primitives.PMOS_1p8V_STD(mos_params(width, length, 1))
+    def pfet(width, length, units=1):
+        return sky130.primitives.PMOS_1p8V_STD(unit_params(width, length, units))
 
-    source = pfet(design["ptat.source_width"], design["ptat.source_length"])
+    source = pfet(design["ptat.source_width"] / 2, design["ptat.source_length"], 2)
+    inputs = nfet(design["ptat.input_width"] / 2, design["ptat.input_length"], 2)
+    loads = pfet(design["ptat.load_width"] / 2, design["ptat.load_length"], 2)
+    diode_width = design["ptat.diode_width"]
     diode_length = design["ptat.diode_length"]
     switch = (design["ptat.switch_width"], design["ptat.switch_length"])
     segments = design["ptat.resistor_segments"]
@@ -99,20 +108,21 @@ def ptat_bias(design):
         source_diode = source(d=nd, g=pgate, s=VDD, b=VDD)
 
         # nfet diode, amplifier tail and the sink to the core's mirror
-        diode = nfet(design["ptat.diode_width"], diode_length)(d=nd, g=nd, s=VSS, b=VSS)
+        diode = nfet(diode_width, diode_length)(d=nd, g=nd, s=VSS, b=VSS)
         tail_source = nfet(design["ptat.tail_width"], diode_length)(d=tail, g=nd, s=VSS, b=VSS)
-        sink = nfet(design["ptat.diode_width"] * design["ptat.sink_units"], diode_length)(d=IBIAS, g=nd, s=VSS, b=VSS)
+        sink = nfet(diode_width, diode_length, design["ptat.sink_units"])(d=IBIAS, g=nd, s=VSS, b=VSS)
 
         # amplifier: the resistor side drives the diode-connected load, the single emitter the output
-        input_resistor = nfet(design["ptat.input_width"], design["ptat.input_length"])(d=load, g=ea, s=tail, b=VSS)
-        input_single = nfet(design["ptat.input_width"], design["ptat.input_length"])(d=pgate, g=e1, s=tail, b=VSS)
-        load_diode = pfet(design["ptat.load_width"], design["ptat.load_length"])(d=load, g=load, s=VDD, b=VDD)
-        load_output = pfet(design["ptat.load_width"], design["ptat.load_length"])(d=pgate, g=load, s=VDD, b=VDD)
+        input_resistor = inputs(d=load, g=ea, s=tail, b=VSS)
+        input_single = inputs(d=pgate, g=e1, s=tail, b=VSS)
+        load_diode = loads(d=load, g=load, s=VDD, b=VDD)
+        load_output = loads(d=pgate, g=load, s=VDD, b=VDD)
         compensation = sky130.primitives.MIM_M3(
             sky130.Sky130MimParams(w=design["ptat.compensation_width"], l=design["ptat.compensation_length"])
         )(p=VDD, n=pgate)
 
-        # start-up: with no current in the diode the pull-up wins and the kick pulls the pfet gates down
+        # start-up: with no current in the diode the pull-up wins and the kick pulls the pfet gates
+        # down; once the diode conducts, the detector sinks several times what the pull-up gives
         pullup = pfet(design["ptat.pullup_width"], design["ptat.pullup_length"])(d=su, g=VSS, s=VDD, b=VDD)
         detector = nfet(design["ptat.detector_width"], design["ptat.detector_length"])(d=su, g=nd, s=VSS, b=VSS)
         kick_device = nfet(design["ptat.kick_width"], design["ptat.kick_length"])(d=pgate, g=su, s=kick, b=VSS)

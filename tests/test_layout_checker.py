@@ -80,6 +80,56 @@ def test_row_missing_a_dummy_fails(side):
     assert f"{side} end" in finding.text and ("right end" if side == "left" else "left end") not in finding.text
 
 
+def spaced_row(left_gap, right_gap, left_net="VSS", right_net="VSS"):
+    """The core pair with one device beyond each end, its outline the given gap away (0.5 um gates)."""
+    return [
+        fet(-0.5 - 0.5 - left_gap, [left_net] * 3),
+        fet(-0.5, ["XIN", "VSS", "XOUT"]),
+        fet(0.5, ["XIN", "XOUT", "VSS"]),
+        fet(0.5 + 0.5 + right_gap, [right_net] * 3),
+    ]
+
+
+@pytest.mark.parametrize("gap, passed", [(1.49, True), (1.51, False)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_reach_limit(side, gap, passed):
+    row = spaced_row(gap, 0.5) if side == "left" else spaced_row(0.5, gap)
+    [finding] = checker.judge(row, [], rules(CORE))
+    assert finding.passed is passed
+    if not passed:
+        assert f"{side} end has its nearest device {gap:.3f} um away" in finding.text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearest_device_beyond_an_end_is_judged_in_either_order(reverse):
+    # beyond the right end: a signal device 0.5 um away and a dummy 1.0 um away
+    near_signal = [*spaced_row(0.5, 0.5, right_net="XOUT"), fet(3.0, ["VSS"] * 3)]
+    # and the other way round: the dummy near, the signal device far
+    near_dummy = [*spaced_row(0.5, 0.5), fet(3.0, ["EN", "VSS", "OUT"])]
+    for devices, passed in ((near_signal, False), (near_dummy, True)):
+        ordered = devices[::-1] if reverse else devices
+        [finding] = checker.judge(ordered, [], rules(CORE))
+        assert finding.passed is passed
+        if not passed:
+            assert "right end at (1.500, 0.000)" in finding.text and "left end" not in finding.text
+
+
+def test_row_without_a_device_beyond_its_end_fails():
+    [finding] = checker.judge(core_row()[:-1], [], rules(CORE))
+    assert not finding.passed and finding.figure == 1
+    assert "no device beyond the right end" in finding.text
+
+
+@pytest.mark.parametrize("value", [None, 0, -1.0, "1.5", float("inf")])
+def test_rules_need_a_positive_dummy_reach(tmp_path, value):
+    text = checker.RULES.read_text()
+    line = "" if value is None else f"dummy_reach_um = {value!r}".replace("'", '"').replace("inf", "inf")
+    path = tmp_path / "rules.toml"
+    path.write_text(text.replace("dummy_reach_um = 1.5", line))
+    with pytest.raises(checker.CheckError, match="dummy_reach_um must be a positive number"):
+        checker.load_rules(path)
+
+
 # guard ring
 
 def ring_layout(path, kind="p", gap=False, outer=5.0):

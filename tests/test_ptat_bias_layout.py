@@ -79,7 +79,7 @@ def test_extraction_keeps_the_ports_and_merges_the_sink(bias_layout, tmp_path):
 
 def test_strip_tracks_keep_their_pitch():
     plan = ptat_bias.Plan(load_design())
-    for channel in (plan.nstrips, plan.ngates, plan.pstrips, plan.pgates):
+    for channel in plan.nstrips + plan.ngates + plan.pstrips + plan.pgates:
         ys = sorted(channel.y.values())
         assert all(b - a >= route.TRACK_PITCH - 1e-9 for a, b in zip(ys, ys[1:]))
 

@@ -86,6 +86,7 @@ class Group:
 class CellRules:
     cell: str
     tolerance: float
+    reach: float = 1.5
     groups: dict[str, Group] = field(default_factory=dict)
     rings: dict[str, str] = field(default_factory=dict)
 
@@ -109,23 +110,27 @@ def load_rules(path=RULES):
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path.name} is not valid TOML: {error}") from None
 
-    unknown = set(data) - {"centroid_tolerance_um", "cell"}
+    unknown = set(data) - {"centroid_tolerance_um", "dummy_reach_um", "cell"}
     if unknown:
         raise CheckError(f"{path.name}: unknown keys {sorted(unknown)}")
-    tolerance = data.get("centroid_tolerance_um")
-    if not isinstance(tolerance, (int, float)) or isinstance(tolerance, bool) or tolerance <= 0:
-        raise CheckError(f"{path.name}: centroid_tolerance_um must be a positive number in um")
+    limits = {}
+    for key in ("centroid_tolerance_um", "dummy_reach_um"):
+        value = data.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+            raise CheckError(f"{path.name}: {key} must be a positive number in um")
+        limits[key] = float(value)
     cells = data.get("cell")
     if not isinstance(cells, dict) or not cells:
         raise CheckError(f"{path.name}: no [cell.NAME] sections")
-    return {name: cell_rules(name, section, float(tolerance)) for name, section in cells.items()}
+    return {name: cell_rules(name, section, limits["centroid_tolerance_um"], limits["dummy_reach_um"])
+            for name, section in cells.items()}
 
 
-def cell_rules(cell, section, tolerance):
+def cell_rules(cell, section, tolerance, reach=1.5):
     where = f"cell.{cell}"
     if not isinstance(section, dict) or set(section) - {"group", "ring"}:
         raise CheckError(f"{where}: only group and ring tables belong here")
-    rules = CellRules(cell, tolerance)
+    rules = CellRules(cell, tolerance, reach)
 
     for name, entry in section.get("group", {}).items():
         place = f"{where}.group.{name}"
@@ -396,17 +401,32 @@ def describe(device):
     return f"at ({centre.x:.3f}, {centre.y:.3f}) with terminals {', '.join(device.terminals)}"
 
 
-def rows_of(group_devices, devices, kind):
-    heights = sorted({round(device.centre.y / ROW_TOLERANCE) for device in group_devices})
+def height(device):
+    return round(device.centre.y / ROW_TOLERANCE)
+
+
+def row_ends(members, devices, kind):
+    """For each row the members sit in: its y, its members left to right, and the nearest device
+    of the kind beyond each end with the gap between outlines (None and inf where there is none)."""
     rows = []
-    for height in heights:
-        row = [device for device in devices
-               if device.kind == kind and round(device.centre.y / ROW_TOLERANCE) == height]
-        rows.append(sorted(row, key=lambda device: device.centre.x))
+    for level in sorted({height(device) for device in members}):
+        inside = sorted((device for device in members if height(device) == level), key=lambda device: device.centre.x)
+        others = [device for device in devices if device.kind == kind and height(device) == level
+                  and all(device is not member for member in inside)]
+        first, last = inside[0].outline, inside[-1].outline
+        before = [device for device in others if device.centre.x < inside[0].centre.x]
+        after = [device for device in others if device.centre.x > inside[-1].centre.x]
+        left = max(before, key=lambda device: device.centre.x, default=None)
+        right = min(after, key=lambda device: device.centre.x, default=None)
+        ends = {
+            "left": (left, first.left - left.outline.right if left else math.inf),
+            "right": (right, right.outline.left - last.right if right else math.inf),
+        }
+        rows.append((inside[0].centre.y, inside, ends))
     return rows
 
 
-def judge_group(group, devices, tolerance):
+def judge_group(group, devices, tolerance, reach=1.5):
     findings = []
     members = {name: [device for device in devices if device.kind == group.kind and matches(device, nets)]
                for name, nets in group.members.items()}
@@ -431,20 +451,26 @@ def judge_group(group, devices, tolerance):
         text = f"{places}: {first} and {second} {distance:.3f} um apart (limit {tolerance:.3f} um)"
         findings.append(Finding("centroid", group.name, passed, text, distance))
 
-    rows = rows_of([device for found in members.values() for device in found], devices, group.kind)
+    rows = row_ends([device for found in members.values() for device in found], devices, group.kind)
     if group.dummy is not None:
-        for row in rows:
-            height = row[0].centre.y
-            ends = {"left": row[0], "right": row[-1]}
-            missing = [side for side, device in ends.items() if not is_dummy(device, group.dummy)]
-            if missing:
-                problems = "; ".join(f"{side} end {describe(ends[side])} is not a {group.dummy} dummy"
-                                     for side in missing)
-                text = f"row at y = {height:.3f} um, {len(row)} devices: {problems}"
+        for y, inside, ends in rows:
+            problems = []
+            for side, (device, gap) in ends.items():
+                if device is None:
+                    problems.append(f"no device beyond the {side} end")
+                elif gap > reach + 1e-9:
+                    problems.append(f"{side} end has its nearest device {gap:.3f} um away (reach {reach:.3f} um)")
+                elif not is_dummy(device, group.dummy):
+                    problems.append(f"{side} end {describe(device)} is not a {group.dummy} dummy")
+            found = len(ends) - len(problems)
+            if problems:
+                text = f"row at y = {y:.3f} um, {len(inside)} members: {'; '.join(problems)}"
             else:
-                text = f"row at y = {height:.3f} um, {len(row)} devices, a {group.dummy} dummy at each end"
-            findings.append(Finding("dummies", group.name, not missing, text, 2 - len(missing)))
-    return findings, [device for row in rows for device in row]
+                text = f"row at y = {y:.3f} um, {len(inside)} members, a {group.dummy} dummy at each end"
+            findings.append(Finding("dummies", group.name, not problems, text, found))
+    enclosed = [device for _, inside, ends in rows for device in inside]
+    enclosed += [device for _, _, ends in rows for device, gap in ends.values() if device is not None and gap <= reach]
+    return findings, enclosed
 
 
 def judge_ring(name, group, enclosed, loops):
@@ -467,7 +493,7 @@ def judge(devices, loops, rules):
     findings = []
     rows = {}
     for group in rules.groups.values():
-        group_findings, rows[group.name] = judge_group(group, devices, rules.tolerance)
+        group_findings, rows[group.name] = judge_group(group, devices, rules.tolerance, rules.reach)
         findings += group_findings
     for name, group_name in rules.rings.items():
         findings.append(judge_ring(name, rules.groups[group_name], rows[group_name], loops))

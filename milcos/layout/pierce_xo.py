@@ -14,7 +14,7 @@ from milcos.layout.route import horizontal, stack, via2, vertical
 CELL = "pierce_xo"
 CORE_CELL = "pierce_core"
 PORTS = ("VDD", "VSS", "XIN", "XOUT", "EN")
-PROBED = ("pgate", "e1", "ea", "nd", "e8")
+PROBED = ptat_bias.PROBED
 
 # XIN and XOUT turn towards their tabs in the gap over the load caps
 CAPS_GAP = 3.0
@@ -192,7 +192,7 @@ def draw_labels(script, plan, vdd, vss, ibias):
         tag(name, *places[name], port=port)
 
     for net in PROBED:
-        tag(net, "metal3", *centre(plan.bias.pin(net)))
+        tag(net, plan.bias.pins[net][0], *centre(plan.bias.pin(net)))
     tag("ibias", "metal3", *ibias)
 
 

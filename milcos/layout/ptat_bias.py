@@ -22,7 +22,7 @@ from milcos.layout.route import (
 
 CELL = "ptat_bias"
 PORTS = ("VDD", "VSS", "EN", "IBIAS")
-PROBED = ("pgate", "e1", "ea", "nd", "e8")
+PROBED = ("pgate", "e1", "ea", "nd", "e8", "load", "tail", "su")
 
 # The pnp procedure places the kit's fixed cell with its lower left corner on the origin; its
 # own array step makes neighbouring collector rings abut. Offsets are from that corner.
@@ -66,13 +66,13 @@ BAND_GAP = 2.0
 
 
 def fet_rows(design):
-    """The nfet row and the pfet row, as groups of fets left to right."""
+    """The nfet rows and the pfet rows, bottom up, each as groups of fets left to right."""
     diode = (design["ptat.diode_width"], design["ptat.diode_length"])
     tail = (design["ptat.tail_width"], design["ptat.diode_length"])
-    inputs = (design["ptat.input_width"], design["ptat.input_length"])
+    inputs = (design["ptat.input_width"] / 2, design["ptat.input_length"])
     switch = (design["ptat.switch_width"], design["ptat.switch_length"])
     source = (design["ptat.source_width"] / 2, design["ptat.source_length"])
-    loads = (design["ptat.load_width"], design["ptat.load_length"])
+    loads = (design["ptat.load_width"] / 2, design["ptat.load_length"])
 
     def nfet(size, gates, strips):
         return Fet("nfet", *size, tuple(gates), tuple(strips))
@@ -86,18 +86,21 @@ def fet_rows(design):
     def pfet_dummy(size):
         return pfet(size, ["VDD"], ["VDD", "VDD"])
 
-    # sink units either side of the diode, the tail at the end
+    # sink units either side of the diode
     sinks = design["ptat.sink_units"]
     mirror = [nfet(diode, ["nd"], ["IBIAS", "VSS"] if index % 2 else ["VSS", "IBIAS"])
               for index in range(sinks)]
     mirror.insert(sinks // 2, nfet(diode, ["nd"], ["nd", "VSS"]))
-    mirror = [nfet_dummy(diode), *mirror, nfet(tail, ["nd"], ["VSS", "tail"]), nfet_dummy(diode)]
+    mirror = [nfet_dummy(diode), *mirror, nfet_dummy(diode)]
 
-    # input pair sharing the tail strip
-    pair = [nfet_dummy(inputs), nfet(inputs, ["ea", "e1"], ["load", "tail", "pgate"]), nfet_dummy(inputs)]
+    # input pair as ea e1 e1 ea about the shared tail strips
+    pair = [nfet_dummy(inputs),
+            nfet(inputs, ["ea", "e1", "e1", "ea"], ["load", "tail", "pgate", "tail", "load"]),
+            nfet_dummy(inputs)]
 
-    # start-up detector and kick, the EN switches and the inverter's nfet
+    # amplifier tail, start-up detector and kick, the EN switches and the inverter's nfet
     start = [
+        nfet(tail, ["nd"], ["VSS", "tail"]),
         nfet((design["ptat.detector_width"], design["ptat.detector_length"]), ["nd"], ["su", "VSS"]),
         nfet((design["ptat.kick_width"], design["ptat.kick_length"]), ["su"], ["pgate", "kick"]),
         nfet(switch, ["EN", "enb"], ["kick", "VSS", "nd"]),
@@ -111,8 +114,10 @@ def fet_rows(design):
                for index, net in enumerate(order)]
     sources = [pfet_dummy(source), *sources, pfet_dummy(source)]
 
-    # load mirror sharing the supply strip
-    load = [pfet_dummy(loads), pfet(loads, ["load", "load"], ["load", "VDD", "pgate"]), pfet_dummy(loads)]
+    # load mirror as diode, output, output, diode about the shared supply strips
+    load = [pfet_dummy(loads),
+            pfet(loads, ["load"] * 4, ["load", "VDD", "pgate", "VDD", "load"]),
+            pfet_dummy(loads)]
 
     # start-up pull-up, the EN switches and the inverter's pfet
     enable = [
@@ -120,7 +125,7 @@ def fet_rows(design):
         pfet(switch, ["EN", "EN"], ["pgate", "VDD", "IBIAS"]),
         pfet((2 * switch[0], switch[1]), ["EN"], ["enb", "VDD"]),
     ]
-    return [mirror, pair, start], [sources, load, enable]
+    return [[mirror], [pair, start]], [[sources], [load, enable]]
 
 
 class Plan:
@@ -134,7 +139,8 @@ class Plan:
         self.segment_length = design["ptat.resistor_segment_length"]
         self.mim_width = design["ptat.compensation_width"]
         self.mim_length = design["ptat.compensation_length"]
-        ngroups, pgroups = fet_rows(design)
+        nrows, prows = fet_rows(design)
+        self.bars = []
         self.left = EDGE + RING_WIDTH + RING_CLEARANCE
 
         # resistor at the bottom of the nfet block
@@ -142,26 +148,18 @@ class Plan:
         self.resistor_half = (self.segments * RESISTOR_PITCH - RESISTOR_PITCH) / 2 + BAR_HALF
         self.resistor_y = self.nring_bottom + RING_WIDTH + RING_CLEARANCE + self.resistor_half
 
-        # nfet row over its strip tracks
-        probe = Row(ngroups, self.left, 0.0)
-        depth = -strip_channel(probe).low
-        self.nrow = Row(ngroups, self.left, self.resistor_y + self.resistor_half + 2 * BLOCK_GAP + depth)
-        self.nstrips = strip_channel(self.nrow)
-        self.ngates = gate_channel(self.nrow)
-        self.nring_top = self.ngates.high + RING_CLEARANCE + RING_WIDTH
+        # nfet rows over the resistor
+        self.nrows, self.nstrips, self.ngates = self.stack(nrows, self.resistor_y + self.resistor_half + 2 * BLOCK_GAP)
+        self.nring_top = self.ngates[-1].high + RING_CLEARANCE + RING_WIDTH
 
-        # pfet row in the n-well
+        # pfet rows in the n-well
         self.well_bottom = self.nring_top + BLOCK_GAP
         self.pring_bottom = self.well_bottom + WELL_MARGIN
-        probe = Row(pgroups, self.left, 0.0)
-        depth = -strip_channel(probe).low
-        self.prow = Row(pgroups, self.left, self.pring_bottom + RING_WIDTH + RING_CLEARANCE + depth)
-        self.pstrips = strip_channel(self.prow)
-        self.pgates = gate_channel(self.prow)
-        self.pring_top = self.pgates.high + RING_CLEARANCE + RING_WIDTH
+        self.prows, self.pstrips, self.pgates = self.stack(prows, self.pring_bottom + RING_WIDTH + RING_CLEARANCE)
+        self.pring_top = self.pgates[-1].high + RING_CLEARANCE + RING_WIDTH
         self.well_top = self.pring_top + WELL_MARGIN
 
-        self.ring_right = max(self.nrow.right, self.prow.right) + RING_CLEARANCE + RING_WIDTH
+        self.ring_right = max(row.right for row in self.nrows + self.prows) + RING_CLEARANCE + RING_WIDTH
         self.width = self.ring_right + EDGE
 
         # pnp array at the top right, inside its own p+ ring
@@ -189,6 +187,29 @@ class Plan:
             raise DesignError("the PTAT resistor is longer than the nfet block")
 
         self.spines = self.place_spines()
+
+    def stack(self, rows, floor):
+        """Rows from floor up, each over its strip tracks and under its gate tracks."""
+        placed, strips, gates = [], [], []
+        for groups in rows:
+            probe = Row(groups, self.left, 0.0)
+            row = Row(groups, self.left, floor + max(0.0, -strip_channel(probe).low))
+            placed.append(row)
+            strips.append(strip_channel(row))
+            gates.append(gate_channel(row))
+            floor = gates[-1].high + BLOCK_GAP
+            # a tap bar between stacked rows keeps every diffusion near a tap
+            if len(placed) < len(rows):
+                self.bars.append(floor)
+                floor += RING_WIDTH + BLOCK_GAP
+        return placed, strips, gates
+
+    def channel(self, channels, net):
+        """The one channel of a list that carries net."""
+        found = [channel for channel in channels if net in channel.y]
+        if len(found) != 1:
+            raise DesignError(f"{net} runs in {len(found)} channels, expected one")
+        return found[0]
 
     # resistor
 
@@ -241,7 +262,7 @@ class Plan:
 
 def draw_fets(script, plan):
     drawn = set()
-    for row in (plan.nrow, plan.prow):
+    for row in plan.nrows + plan.prows:
         for fet in row.fets:
             name = fet.cell(CELL)
             if name not in drawn:
@@ -254,6 +275,13 @@ def draw_rings(script, plan):
     tap_ring(script, "p", EDGE, plan.nring_bottom, plan.ring_right, plan.nring_top)
     script.paint("nwell", EDGE - WELL_MARGIN, plan.well_bottom, plan.ring_right + WELL_MARGIN, plan.well_top)
     tap_ring(script, "n", EDGE, plan.pring_bottom, plan.ring_right, plan.pring_top)
+
+    # tap bars across the rings, up to local interconnect only, so that row stubs cross them on metal1
+    for y in plan.bars:
+        kind = "p" if y < plan.nring_top else "n"
+        diffusion, contact = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
+        for layer, inset in ((diffusion, 0.0), (contact, 0.2), ("locali", 0.1)):
+            script.paint(layer, EDGE + inset, y + inset, plan.ring_right - inset, y + RING_WIDTH - inset)
 
 
 def draw_resistor(script, plan):
@@ -314,17 +342,14 @@ def draw_mim(script, plan):
 
 def wire(script, plan):
     router = Router(script)
-    nstrips = router.add(plan.nstrips)
-    ngates = router.add(plan.ngates)
-    pstrips = router.add(plan.pstrips)
-    pgates = router.add(plan.pgates)
-    router.wire_row(plan.nrow, nstrips, ngates)
-    router.wire_row(plan.prow, pstrips, pgates)
-
-    # supplies to the rings' left sides
     ring_x = EDGE + RING_WIDTH / 2
-    router.tie(nstrips, "VSS", ring_x)
-    router.tie(pstrips, "VDD", ring_x)
+    for rows, strips, gates, supply in ((plan.nrows, plan.nstrips, plan.ngates, "VSS"),
+                                        (plan.prows, plan.pstrips, plan.pgates, "VDD")):
+        for row, strip, gate in zip(rows, strips, gates):
+            router.wire_row(row, router.add(strip), router.add(gate))
+
+            # supply to the ring's left side
+            router.tie(strip, supply, ring_x)
 
     for net, x in plan.spines.items():
         router.spine(net, x)
@@ -351,14 +376,14 @@ def wire(script, plan):
     router.land("VSS", pnp_ring_y)
 
     # EN out at the left edge and IBIAS at the right, towards the core, on their tracks
-    pgates.reach["EN"].append(0.0)
-    pstrips.reach["IBIAS"].append(plan.width)
+    plan.channel(plan.pgates, "EN").reach["EN"].append(0.0)
+    plan.channel(plan.pstrips, "IBIAS").reach["IBIAS"].append(plan.width)
     router.finish()
 
 
 def draw_labels(script, plan):
-    en_y = plan.pgates.y["EN"]
-    ibias_y = plan.pstrips.y["IBIAS"]
+    en_y = plan.channel(plan.pgates, "EN").y["EN"]
+    ibias_y = plan.channel(plan.pstrips, "IBIAS").y["IBIAS"]
     places = {
         "VDD": ("metal1", EDGE + 1.0, plan.pring_top - RING_WIDTH + 0.1, plan.ring_right - 1.0, plan.pring_top - 0.1),
         "VSS": ("metal1", EDGE + 1.0, plan.nring_bottom + 0.1, plan.ring_right - 1.0,
@@ -369,11 +394,16 @@ def draw_labels(script, plan):
     for port, name in enumerate(PORTS, start=1):
         script.label(name, *places[name], port=port)
 
-    # probed nets on their spines, between the blocks
+    # probed nets on their spines between the blocks, or on their metal2 track where they have no spine
     y = (plan.nring_top + plan.pring_bottom) / 2
     for net in PROBED:
-        x = plan.spines[net]
-        script.label(net, "metal3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        if net in plan.spines:
+            x = plan.spines[net]
+            script.label(net, "metal3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            continue
+        x = next(x for row in plan.nrows for fet in row.fets for name, x in fet.strip_terminals() if name == net)
+        track = plan.channel(plan.nstrips, net).y[net]
+        script.label(net, "metal2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
 
 
 def build(design):
