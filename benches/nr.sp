@@ -71,14 +71,22 @@ let zarm = 1 / (1 / z - j(w * c0))
 * show this, because ngspice's stepping finds the biased state even without a start-up circuit.
 tran 10n 20u uic
 meas tran idd_after_ramp avg i(vdd) from=18u to=20u
-let started_ramp = -idd_after_ramp * 1e6 / op1.idd_ua
+* A block with a DC current of zero or less has no ratio. It counts as never started, and the
+* flag no_dc_current is printed.
+let started_ramp = 0
+if op1.idd_ua > 0
+  let started_ramp = -idd_after_ramp * 1e6 / op1.idd_ua
+end
 * a control variable carries the ratio past the next transient, which opens a plot of its own
 set ramp_ratio = "$&started_ramp"
 alter @vdd[pwl] = [ 0 $&supply 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1u 0 2u $&supply ]
 tran 10n 22u uic
 meas tran idd_after_enable avg i(vdd) from=20u to=22u
-let started = -idd_after_enable * 1e6 / op1.idd_ua
+let started = 0
+if op1.idd_ua > 0
+  let started = -idd_after_enable * 1e6 / op1.idd_ua
+end
 let started_ramp = $ramp_ratio
 if started_ramp < started
   let started = started_ramp
@@ -88,6 +96,10 @@ let rneg_ohm = -real(z)
 let gain_margin = rneg_ohm / rm
 if started < 0.5
   let gain_margin = 0
+end
+if op1.idd_ua <= 0
+  let no_dc_current = 1
+  print no_dc_current
 end
 let gm_ratio = gm / gm_crit
 let cload_pf = -1e12 / (w * imag(zarm))

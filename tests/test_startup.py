@@ -1,12 +1,18 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from milcos.corners import corner
 from milcos.design import load_design
-from milcos.proof import block_nr_deck
+from milcos.proof import NR_DECK, block_nr_deck
 from milcos.schematic import write_netlist
 from milcos.spice import figure, run
+
+CASES = Path(__file__).parent / "cases"
+CRYSTAL_RM = float(re.search(r"\bcrystal_rm=(\S+)", NR_DECK.read_text()).group(1))
+STARTED_LIMIT = 0.5
+HEALTHY_MARGIN = 5
 
 
 def without_kick(netlist):
@@ -21,18 +27,79 @@ def netlist(tmp_path_factory):
     return write_netlist("pierce_xo", load_design(), tmp_path_factory.mktemp("netlist"))
 
 
-def margin(deck_netlist, folder):
-    output = run(block_nr_deck(corner("typical"), deck_netlist), folder)
-    return figure(output, "gain_margin"), figure(output, "started")
+def nr_bench(netlist, folder):
+    """The nr figures at the typical corner, with each transient's ratio to the DC current."""
+    output = run(block_nr_deck(corner("typical"), netlist), folder)
+    names = ("gain_margin", "started", "rneg_ohm", "idd_ua", "idd_after_ramp", "idd_after_enable")
+    figures = {name: figure(output, name) for name in names}
+    if figures["idd_ua"] > 0:
+        figures["ramp_ratio"] = -figures["idd_after_ramp"] * 1e6 / figures["idd_ua"]
+        figures["enable_ratio"] = -figures["idd_after_enable"] * 1e6 / figures["idd_ua"]
+    figures["flagged"] = re.search(r"^no_dc_current\s*=\s*1", output, re.MULTILINE) is not None
+    return figures
 
+
+# real block
 
 def test_block_starts_from_rest(netlist, tmp_path):
-    gain, started = margin(netlist, tmp_path)
-    assert gain >= 5 and started > 0.9
+    figures = nr_bench(netlist, tmp_path)
+    assert figures["gain_margin"] >= HEALTHY_MARGIN and figures["started"] > 0.9
+    assert not figures["flagged"]
 
 
 def test_margin_collapses_without_the_start_up_circuit(netlist, tmp_path):
     broken = tmp_path / "pierce_xo_no_kick.spice"
     broken.write_text(without_kick(netlist.read_text()))
-    gain, started = margin(broken, tmp_path / "run")
-    assert gain == 0 and started < 0.01
+    figures = nr_bench(broken, tmp_path / "run")
+    assert figures["gain_margin"] == 0 and figures["started"] < 0.01
+
+
+# stand-ins that start in one transient only
+# Each one starts fully in the other transient, so a bench that took the greater ratio would
+# report its healthy margin and fail these tests.
+
+def test_start_on_supply_ramp_alone_gives_no_margin(tmp_path):
+    figures = nr_bench(CASES / "startup_ramp_only.spice", tmp_path)
+    assert figures["ramp_ratio"] == pytest.approx(1, abs=1e-3)
+    assert figures["enable_ratio"] < 1e-3
+    assert figures["started"] == pytest.approx(figures["enable_ratio"])
+    assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
+    assert figures["gain_margin"] == 0
+
+
+def test_start_on_enable_alone_gives_no_margin(tmp_path):
+    figures = nr_bench(CASES / "startup_enable_only.spice", tmp_path)
+    assert figures["enable_ratio"] == pytest.approx(1, abs=1e-3)
+    assert figures["ramp_ratio"] < 1e-3
+    assert figures["started"] == pytest.approx(figures["ramp_ratio"])
+    assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
+    assert figures["gain_margin"] == 0
+
+
+# stand-ins on either side of the limit
+
+@pytest.mark.parametrize("share", [0.45, 0.55])
+def test_started_ratio_limit(share, tmp_path):
+    figures = nr_bench(CASES / f"startup_share_{round(share * 100)}.spice", tmp_path)
+    assert figures["ramp_ratio"] == pytest.approx(share, abs=1e-3)
+    assert figures["enable_ratio"] == pytest.approx(share, abs=1e-3)
+    assert figures["started"] == pytest.approx(share, abs=1e-3)
+    assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
+    if share < STARTED_LIMIT:
+        assert figures["gain_margin"] == 0
+    else:
+        assert figures["gain_margin"] == pytest.approx(figures["rneg_ohm"] / CRYSTAL_RM, rel=1e-4)
+    assert not figures["flagged"]
+
+
+# stand-ins without a positive DC current
+# Both have a healthy amplifier, so only the current check can hold their margin at zero.
+
+@pytest.mark.parametrize("case, current_ua", [("startup_no_current", 0), ("startup_reverse_current", -300)])
+def test_block_without_dc_current_fails(case, current_ua, tmp_path):
+    figures = nr_bench(CASES / f"{case}.spice", tmp_path)
+    assert figures["idd_ua"] == pytest.approx(current_ua, abs=1e-6)
+    assert figures["flagged"]
+    assert figures["started"] == 0
+    assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
+    assert figures["gain_margin"] == 0
