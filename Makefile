@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op proof review-flicker headroom pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom pending clean
 
 all: signoff
 
@@ -67,6 +67,10 @@ core-op: netlists
 	    echo "== $$1 $$2 C $$3 V, reference $$4"; \
 	    (cd build/core_op/$$1 && ngspice -b core_op.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
 	done
+
+# the PTAT's start-up node and kick current at every corner, on the schematic, for doc/ptat.rst
+ptat-op: netlists
+	$(MILCOS) ptat-op
 
 # design-review finding 13: inverter flicker referred to a CLKOUT edge
 review-flicker: setup

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_design
+
+NETLIST_FILE = ROOT / "build" / "netlist" / "pierce_xo.spice"
 from milcos.layout.magic import LayoutError
 from milcos.negres import ModelError
 from milcos.spice import SpiceError
@@ -90,6 +92,22 @@ def tables(arguments):
     print((TABLES / "timing.txt").read_text(), end="")
 
 
+def ptat_op(arguments):
+    from milcos.corners import corner
+    from milcos.ptat import RUN_DIR, budget_report, mismatch_budget, operating_points, report
+
+    corners = [corner(name) for name in arguments.corner] or None
+    if arguments.budget:
+        where = corner(arguments.budget)
+        text = budget_report(where, mismatch_budget(where, arguments.netlist))
+    else:
+        text = report(operating_points(corners, netlist=arguments.netlist, jobs=arguments.jobs,
+                                       samples=arguments.samples))
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / "report.txt").write_text(text + "\n")
+    print(text)
+
+
 def timing(arguments):
     from milcos.timing import run_timing
 
@@ -135,6 +153,15 @@ def main(argv=None):
     extract_parser.add_argument("cells", nargs="*")
     extract_parser.add_argument("--unmerged", action="store_true", help="one instance a finger, for timing")
     extract_parser.set_defaults(run=extract)
+
+    ptat_parser = commands.add_parser("ptat-op", help="the PTAT's start-up node and kick current at every corner")
+    ptat_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, the cores if not given")
+    ptat_parser.add_argument("--corner", action="append", default=[], help="a corner by name, more than once; all if none")
+    ptat_parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N")
+    ptat_parser.add_argument("--netlist", type=Path, default=NETLIST_FILE, help="pierce_xo schematic netlist")
+    ptat_parser.add_argument("--budget", metavar="CORNER", default=None,
+                             help="each fet's share of the supply current's mismatch at CORNER instead")
+    ptat_parser.set_defaults(run=ptat_op)
 
     commands.add_parser("tables", help="write the gm/ID tables into build/tables").set_defaults(run=tables)
 

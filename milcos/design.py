@@ -74,7 +74,20 @@ def _lookup(table, dotted):
     return node
 
 
+def _leaves(table, prefix=""):
+    for name, value in table.items():
+        dotted = f"{prefix}{name}"
+        if isinstance(value, dict):
+            yield from _leaves(value, f"{dotted}.")
+        else:
+            yield dotted
+
+
 def _checked(table, keys, source):
+    # a misspelt key would otherwise leave its default in force without a word
+    unknown = [key for key in _leaves(table) if key not in keys]
+    if unknown:
+        raise DesignError(f"{source}: unknown key {unknown[0]}" + (f" and {len(unknown) - 1} more" if len(unknown) > 1 else ""))
     values = {}
     for key, (kind, low, high) in keys.items():
         try:

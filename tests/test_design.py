@@ -95,3 +95,31 @@ def test_bad_crystal_names_field(case, field):
 def test_second_crystal_reads():
     crystal = load_crystal(CASES / "crystal_second.toml")
     assert crystal.frequency == 16e6 and crystal.rm == 80.0
+
+
+@pytest.mark.parametrize(
+    "extra, key",
+    [
+        ("[core]\nfinger_widht = 2.5\n", "core.finger_widht"),
+        ("[amplitude]\ntarget = 0.55\n", "amplitude.target"),
+    ],
+)
+def test_unknown_design_key_is_named(tmp_path, extra, key):
+    text = Path(load_design.__defaults__[0]).read_text()
+    section, line = extra.split("\n", 1)
+    if section in text:
+        text = text.replace(f"{section}\n", f"{section}\n{line}", 1)
+    else:
+        text += f"\n{extra}"
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=f"unknown key {key.replace('.', '[.]')}"):
+        load_design(path)
+
+
+def test_unknown_crystal_key_is_named(tmp_path):
+    text = Path(load_crystal.__defaults__[0]).read_text() + "esr_drift = 1.0\n"
+    path = tmp_path / "crystal.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="unknown key esr_drift"):
+        load_crystal(path)
