@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op proof review-flicker headroom pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op proof review-flicker headroom mismatch-spread pending clean
 
 all: signoff
 
@@ -81,6 +81,11 @@ headroom: netlists
 	$(MILCOS) models ss -20 --res high --cap high > build/headroom/slow_low_cold/models.sp
 	sed -e "s/{vdd}/1.62/g" benches/headroom.sp > build/headroom/slow_low_cold/headroom.sp
 	cd build/headroom/slow_low_cold && ngspice -b headroom.sp 2>&1 | grep -E '^[a-z_@].* = '
+
+# nr mismatch on our merged extraction against Magic's per-finger netlist (design-review finding 23)
+SAMPLES ?= 30
+mismatch-spread: netlists layouts
+	$(MILCOS) spread --config $(CONFIG) --corner slow_low_cold --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_
 from milcos.layout.magic import LayoutError
 from milcos.negres import ModelError
 from milcos.spice import SpiceError
+from milcos.spread import SpreadError
 from milcos.tables import TableError
 
 
@@ -96,6 +97,16 @@ def timing(arguments):
     run_timing(arguments.report, arguments.extracted)
 
 
+def spread(arguments):
+    from milcos.spread import compare
+
+    text, agree = compare(arguments.config.resolve(), arguments.bench, arguments.corner, arguments.samples)
+    print(text)
+    if not agree:
+        print("milcos: the merged netlist's spread differs from Magic's by more than the tolerance", file=sys.stderr)
+        raise SystemExit(1)
+
+
 def check_layout(arguments):
     from milcos.layout.checker import RULES, run_checks
     from milcos.layout.magic import LAYOUT_DIR
@@ -143,6 +154,13 @@ def main(argv=None):
     timing_parser.add_argument("--extracted", type=Path, default=None, help="folder of extracted netlists")
     timing_parser.set_defaults(run=timing)
 
+    spread_parser = commands.add_parser("spread", help="mismatch spread of the merged extraction against Magic's netlist")
+    spread_parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "pierce_xo.toml")
+    spread_parser.add_argument("--bench", default="nr")
+    spread_parser.add_argument("--corner", default="slow_low_cold")
+    spread_parser.add_argument("--samples", type=int, default=30)
+    spread_parser.set_defaults(run=spread)
+
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
     check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
     check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
@@ -152,7 +170,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, LayoutError, SpiceError, TableError, ModelError) as error:
+    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, ModelError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0
