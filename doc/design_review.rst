@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - No binding check starts from rest, so a block that never starts can pass ``nr`` and ``osc``.
      - high
      - ``.nodeset`` of the PTAT's zero-current state in ``nr``, ``osc`` raises EN from a solved EN-low point, ``startup`` gives no figure below 0.8 Vpp.
-     - Partly. A DC solution with ``.nodeset`` alone turned out not to show this, because ngspice's gmin stepping found the biased state with the start-up device removed. The ``nr`` bench therefore also runs two transients from every node at 0 V (VDD ramping with EN tied to it, and EN rising on a steady supply) and reports a margin of zero when the bias does not come up. ``tests/test_startup.py`` removes the kick device from a copy and shows the margin at zero. ``osc`` and ``startup`` are not built.
+     - Partly. A DC solution with ``.nodeset`` alone turned out not to show this, because ngspice's gmin stepping found the biased state with the start-up device removed. The ``nr`` bench therefore also runs two transients from every node at 0 V (VDD ramping with EN tied to it, and EN rising on a steady supply) and reports a margin of zero when the bias does not come up, or when the block draws no DC current. ``tests/test_startup.py`` removes the kick device from a copy and shows the margin at zero. It also runs the deck on stand-in blocks that start only on a VDD ramp or only on EN rising (margin zero either way), at 45 % and 55 % of their DC current (zero and 6.21), with no DC current and with current driven back into VDD (zero, with ``no_dc_current`` printed). ``osc`` and ``startup`` are not built.
    * - 8
      - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
      - medium
@@ -97,3 +97,53 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - high
      - Inject only at XIN and XOUT, refer bias and regulator noise to those nodes by small-signal transfer, treat the regulator's slow mode analytically, and budget from the measured rate.
      - ``doc/budget.rst`` budgets ``osc`` this way. The injection scheme itself is not built.
+
+Review of the first built block
+-------------------------------
+
+The block as first built (core, load caps and PTAT bias, laid out whole) was reviewed by simulation on the extracted netlist, by running the tool on crystals it had never seen, by bad inputs and by random faults. Findings 20 to 22 belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The PTAT start-up circuit stays partly on at 1.98 V and -20 C. Its 2 x 1 um detector cannot sink what the pull-up gives, so ``su`` sits at 0.61 V at slow_high_cold and the kick joins the bias loop. The loop's phase margin falls to 31 degrees there, and below zero in some mismatch samples.
+     - high
+     - The detector is 16 x 1 um and sinks several times the pull-up's current at every corner, so ``su`` stays within 9 mV of VSS and the kick carries only its off current. A ``stability`` bench breaks the loop at ``pgate`` by double injection at every corner and sample.
+     - The rows ``bias_loop_phase_margin``, ``bias_loop_phase_margin_mismatch`` and ``bias_loop_phase_margin_mismatch_cold`` in sign-off (70.5 to 74.4 degrees over the corners and at least 70.3 degrees in 30 samples at typical, slow_high_cold and typical_high_cold on 2026-12-20). ``make ptat-op`` gives ``su`` and the kick current at every corner. ``tests/test_stability.py`` holds the method to a three-pole loop in closed form and to a 30-degree loop. The ``bias_loop_margin`` fault (compensation cut, smaller sources, 28 to 37 degrees) fails the row.
+   * - 19
+     - Mismatch at the corner of least margin. The PTAT amplifier's offset (about 3 mV sigma against 45 mV across the resistor) gave a margin of 4.00 in 30 samples at slow_low_cold.
+     - high
+     - The matched PTAT devices are enlarged and drawn in common-centroid rows (sources 16 x 4, input pair 32 x 2, load pair 12 x 4, diode and sink units 8 x 4 um), which cuts the current's sigma from 10.2 % to 3.4 % by the mismatch budget. The 1:8 emitter ratio and the current were kept.
+     - The rows ``gain_margin_mismatch_slow`` and ``supply_current_rest_mismatch_fast`` in sign-off. ``milcos ptat-op --budget`` lists every device's share. The layout checker holds the centroid and end dummies of every PTAT group. The attempts are recorded in the PTAT notes.
+   * - 20
+     - Free oscillation is current-limited at the slow corners, 0.90 Vpp at slow_low_cold and 0.79 Vpp in one mismatch sample.
+     - high
+     - The regulator and the bias must leave the slow corner above 0.8 Vpp with margin in mismatch.
+     - Not covered yet (the ``osc`` bench and the regulator are not built).
+   * - 21
+     - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
+     - high
+     - Filter the core mirror's gate, and carry bias noise to XIN and XOUT in the ISF method.
+     - Not covered yet (the ISF method is not built).
+   * - 22
+     - The tool's margin reads 16 to 22 % above the extracted block, because it leaves out the pin wiring and takes a fixed reference instead of the PTAT's current.
+     - high
+     - Predict from the PTAT's current by corner and the layout's pin capacitance, and use the crystal's load.
+     - Not covered yet.
+   * - 23
+     - The merged extraction wrote ``M=`` on merged devices, so all fingers shared one mismatch draw, and its spread was about 1.35 times that of Magic's own netlist.
+     - medium
+     - Every merged device also carries ``mult`` equal to its finger count, which the kit's mismatch divides by.
+     - ``tests/test_extract.py``, and ``make mismatch-spread``, which compares the two netlists in the ``nr`` bench at slow_low_cold (figures in the layout notes).
+   * - 24
+     - A random fault that drops the end dummy of a PTAT row passes every check, because the layout checker held only the core's groups. Unknown keys in a design or crystal file (``finger_widht``) were ignored.
+     - medium
+     - Checker rules for every matched PTAT group, in ``ptat_bias`` and in the whole block, and unknown keys refused with the key named.
+     - The ``ptat_source_dummy`` fault fails ``make check-layout``. ``tests/test_layout_checker.py`` holds the dummy reach at 1.49 and 1.51 um and picks the nearest device in either order. ``tests/test_design.py`` refuses ``finger_widht`` and an unknown section.

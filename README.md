@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make headroom` prints the block's stacks at slow_low_cold (`doc/ptat.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). `SAMPLES=200` gives a firmer figure in about seven minutes.
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (`doc/ptat.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). `SAMPLES=200` gives a firmer figure in about seven minutes.
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -22,11 +22,12 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos predict [--crystal FILE] [--corner NAME]` | gm_crit, the core's gm from the tables and the negative-resistance curve, as a table and a plot |
 | `milcos proof` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, for the design crystal and a second one |
 | `milcos spread [--samples N]` | the mismatch spread of `nr.gain_margin` and `nr.idd_ua` on the merged extraction and on Magic's own netlist, through `signoff sim` |
-| `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets |
+| `milcos ptat-op [--corner NAME] [--samples N] [--budget CORNER]` | the PTAT's start-up node, kick current and branch current at every corner or in mismatch samples, or each device's share of the supply current's mismatch |
+| `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check) and `stability` (phase margin of the PTAT loop, broken at its amplifier's output). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
 
 ## Requirements
 
