@@ -58,20 +58,15 @@ def test_margin_collapses_without_the_start_up_circuit(netlist, tmp_path):
 # Each one starts fully in the other transient, so a bench that took the greater ratio would
 # report its healthy margin and fail these tests.
 
-def test_start_on_supply_ramp_alone_gives_no_margin(tmp_path):
-    figures = nr_bench(CASES / "startup_ramp_only.spice", tmp_path)
-    assert figures["ramp_ratio"] == pytest.approx(1, abs=1e-3)
-    assert figures["enable_ratio"] < 1e-3
-    assert figures["started"] == pytest.approx(figures["enable_ratio"])
-    assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
-    assert figures["gain_margin"] == 0
-
-
-def test_start_on_enable_alone_gives_no_margin(tmp_path):
-    figures = nr_bench(CASES / "startup_enable_only.spice", tmp_path)
-    assert figures["enable_ratio"] == pytest.approx(1, abs=1e-3)
-    assert figures["ramp_ratio"] < 1e-3
-    assert figures["started"] == pytest.approx(figures["ramp_ratio"])
+@pytest.mark.parametrize("case, starts, fails", [
+    ("startup_ramp_only.spice", "ramp_ratio", "enable_ratio"),
+    ("startup_enable_only.spice", "enable_ratio", "ramp_ratio"),
+])
+def test_start_in_one_transient_alone_gives_no_margin(tmp_path, case, starts, fails):
+    figures = nr_bench(CASES / case, tmp_path)
+    assert figures[starts] == pytest.approx(1, abs=1e-3)
+    assert figures[fails] < 1e-3
+    assert figures["started"] == pytest.approx(figures[fails])
     assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
     assert figures["gain_margin"] == 0
 
