@@ -68,9 +68,13 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 
      - Budget per run
      - CPU minutes at the measured rate
    * - ``nr`` (DC and AC)
-     - 43, and 26 for two faults
+     - 103, and 26 for two faults
      - 20 us start-up transient
-     - 2
+     - 3
+   * - ``stability`` (AC, loop broken at ``pgate``)
+     - 103, and 13 for one fault
+     - two AC sweeps of 500 points
+     - 3
    * - ``osc`` (settling, 20 measured cycles, ISF injections at XIN and XOUT)
      - 43
      - 700,000 points at 0.2 ns
@@ -84,6 +88,6 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 
      - 1,500,000 points
      - 2
 
-With the 10 minutes for the rest, the total is about 88 CPU minutes, or 44 minutes on 2 cores, which leaves 16 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
+The ``nr`` and ``stability`` rows each run 13 corners and three sets of 30 samples (the typical corner, and the two corners that the specification names for each). A ``stability`` run took 1.3 to 1.5 CPU seconds in ``signoff sim`` on 2026-12-20. With the 10 minutes for the rest, the total is about 92 CPU minutes, or 46 minutes on 2 cores, which leaves 14 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
 
 Two consequences follow. The ``osc`` budget of 700,000 points holds 128 injections (32 phases, +q and -q, at XIN and XOUT) only if each is spaced by about 20 cycles, so the slow bias modes must be fitted out rather than waited for. The whole block will compute more slowly than the core alone, so its rate must be measured again once it is extracted. Until the benches exist and fit, the 2-core overrun stands as an item in ``signoff/pending``.

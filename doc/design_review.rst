@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A self-biased PTAT mirror needs about 1.96 V at slow_low_cold and cannot conduct at 1.62 V.
      - high
      - Emitters equalised by an nfet-input amplifier driving pfet sources, every stack checked at slow_low_cold.
-     - ``make headroom`` and ``doc/ptat.rst``: every stack of the block is in saturation at slow_low_cold. Sign-off meets the ``gain_margin`` rows on the extracted block at every corner, with 5.63 at slow_low_cold as the worst.
+     - ``make headroom`` and ``doc/ptat.rst``: every stack of the block is in saturation at slow_low_cold. Sign-off meets the ``gain_margin`` rows on the extracted block at every corner, with 5.56 at slow_low_cold as the worst (2026-12-20).
    * - 7
      - No binding check starts from rest, so a block that never starts can pass ``nr`` and ``osc``.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
      - medium
      - Core budget of 430 uA at rest at fast_high_hot, VGS of 0.6 V or more, drive level corrected.
-     - Sign-off's ``gain_margin`` and ``supply_current_rest`` rows on the extracted block: at least 5.63 at every corner and 5.68 in 30 samples, and at most 455 uA at rest. ``tests/test_proof.py`` holds the tool's gm and -Re(Z) to ngspice (``doc/negres.rst``). ``milcos size`` is not built.
+     - Sign-off's ``gain_margin`` and ``supply_current_rest`` rows on the extracted block: at least 5.56 at every corner, 7.01 in 30 samples at the typical corner and 5.39 in 30 at slow_low_cold, and at most 449 uA at rest over the corners and 471 uA in 30 samples at fast_high_hot (2026-12-20). ``tests/test_proof.py`` holds the tool's gm and -Re(Z) to ngspice (``doc/negres.rst``). ``milcos size`` is not built.
    * - 9
      - CI run time of 120 to 145 CPU minutes against a 60-minute limit on 2 cores.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The shortened PTAT resistor may stop ``osc`` from settling, which voids a run instead of failing it, and a checker that accepts any closed loop passes with the p+ ring deleted.
      - medium
      - The resistor fault fails ``supply_current_rest`` at the DC point, and the checker requires a closed p+ tap ring around the core's nfets.
-     - The ``ptat_resistor`` fault fails ``supply_current_rest`` at the DC point (1.58 mA at fast_high_hot on the extracted block). The layout checker accepts only a closed p+ tap ring outside any n-well, ``tests/test_layout_checker.py`` shows an n+ ring in an n-well alone failing, and the ``guard_ring`` fault fails ``make check-layout``. All four faults are caught in sign-off.
+     - The ``ptat_resistor`` fault fails ``supply_current_rest`` at the DC point (1.56 mA at fast_high_hot on the extracted block on 2026-12-20). The layout checker accepts only a closed p+ tap ring outside any n-well, ``tests/test_layout_checker.py`` shows an n+ ring in an n-well alone failing, and the ``guard_ring`` fault fails ``make check-layout``. All six faults are caught in sign-off.
    * - 13
      - Flicker noise of the clock buffer's first inverter and its replica moves the switching threshold but hardly disturbs the crystal, so an ISF read from the motional current misses it. With 0.25 mS per inverter and a flicker level 1000 times the white one at 1 kHz, this alone gives about -124 dBc/Hz on a CLKOUT edge.
      - high

@@ -176,7 +176,7 @@ The PTAT's current error is the amplifier's offset over kT/q ln 8 (45 mV at -20 
 
 The input pair's shift is 2.18 %/mV, within 2 % of 1/(kT/q ln 8), which is what an offset in series with the resistor's voltage must give. Thirty mismatch samples of the same schematic (``milcos ptat-op --corner slow_low_cold --samples 30``) gave a current sigma of 9.07 % for the first version and 3.16 % now. The core mirror's reference is now the largest single term. Lengthening the core's pfet source to 2 um halves it, but it widens ``pierce_core`` by 34 um, so it was left as it is.
 
-The attempts, each on the extracted block in sign-off's 30 samples at slow_low_cold (``signoff sim signoff/pierce_xo.toml nr --corner slow_low_cold --samples 30``), with the merged extraction carrying its finger counts:
+The attempts, each on the extracted block in sign-off's 30 samples (``signoff sim signoff/pierce_xo.toml nr --corner NAME --samples 30``, on 2026-12-20), with the merged extraction carrying its finger counts (see the layout notes):
 
 .. list-table::
    :header-rows: 1
@@ -185,19 +185,19 @@ The attempts, each on the extracted block in sign-off's 30 samples at slow_low_c
      - Margin, nominal and over 30 samples
      - Rest current at fast_high_hot, nominal and largest of 30
    * - as first built
-     - see the sign-off section below
-     - see the sign-off section below
+     - 5.63, 4.40 to 6.44 (sigma 0.472), 3 samples under 5
+     - 455.0 uA, not run with the finger counts carried (528 uA without them)
    * - detector widened only (start-up fix)
      - unchanged, because the detector sits outside the current's path
      - unchanged
    * - matched devices enlarged and drawn in common-centroid rows
-     - 5.56, 5.32 to 5.87 (sigma 0.147)
-     - 448.9 uA, 467.9 uA
+     - 5.56, 5.39 to 5.91
+     - 448.9 uA, 471.0 uA
    * - as above, PTAT resistor shortened to 2 x 24.5 um
      - 5.87, 5.58 to 6.24
      - 483.1 uA, 507.4 uA
 
-The third attempt met the row with 0.32 to spare, and we kept it. The fourth raised the margin by moving every corner's current up by 8 %, which the regulator and the clock buffer still have to fit under (about 70 uA at rest by the budget), so it was not kept. A larger emitter ratio (1:24 in a 5 x 5 array) would divide the amplifier's and the sources' terms by 1.53 but not the mirrors'. By the budget above it would bring the total from 3.37 % to about 2.9 %, and it was not built.
+The third attempt met the row with 0.39 to spare, and we kept it. Its samples move by a few hundredths whenever the layout moves, because Magic then numbers the devices differently and each draws other values (an earlier layout of the same design point gave 5.32 to 5.87). The fourth raised the margin by moving every corner's current up by 8 %, which the regulator and the clock buffer still have to fit under (about 70 uA at rest by the budget), so it was not kept. A larger emitter ratio (1:24 in a 5 x 5 array) would divide the amplifier's and the sources' terms by 1.53 but not the mirrors'. By the budget above it would bring the total from 3.37 % to about 2.9 %, and it was not built.
 
 Headroom at slow_low_cold
 -------------------------
@@ -233,3 +233,74 @@ Headroom at slow_low_cold
      - source 0.133 V
 
 The output side of the amplifier has the least margin now, 0.126 V above the input device's saturation voltage. The tail keeps 0.11 V. The core's source keeps 0.79 V of margin at rest, which the XOUT swing of the oscillating block will use.
+
+After extraction
+----------------
+
+``signoff run signoff/pierce_xo.toml`` on 2026-12-20 met every row that the ``nr`` and ``stability`` benches measure, on our merged extraction with the finger counts carried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain margin
+     - Supply at rest (uA)
+     - Bias loop phase margin (deg)
+   * - typical
+     - 7.17
+     - 301.9
+     - 71.2
+   * - slow_low_cold
+     - 5.56
+     - 223.3
+     - 72.2
+   * - slow_low_hot
+     - 5.68
+     - 332.6
+     - 74.4
+   * - slow_high_cold
+     - 5.73
+     - 232.7
+     - 71.7
+   * - slow_high_hot
+     - 5.79
+     - 341.7
+     - 74.3
+   * - typical_low_cold
+     - 6.92
+     - 252.3
+     - 71.7
+   * - typical_low_hot
+     - 7.03
+     - 375.9
+     - 73.9
+   * - typical_high_cold
+     - 7.11
+     - 262.8
+     - 71.0
+   * - typical_high_hot
+     - 7.16
+     - 386.0
+     - 73.8
+   * - fast_low_cold
+     - 8.58
+     - 293.4
+     - 71.3
+   * - fast_low_hot
+     - 8.66
+     - 437.2
+     - 73.6
+   * - fast_high_cold
+     - 8.78
+     - 305.6
+     - 70.5
+   * - fast_high_hot
+     - 8.80
+     - 448.9
+     - 73.4
+
+In 30 mismatch samples the margin lay between 7.01 and 7.49 at the typical corner and between 5.39 and 5.91 at slow_low_cold, and the rest current between 292 and 322 uA at the typical corner and between 438 and 471 uA at fast_high_hot. The bias loop's phase margin lay between 70.95 and 71.71 degrees in the samples at the typical corner and between 70.64 and 72.26 degrees in those at slow_high_cold and typical_high_cold.
+
+The current spreads 2.01 times from fast_high_hot to slow_low_cold. The layout adds about 0.75 pF of wiring to each pin, which raises gm_crit, so the margin is lower than on the schematic (5.99 at slow_low_cold in ``signoff sim signoff/pierce_xo.toml nr --schematic``).
+
+The ``stability`` bench splits ``pgate`` into the amplifier's side (every drain and source on it: the amplifier's output pair, the kick and the EN switch) and the load side (the pfet gates, the MiM and the wiring capacitance), joins them with a 0 V source and combines a voltage and a current injection after Middlebrook. The loop gain is 31 to 38 dB and crosses over between 0.66 and 1.05 MHz. ``tests/test_stability.py`` holds the method to an ideal three-pole loop within 0.01 degree of its closed form, and the ``bias_loop_margin`` fault (compensation cut to 2 x 2 um and the sources to 10 x 2.5 um) gives 28.2 to 36.8 degrees at the 13 corners, which fails the row.

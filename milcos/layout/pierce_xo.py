@@ -81,14 +81,18 @@ class Floorplan:
         self.turn_y = caps_top + CAPS_GAP / 2
         self.bias.x = self.caps.box()[0] - self.bias.outline[0]
         self.bias.y = caps_top + CAPS_GAP - self.bias.outline[1]
-        self.core.x = self.bias.box()[2] + CELL_GAP - self.core.outline[0]
         self.core.y = caps_top + CAPS_GAP - self.core.outline[1]
-        # IBIAS and VDD climb between the two cells
+        self.tab = {pin: sum(self.caps_plan.tab(pin)) / 2 for pin in load_caps.PINS}
+
+        # The core sits where XIN and XOUT run equally far across to their tabs, or as near that
+        # as the PTAT lets it; XOUT then leaves the spine higher or lower by what is left over.
+        self.core.x = 0.0
+        across = self.tab["XOUT"] - centre(self.core.pin("XOUT"))[0] - (self.core.pin("XIN")[0] + PIN_WIRE / 2
+                                                                          - self.tab["XIN"])
+        self.core.x = max(self.bias.box()[2] + CELL_GAP - self.core.outline[0], across / 2)
+        # IBIAS and VDD climb beside the PTAT
         self.riser = self.bias.box()[2] + CELL_GAP / 2
 
-        # XIN leaves the core's gate bus at its left end; XOUT leaves the spine higher up by
-        # what its run to the tab lacks against XIN's
-        self.tab = {pin: sum(self.caps_plan.tab(pin)) / 2 for pin in load_caps.PINS}
         gate_bus = self.core.pin("XIN")
         spine = self.core.pin("XOUT")
         self.xin = (gate_bus[0] + PIN_WIRE / 2, centre(gate_bus)[1])
