@@ -131,7 +131,7 @@ In the first version the detector was 2 x 1 um. At 1.98 V and -20 C the pull-up 
      - 6.16
      - 448.4
 
-In 30 mismatch samples (``milcos ptat-op --corner NAME --samples 30``, seeds 1 to 30 as sign-off uses them) ``su`` stayed at or below 8.95 mV at slow_high_cold and 8.46 mV at typical_high_cold. The same command on the old design point gave 608 mV and 23 nA at slow_high_cold and 331 mV at typical_high_cold. ``tests/test_ptat_op.py`` reads the kick and branch currents a second time through 0 V sources in series with the devices, and checks the resistor's voltage against kT/q ln 8.
+In 30 mismatch samples (``milcos ptat-op --corner NAME --samples 30``, seeds 1 to 30 as sign-off uses them) ``su`` stayed at or below 8.95 mV at slow_high_cold and 8.46 mV at typical_high_cold. The same command on the first design point (its netlist written by today's generator and given with ``--netlist``) gave 608 mV and 23 nA at slow_high_cold and 331 mV at typical_high_cold. ``tests/test_ptat_op.py`` reads the kick and branch currents a second time through 0 V sources in series with the devices, and checks the resistor's voltage against kT/q ln 8.
 
 The ``nr`` bench checks the start-up twice, from every node at 0 V. VDD ramps up with EN tied to it, and then, in a second run, EN rises on a steady supply. Each time the supply current must reach half of its DC value 20 us later, else the gain margin is reported as zero. A DC current of zero or less also gives a margin of zero and prints ``no_dc_current``. ``tests/test_startup.py`` removes the kick device from a copy of the block and shows the margin falling to zero, and runs the deck on stand-in blocks that start only on a VDD ramp, only on EN rising, at 45 % and 55 % of their DC current, with no DC current and with current driven back into VDD.
 
@@ -174,7 +174,7 @@ The PTAT's current error is the amplifier's offset over kT/q ln 8 (45 mV at -20 
      - 10.2 %
      - 3.37 %
 
-The input pair's shift is 2.18 %/mV, within 2 % of 1/(kT/q ln 8), which is what an offset in series with the resistor's voltage must give. Thirty mismatch samples of the same schematic (``milcos ptat-op --corner slow_low_cold --samples 30``) gave a current sigma of 9.07 % for the first version and 3.16 % now. The core mirror's reference is now the largest single term. Lengthening the core's pfet source to 2 um halves it, but it widens ``pierce_core`` by 34 um, so it was left as it is.
+The input pair's shift is 2.18 %/mV, within 2 % of 1/(kT/q ln 8), which is what an offset in series with the resistor's voltage must give. Thirty mismatch samples of the same schematics (``milcos ptat-op --corner slow_low_cold --samples 30``) gave a current sigma of 9.07 % for the first version and 3.16 % now, so the budget holds to within 12 %. The core mirror's reference is now the largest single term. Lengthening the core's pfet source to 2 um halves it, but it widens ``pierce_core`` by 34 um, so it was left as it is.
 
 The attempts, each on the extracted block in sign-off's 30 samples (``signoff sim signoff/pierce_xo.toml nr --corner NAME --samples 30``, on 2026-12-20), with the merged extraction carrying its finger counts (see the layout notes):
 
