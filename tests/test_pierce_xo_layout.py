@@ -5,6 +5,7 @@ import pytest
 from milcos.design import load_design
 from milcos.layout import checker, pierce_xo
 from milcos.layout.extract import extract
+from milcos.layout.magic import labels
 
 
 @pytest.fixture(scope="module")
@@ -12,11 +13,6 @@ def block(tmp_path_factory):
     directory = tmp_path_factory.mktemp("layout")
     gds = pierce_xo.generate(load_design(), directory)
     return gds, (directory / "mag" / "pierce_xo.mag").read_text()
-
-
-def labels(mag):
-    found = re.findall(r"^rlabel \S+ (?:-?\d+ ){5}(\S+)\n(?:port (\d+))?", mag, re.MULTILINE)
-    return [(name, int(port) if port else None) for name, port in found]
 
 
 def test_generate_writes_gds_of_the_block_and_its_cells(block):

@@ -6,6 +6,7 @@ import pytest
 from milcos.design import DesignError, load_design
 from milcos.layout import checker, ptat_bias, route
 from milcos.layout.extract import extract
+from milcos.layout.magic import labels
 
 PNP_USE = re.compile(rf"^use {ptat_bias.PNP_CELL} .*\ntimestamp \d+\ntransform 1 0 (-?\d+) 0 1 (-?\d+)$", re.MULTILINE)
 
@@ -15,12 +16,6 @@ def bias_layout(tmp_path_factory):
     directory = tmp_path_factory.mktemp("layout")
     gds = ptat_bias.generate(load_design(), directory)
     return gds, (directory / "mag" / "ptat_bias.mag").read_text()
-
-
-def labels(mag):
-    """(name, port number or None) of every label, in the order Magic wrote them."""
-    found = re.findall(r"^rlabel \S+ (?:-?\d+ ){5}(\S+)\n(?:port (\d+))?", mag, re.MULTILINE)
-    return [(name, int(port) if port else None) for name, port in found]
 
 
 def test_generate_writes_gds(bias_layout):

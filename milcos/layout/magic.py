@@ -1,6 +1,7 @@
 """Batch Magic runner and the small drawing vocabulary shared by the cell generators."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,14 @@ LAYOUT_DIR = ROOT / "build" / "layout"
 
 class LayoutError(RuntimeError):
     pass
+
+
+PORT_LABEL = re.compile(r"^rlabel \S+ (?:-?\d+ ){5}(\S+)\n(?:port (\d+))?", re.MULTILINE)
+
+
+def labels(mag):
+    """(name, port number or None) of every label in a .mag's text, in the order Magic wrote them."""
+    return [(name, int(port) if port else None) for name, port in PORT_LABEL.findall(mag)]
 
 
 def magicrc():
