@@ -7,6 +7,8 @@ from pathlib import Path
 from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_design
 
 NETLIST_FILE = ROOT / "build" / "netlist" / "pierce_xo.spice"
+EXTRACTED_DIR = ROOT / "build" / "extracted_merged"
+SECOND_CRYSTAL = ROOT / "tests" / "cases" / "crystal_second.toml"
 from milcos.layout.magic import LayoutError
 from milcos.negres import ModelError
 from milcos.spice import SpiceError
@@ -52,32 +54,48 @@ def models(arguments):
 
 
 def predict(arguments):
+    from milcos.block import views
     from milcos.corners import corner
     from milcos.design import load_crystal
-    from milcos.predict import operating_point, plot, summary
+    from milcos.predict import block_point, operating_point, plot, plot_path, summary
 
     design = load_design(arguments.design)
     crystal = load_crystal(arguments.crystal)
     where = corner(arguments.corner)
-    point = operating_point(design, crystal, where, arguments.reference)
+    path = plot_path(arguments.plot, f"{arguments.crystal.stem}_{where.name}.png")
+    if arguments.reference is None:
+        point = block_point(design, crystal, where, views(arguments.extracted))
+    else:
+        point = operating_point(design, crystal, where, arguments.reference)
     print(summary(crystal, where, point))
-    path = arguments.plot or ROOT / "build" / "predict" / f"{arguments.crystal.stem}_{where.name}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
     print(f"wrote {plot(crystal, where, point, path)}")
 
 
 def proof(arguments):
+    from milcos.block import views
     from milcos.design import load_crystal
-    from milcos.proof import RUN_DIR, prove, report
+    from milcos.proof import RUN_DIR, prove, prove_block, report
 
-    crystals = {"design": load_crystal(), "second": load_crystal(ROOT / "tests" / "cases" / "crystal_second.toml")}
-    points = prove(load_design(arguments.design), crystals)
+    if arguments.crystal:
+        crystals = {}
+        for path in arguments.crystal:
+            name = path.stem if path.stem not in crystals else f"{path.stem}_{len(crystals)}"
+            crystals[name] = load_crystal(path)
+    else:
+        crystals = {"design": load_crystal(), "second": load_crystal(SECOND_CRYSTAL)}
+    design = load_design(arguments.design)
+    chosen = views(arguments.extracted)
+    points = prove(design, crystals, workers=arguments.jobs)
+    points += prove_block(design, crystals, chosen=chosen, workers=arguments.jobs)
     text = report(points)
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     (RUN_DIR / "report.txt").write_text(text + "\n")
     print(text)
     misses = [point.key for point in points if point.misses]
     print(f"{len(points) - len(misses)} of {len(points)} points within tolerance")
+    if misses:
+        print(f"milcos: outside the tolerance: {', '.join(misses)}", file=sys.stderr)
+        raise SystemExit(2)
 
 
 def tables(arguments):
@@ -122,7 +140,7 @@ def spread(arguments):
     print(text)
     if not agree:
         print("milcos: the merged netlist's spread differs from Magic's by more than the tolerance", file=sys.stderr)
-        raise SystemExit(1)
+        raise SystemExit(2)
 
 
 def check_layout(arguments):
@@ -147,11 +165,19 @@ def main(argv=None):
     predict_parser = commands.add_parser("predict", help="gm_crit, gm and -Re(Z) of the design point for a crystal")
     predict_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
     predict_parser.add_argument("--corner", default="typical")
-    predict_parser.add_argument("--reference", type=float, default=None, help="mirror reference current, A")
-    predict_parser.add_argument("--plot", type=Path, default=None)
+    predict_parser.add_argument("--reference", type=float, default=None,
+                                help="mirror reference current in A, in place of the PTAT's")
+    predict_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR,
+                                help="folder of the extracted cells; the schematic and no wiring if absent")
+    predict_parser.add_argument("--plot", type=Path, default=None, help="a .png, .pdf or .svg file, or a folder")
     predict_parser.set_defaults(run=predict)
 
-    commands.add_parser("proof", help="the tool's gm and -Re(Z) against ngspice for two crystals").set_defaults(run=proof)
+    proof_parser = commands.add_parser("proof", help="the tool's gm and -Re(Z) against ngspice, on the core and the block")
+    proof_parser.add_argument("--crystal", type=Path, action="append", default=[],
+                              help="a crystal file, more than once; the design and second crystals if none")
+    proof_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
+    proof_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, the cores if not given")
+    proof_parser.set_defaults(run=proof)
 
     models_parser = commands.add_parser("models", help="print the model lines of one corner for a deck")
     models_parser.add_argument("process")

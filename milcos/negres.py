@@ -31,6 +31,11 @@ def load_capacitance(c1, c2):
     return c1 * c2 / (c1 + c2)
 
 
+def load_rated_frequency(crystal):
+    """The crystal's frequency with its specified load CL in series, fs sqrt(1 + Cm / (C0 + CL))."""
+    return crystal.frequency * math.sqrt(1 + crystal.cm / (crystal.c0 + crystal.cl))
+
+
 def gm_crit(crystal, c1, c2):
     """Critical transconductance of the ideal Pierce, Rm w^2 C1 C2 (1 + C0/CL)^2."""
     omega = 2 * math.pi * crystal.frequency

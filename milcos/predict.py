@@ -3,10 +3,12 @@
 import functools
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from pathlib import Path
 
+from milcos.block import NO_WIRING, RUN_DIR, output_curve, pin_wiring, reference_current, views
 from milcos.design import DesignError
-from milcos.negres import Pierce, effective_load, gm_crit, loaded_resonance, negative_resistance
+from milcos.negres import Pierce, effective_load, gm_crit, load_rated_frequency, loaded_resonance, negative_resistance
 from milcos.spice import combined_models
 from milcos.tables import Table
 
@@ -17,6 +19,8 @@ RESISTOR_WIDTH = 0.35
 
 MIRROR_PASSES = 30
 CURVE_RATIOS = (0.5, 1, 2, 3, 5, 7, 10, 15, 20)
+# a load further than this from the crystal's CL is warned of
+LOAD_WARNING = 0.10
 
 
 def mim_coefficients(cap):
@@ -58,6 +62,8 @@ class OperatingPoint:
     vsg: float
     gm: float
     circuit: Pierce
+    wiring: object = NO_WIRING
+    bias_source: str = "a given reference current"
 
 
 @functools.lru_cache(maxsize=16)
@@ -65,7 +71,7 @@ def cached_table(process, temp, directory):
     return Table.load(process, temp, directory)
 
 
-def operating_point(design, crystal, corner, reference_current=None, tables_dir=None):
+def operating_point(design, crystal, corner, reference_current=None, tables_dir=None, wiring=NO_WIRING):
     table = cached_table(corner.process, corner.temp, tables_dir)
     reference = design["bias.reference_current"] if reference_current is None else reference_current
 
@@ -93,14 +99,28 @@ def operating_point(design, crystal, corner, reference_current=None, tables_dir=
     source = table.point("pfet", source_length, vsg, corner.vdd - vgs, noise=False)
     array = load_cap_array(design, corner.cap)
     circuit = Pierce(
-        c1=array + crystal.c_pin + core_width * (core["cgg"] - core["cgd"]),
-        c2=array + crystal.c_pin + core_width * core["cdb"] + source_width * (source["cdb"] + source["cgd"]),
+        c1=array + crystal.c_pin + wiring.xin + core_width * (core["cgg"] - core["cgd"]),
+        c2=array + crystal.c_pin + wiring.xout + core_width * core["cdb"] + source_width * (source["cdb"] + source["cgd"]),
         gm=core_width * core["gm"],
-        cgd=core_width * core["cgd"],
+        cgd=wiring.bridge + core_width * core["cgd"],
         go=core_width * core["gds"] + source_width * source["gds"],
         rf=feedback_resistance(design),
     )
-    return OperatingPoint(reference, current, vgs, vsg, circuit.gm, circuit)
+    return OperatingPoint(reference, current, vgs, vsg, circuit.gm, circuit, wiring)
+
+
+def block_point(design, crystal, corner, chosen=None, tables_dir=None, run_dir=RUN_DIR):
+    """The core as the block biases it: the PTAT's current at the corner, and the layout's pin wiring
+    when an extracted layout exists."""
+    chosen = chosen or views()
+    table = cached_table(corner.process, corner.temp, tables_dir)
+    length = design["source.length"]
+    width = design["source.unit_width"] * design["source.reference_units"]
+    curve = output_curve(corner, chosen.bias, Path(run_dir) / corner.name)
+    reference = reference_current(curve, lambda current: table.vgs_for_current("pfet", length, current / width))
+    wiring = pin_wiring(chosen.wiring) if chosen.wiring else NO_WIRING
+    point = operating_point(design, crystal, corner, reference, tables_dir, wiring)
+    return replace(point, bias_source=chosen.label)
 
 
 def curve(crystal, circuit, ratios=CURVE_RATIOS):
@@ -109,29 +129,66 @@ def curve(crystal, circuit, ratios=CURVE_RATIOS):
             for ratio in ratios]
 
 
+def load_offset(crystal, circuit):
+    """The load the block presents against the crystal's CL, as a fraction, and the oscillation's
+    offset from the crystal's load-rated frequency in ppm."""
+    omega, _ = loaded_resonance(crystal, circuit)
+    load = effective_load(crystal, circuit)
+    return load / crystal.cl - 1, (omega / (2 * math.pi) / load_rated_frequency(crystal) - 1) * 1e6
+
+
 def summary(crystal, corner, point):
     circuit = point.circuit
     critical = gm_crit(crystal, circuit.c1, circuit.c2)
     omega, impedance = loaded_resonance(crystal, circuit)
+    load = effective_load(crystal, circuit)
+    mismatch, offset = load_offset(crystal, circuit)
+    wiring = point.wiring
     lines = [
         f"crystal      {crystal.frequency / 1e6:.4g} MHz, Rm {crystal.rm:g} ohm, C0 {crystal.c0 * 1e12:g} pF, "
         f"Cm {crystal.cm * 1e15:g} fF, Lm {crystal.lm * 1e3:.4g} mH",
         f"corner       {corner.name}: {corner.process}, {corner.temp:g} C, {corner.vdd:g} V, "
         f"res {corner.res}, cap {corner.cap}",
-        f"bias         reference {point.reference_current * 1e6:.3g} uA, core {point.core_current * 1e6:.4g} uA, "
+        f"bias         {point.bias_source}",
+        f"             reference {point.reference_current * 1e6:.4g} uA, core {point.core_current * 1e6:.4g} uA, "
         f"VGS {point.vgs:.3f} V, mirror VSG {point.vsg:.3f} V",
+        f"wiring       XIN {wiring.xin * 1e12:.3f} pF, XOUT {wiring.xout * 1e12:.3f} pF, "
+        f"between {wiring.bridge * 1e15:.1f} fF ({wiring.source})",
         f"pins         C1 {circuit.c1 * 1e12:.3f} pF, C2 {circuit.c2 * 1e12:.3f} pF, Cgd {circuit.cgd * 1e15:.1f} fF, "
         f"go {circuit.go * 1e6:.1f} uS, Rf {circuit.rf / 1e3:.0f} kohm",
         f"gm           {circuit.gm * 1e3:.3f} mS, gm_crit {critical * 1e3:.3f} mS, ratio {circuit.gm / critical:.2f}",
         f"crystal port -Re(Z) {-impedance.real:.1f} ohm, gain margin {-impedance.real / crystal.rm:.2f}, "
-        f"load {effective_load(crystal, circuit) * 1e12:.3f} pF, "
-        f"pulled {(omega / (2 * math.pi) / crystal.frequency - 1) * 1e6:.1f} ppm",
+        f"pulled {(omega / (2 * math.pi) / crystal.frequency - 1) * 1e6:.1f} ppm from series resonance",
+        f"load         {load * 1e12:.3f} pF against the crystal's CL of {crystal.cl * 1e12:.3g} pF ({mismatch:+.1%}), "
+        f"{offset:+.1f} ppm from its load-rated frequency",
+    ]
+    if abs(mismatch) > LOAD_WARNING:
+        lines.append(f"warning      the load is {mismatch:+.1%} off the crystal's CL (more than {LOAD_WARNING:.0%})")
+    lines += [
         "",
         f"{'gm/gm_crit':>10} {'gm_mS':>8} {'-Re(Z)_ohm':>11} {'margin':>7}",
     ]
     for ratio, gm, resistance in curve(crystal, circuit):
         lines.append(f"{ratio:>10g} {gm * 1e3:>8.3f} {resistance:>11.1f} {resistance / crystal.rm:>7.2f}")
     return "\n".join(lines)
+
+
+PLOT_FORMATS = (".png", ".pdf", ".svg")
+PLOT_DIR = Path(__file__).resolve().parent.parent / "build" / "predict"
+
+
+def plot_path(path, name):
+    """Where the plot goes: the file given, or name inside a folder given or build/predict."""
+    path = PLOT_DIR / name if path is None else Path(path)
+    if path.is_dir():
+        path = path / name
+    if path.suffix.lower() not in PLOT_FORMATS:
+        raise DesignError(f"{path}: a plot is written as {', '.join(PLOT_FORMATS)}, not {path.suffix or 'a bare name'}")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise DesignError(f"{path.parent}: cannot make the folder ({error.strerror})") from None
+    return path
 
 
 def plot(crystal, corner, point, path):
@@ -157,6 +214,10 @@ def plot(crystal, corner, point, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
+    try:
+        figure.savefig(path, dpi=120)
+    except OSError as error:
+        raise DesignError(f"{path}: cannot write the plot ({error.strerror})") from None
+    finally:
+        plt.close(figure)
     return path

@@ -7,10 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from milcos.block import views
 from milcos.corners import corner as find_corner
 from milcos.design import ROOT, DesignError
 from milcos.negres import effective_load, gm_crit, negative_resistance
-from milcos.predict import operating_point
+from milcos.predict import block_point, operating_point
 from milcos.spice import SpiceError, figure, model_lines, run
 
 NR_DECK = ROOT / "benches" / "nr.sp"
@@ -43,9 +44,7 @@ def with_param(deck, name, value):
     return pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", deck, count=1)
 
 
-def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
-    """The nr bench as sign-off runs it, on the core's schematic, with the core's op gm printed too."""
-    body = NR_DECK.read_text().split("\n", 1)[1]
+def with_crystal(body, crystal):
     for name, value in (
         ("crystal_frequency", crystal.frequency),
         ("crystal_rm", crystal.rm),
@@ -54,9 +53,18 @@ def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
         ("crystal_cpin", crystal.c_pin),
     ):
         body = with_param(body, name, value)
+    return body
+
+
+def with_gm_probe(body, vector):
     if "print idd_ua" not in body:
         raise SpiceError("the nr deck does not print idd_ua after its operating point")
-    body = body.replace("print idd_ua", f"print idd_ua\nlet gm_op = {CORE_GM}\nprint gm_op", 1)
+    return body.replace("print idd_ua", f"print idd_ua\nlet gm_op = {vector}\nprint gm_op", 1)
+
+
+def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
+    """The nr bench as sign-off runs it, on the core's schematic, with the core's op gm printed too."""
+    body = with_gm_probe(with_crystal(NR_DECK.read_text().split("\n", 1)[1], crystal), CORE_GM)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
     header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
     netlists = [f".include {(Path(netlist_dir) / f'{cell}.spice').resolve()}" for cell in ("pierce_core", "load_caps")]
@@ -64,18 +72,41 @@ def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
                       CORE_WRAPPER.format(reference=reference), body])
 
 
-def block_nr_deck(corner, netlist):
-    """The nr bench unchanged, on a pierce_xo netlist of our choosing."""
+def block_nr_deck(corner, netlist, crystal=None, gm_vector=None):
+    """The nr bench on a pierce_xo netlist of our choosing, unchanged but for the crystal and a gm probe."""
     body = NR_DECK.read_text().split("\n", 1)[1]
+    if crystal is not None:
+        body = with_crystal(body, crystal)
+    if gm_vector is not None:
+        body = with_gm_probe(body, gm_vector)
     header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
     return "\n".join([f"* nr at {corner.name}", *header, f".param vdd={corner.vdd}",
                       f".include {Path(netlist).resolve()}", body])
 
 
+NR_FIGURES = ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua", "cload_pf")
+
+
 def run_nr(corner, crystal, reference, folder):
     output = run(nr_deck(corner, crystal, reference), folder)
-    names = ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua", "cload_pf")
-    return {name: figure(output, name) for name in names}
+    return {name: figure(output, name) for name in NR_FIGURES}
+
+
+CORE_LINE = re.compile(r"^(X\S+)\s+XOUT\s+XIN\s+VSS\s+VSS\s+sky130_fd_pr__nfet_01v8\b", re.MULTILINE)
+
+
+def core_gm_vector(netlist):
+    """The op gm of the extracted core: the one nfet with its drain on XOUT and gate on XIN."""
+    text = Path(netlist).read_text()
+    found = CORE_LINE.findall(text)
+    if len(found) != 1:
+        raise DesignError(f"{netlist}: {len(found)} nfets from XIN to XOUT where the core should be one merged device")
+    return f"@m.xdut.{found[0].lower()}.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def run_block_nr(corner, crystal, netlist, folder):
+    output = run(block_nr_deck(corner, netlist, crystal, core_gm_vector(netlist)), folder)
+    return {name: figure(output, name) for name in NR_FIGURES}
 
 
 def reference_for_ratio(design, crystal, corner, ratio, tables_dir=None):
@@ -110,6 +141,7 @@ class ProofPoint:
     spice_ratio: float
     tool_load: float
     spice_load: float
+    bench: str = "core"
 
     @property
     def gm_error(self):
@@ -129,6 +161,8 @@ class ProofPoint:
 
     @property
     def key(self):
+        if self.bench == "block":
+            return f"{self.crystal}:{self.corner}:block"
         return f"{self.crystal}:{self.corner}:{self.ratio:g}"
 
     @property
@@ -164,18 +198,43 @@ def prove(design, crystals, corners=CORNERS, ratios=RATIOS, tables_dir=None, run
                           negative_resistance(crystal, point.circuit), spice["rneg_ohm"], spice["gm_ratio"],
                           effective_load(crystal, point.circuit), spice["cload_pf"] * 1e-12)
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def prove_block(design, crystals, corners=CORNERS, chosen=None, tables_dir=None, run_dir=RUN_DIR, workers=None):
+    """The tool's prediction of the built block (the PTAT's current and the pin wiring of the extracted
+    layout) against the nr bench on the extracted block, one point a crystal and corner.
+
+    The bench's side of -Re(Z) is its gain margin times Rm, so a block that does not start reads zero.
+    """
+    chosen = chosen or views()
+    if chosen.wiring is None:
+        raise DesignError("the block comparison needs the extracted layout; run milcos layout and milcos extract")
+    jobs = [(name, crystal, find_corner(corner_name)) for name, crystal in crystals.items() for corner_name in corners]
+
+    def simulate(job):
+        name, crystal, where = job
+        folder = Path(run_dir) / name / where.name
+        point = block_point(design, crystal, where, chosen, tables_dir, folder / "ptat_out")
+        spice = run_block_nr(where, crystal, chosen.wiring, folder / "block")
+        critical = gm_crit(crystal, point.circuit.c1, point.circuit.c2)
+        return ProofPoint(name, where.name, point.gm / critical, point.reference_current, point.gm, spice["gm_op"],
+                          negative_resistance(crystal, point.circuit), spice["gain_margin"] * crystal.rm,
+                          spice["gm_ratio"], effective_load(crystal, point.circuit), spice["cload_pf"] * 1e-12, "block")
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         return list(pool.map(simulate, jobs))
 
 
 def report(points):
-    lines = [f"{'crystal':<10} {'corner':<14} {'ratio':>5} {'iref_uA':>8} {'gm_tool':>8} {'gm_spice':>8} "
+    lines = [f"{'crystal':<10} {'corner':<14} {'bench':<5} {'ratio':>5} {'iref_uA':>8} {'gm_tool':>8} {'gm_spice':>8} "
              f"{'gm_err':>7} {'rneg_tool':>9} {'rneg_spice':>10} {'rneg_err':>8} {'ratio_nr':>8} "
              f"{'load_pF':>7} {'load_nr':>7}  verdict"]
     for point in points:
         verdict = "; ".join(point.misses) or "within"
         lines.append(
-            f"{point.crystal:<10} {point.corner:<14} {point.ratio:>5g} {point.reference * 1e6:>8.3f} "
+            f"{point.crystal:<10} {point.corner:<14} {point.bench:<5} {point.ratio:>5.3g} {point.reference * 1e6:>8.3f} "
             f"{point.tool_gm * 1e3:>8.3f} {point.spice_gm * 1e3:>8.3f} {point.gm_error:>+7.1%} "
             f"{point.tool_resistance:>9.1f} {point.spice_resistance:>10.1f} {point.resistance_error:>+8.1%} "
             f"{point.spice_ratio:>8.3f} {point.tool_load * 1e12:>7.3f} {point.spice_load * 1e12:>7.3f}  {verdict}"

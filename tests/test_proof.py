@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from milcos import cli, proof
 from milcos.corners import corner
 from milcos.design import load_crystal, load_design
-from milcos.proof import CORNERS, RATIOS, nr_deck, prove, report, with_param
+from milcos.proof import CORNERS, RATIOS, ProofPoint, nr_deck, prove, prove_block, report, with_param
 from milcos.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -38,3 +39,59 @@ def test_tool_agrees_with_ngspice(tmp_path):
     assert not unlisted, f"points outside the tolerance and not listed: {unlisted}"
     recovered = set(KNOWN_MISSES) - set(missed)
     assert not recovered, f"listed misses that now agree, take them off the list: {recovered}"
+
+
+# block points outside the tolerance, kept as listed misses: key -> what was seen
+KNOWN_BLOCK_MISSES = {}
+
+
+def test_prediction_agrees_with_the_extracted_block(tmp_path):
+    crystals = {"design": load_crystal(), "second": load_crystal(CASES / "crystal_second.toml"),
+                "40mhz": load_crystal(CASES / "crystal_40mhz.toml")}
+    points = prove_block(load_design(), crystals, run_dir=tmp_path)
+    print(report(points))
+    assert len(points) == len(crystals) * len(CORNERS)
+    assert all(point.bench == "block" and point.spice_resistance > 0 for point in points)
+
+    missed = {point.key: point.misses for point in points if point.misses}
+    unlisted = {key: reasons for key, reasons in missed.items() if key not in KNOWN_BLOCK_MISSES}
+    assert not unlisted, f"block points outside the tolerance and not listed: {unlisted}"
+    recovered = set(KNOWN_BLOCK_MISSES) - set(missed)
+    assert not recovered, f"listed misses that now agree, take them off the list: {recovered}"
+
+
+def point(crystal, resistance_error):
+    return ProofPoint(crystal, "typical", 5.0, 20e-6, 1e-3, 1e-3, 100.0 * (1 + resistance_error), 100.0, 5.0,
+                      8e-12, 8e-12, "block")
+
+
+def test_proof_takes_each_crystal_given_and_fails_on_a_miss(monkeypatch, capsys, tmp_path):
+    seen = []
+
+    def fake_prove(design, crystals, workers=None):
+        seen.append((sorted(crystals), workers))
+        return [point(name, 0.0) for name in crystals]
+
+    def fake_block(design, crystals, chosen=None, workers=None):
+        return [point(name, 0.25 if name == "crystal_40mhz" else 0.0) for name in crystals]
+
+    monkeypatch.setattr(proof, "prove", fake_prove)
+    monkeypatch.setattr(proof, "prove_block", fake_block)
+    monkeypatch.setattr(proof, "RUN_DIR", tmp_path)
+    arguments = ["proof", "--jobs", "3", "--crystal", str(CASES / "crystal_second.toml")]
+    assert cli.main(arguments) == 0
+    assert seen[-1] == (["crystal_second"], 3)
+
+    arguments += ["--crystal", str(CASES / "crystal_40mhz.toml")]
+    with pytest.raises(SystemExit) as stop:
+        cli.main(arguments)
+    assert stop.value.code == 2
+    assert "crystal_40mhz:typical:block" in capsys.readouterr().err
+
+    assert cli.main(["proof"]) == 0
+    assert seen[-1] == (["design", "second"], None)
+
+
+def test_proof_of_an_unknown_crystal_file_exits_2(capsys):
+    assert cli.main(["proof", "--crystal", str(CASES / "no_such_crystal.toml")]) == 2
+    assert "no such file" in capsys.readouterr().err
