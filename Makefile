@@ -45,8 +45,8 @@ test: build pending
 	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
-# tool against ngspice on two crystals, for doc/negres.rst
-proof: netlists tables
+# tool against ngspice on two crystals, core and extracted block, for doc/negres.rst
+proof: netlists layouts tables
 	$(MILCOS) proof
 
 # crystal transient on the extracted core, ours and Magic's unmerged one, for doc/budget.rst

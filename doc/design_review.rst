@@ -136,7 +136,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - The tool's margin reads 16 to 22 % above the extracted block, because it leaves out the pin wiring and takes a fixed reference instead of the PTAT's current.
      - high
      - Predict from the PTAT's current by corner and the layout's pin capacitance, and use the crystal's load.
-     - Not covered yet.
+     - ``make proof`` and ``tests/test_proof.py`` hold the tool to the ``nr`` bench on the extracted block at typical, slow_low_cold and fast_high_hot for the design crystal, the second crystal and a 40 MHz crystal with a 6 pF CL. On 2026-12-20 the tool read -Re(Z) 1.5 to 2.8 % high (the negative-resistance notes). ``milcos predict`` prints the load against CL and warns beyond 10 %. Sizing the arrays for CL waits for ``milcos size``.
    * - 23
      - The merged extraction wrote ``M=`` on merged devices, so all fingers shared one mismatch draw, and its spread was about 1.35 times that of Magic's own netlist.
      - medium

@@ -8,6 +8,34 @@ Model
 
 The model has two nodes. XIN carries C1 (the MiM array, the pin and the core's gate capacitance to source and bulk), XOUT carries C2 (the MiM array, the pin, the core's drain junction and the mirror's drain), and between them sit the core's Cgd, the feedback resistor and C0. The core is a transconductance gm from XIN to XOUT, and XOUT sees the output conductance of both the core and the mirror. The operating point comes from the gm/ID tables (``milcos tables``). The mirror's reference fixes its VSG, XOUT sits at the core's VGS because the feedback resistor carries no DC current, and the mirror's output current is read at that drain voltage. The MiM capacitance comes from the PDK's own area and edge parameters at the corner's capacitor setting. The feedback resistance is the drawn sheet resistance of res_high_po with its two contacted ends, 204 kohm, which is 7 to 19 % below the 218 to 252 kohm that ngspice gives at the three corners of ``doc/core.rst``. The resistor is large against the load's reactance, so this error is part of the 2 % agreement below.
 
+The core's bias and its pins come from the block as it is built. ``benches/ptat_out.sp`` holds the PTAT's IBIAS output at VDD minus the mirror diode's VSG, from 0.4 V to 0.1 V below VDD in 25 mV steps, and prints the output current at each step. The tool finds the reference current where this curve meets the mirror diode's VSG from the tables, so the PTAT's own spread over the corners reaches the core. Where ``build/extracted_merged`` holds the extracted PTAT and block, the sweep runs on the extracted PTAT, and every extracted capacitor from XIN or XOUT to another net is added to that pin (the one from XIN to XOUT to Cgd). The other nets are AC grounds, or nearly so. Without an extraction the sweep runs on the schematic and no wiring is added. ``milcos predict`` says which it used, and ``--reference`` sets the reference current by hand instead.
+
+On 2026-12-20 the extraction gave 0.760 pF at XIN, 0.830 pF at XOUT and 9.9 fF between them, mostly the bottom plates of the MiM arrays. The PTAT gave 16.83 uA at typical, 12.54 uA at slow_low_cold and 24.88 uA at fast_high_hot, on the schematic and on the extracted PTAT alike. The table shows how each step moves the tool's margin for the design crystal, against the ``nr`` bench on the extracted block (``milcos predict`` and ``make proof`` on that day).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20 uA, no wiring
+     - PTAT, no wiring
+     - PTAT and wiring
+     - Extracted block
+   * - typical
+     - 8.67
+     - 7.80
+     - 7.33
+     - 7.17
+   * - slow_low_cold
+     - 8.30
+     - 6.03
+     - 5.66
+     - 5.56
+   * - fast_high_hot
+     - 8.44
+     - 9.54
+     - 9.02
+     - 8.81
+
 The loaded resonance is found by solving w Lm - 1/(w Cm) + Im(Z(w)) = 0 a few times over. For the ideal Pierce with C1 = C2 = 16 pF and the design crystal, the model gives gm_crit = 0.597 mS and -Re(Z) of 50, 100, 244, 453 and 704 ohm at 1, 2, 5, 10 and 20 gm_crit, with a largest value of 772 ohm near 18.4 mS, as the hand analysis does (``tests/test_negres.py``).
 
 The ``nr`` bench
@@ -33,45 +61,118 @@ The ``nr`` bench
    * - ``f_loaded_hz``
      - the loaded resonance frequency
 
-Until the PTAT bias exists the bench feeds the mirror's reference from a 20 uA testbench source, so its rows stay in ``signoff/pending``.
+Sign-off runs the bench on the extracted block, whose PTAT feeds the mirror.
+
+Load against the crystal's CL
+-----------------------------
+
+The crystal file gives the series resonance fs, and a crystal is cut to its rated frequency with its load CL in series, fs sqrt(1 + Cm / (C0 + CL)). ``milcos predict`` prints the load that the block presents against CL and the offset of the loaded resonance from that rated frequency, and warns when the load lies more than 10 % from CL. For the design crystal with equal 17.6 pF pins and no gain, the load is 8.8 pF, 10 % over CL, and the offset is -15.41 ppm by hand and in ``tests/test_block.py``. The design point presents 7.65 pF at typical (-4.4 %, +44 ppm), 8.56 pF at slow_low_cold and 6.72 pF at fast_high_hot, where the MiM corners alone move the load by more than 10 %. Sizing the arrays for another crystal's CL belongs to ``milcos size``, which is not built yet.
 
 Agreement with ngspice
 ----------------------
 
-``make proof`` compares the tool with ngspice on the schematic netlist, for the design crystal (25 MHz, Rm 50 ohm, C0 3 pF, Cm 5 fF) and a second crystal from ``tests/cases`` (16 MHz, Rm 80 ohm, C0 2 pF, Cm 3 fF, CL 10 pF). At each corner the tool picks the reference current that puts gm at 0.5, 1, 2, 5 and 10 times gm_crit, and ngspice then runs the ``nr`` bench at that current. The tool's gm is held to the core's operating-point gm within 15 %, and its -Re(Z) to the bench's within 20 %. The bench's own ``gm_ratio`` is held to the ratio the tool aimed at within 15 %, and its ``cload_pf`` to the tool's load capacitance within 5 %, which checks the bench's two-port arithmetic against a second calculation.
+``make proof`` compares the tool with ngspice for the design crystal (25 MHz, Rm 50 ohm, C0 3 pF, Cm 5 fF) and a second crystal from ``tests/cases`` (16 MHz, Rm 80 ohm, C0 2 pF, Cm 3 fF, CL 10 pF), or for the crystals given with ``--crystal``. It makes two comparisons at typical, slow_low_cold and fast_high_hot.
 
-In ``make proof`` on 2026-12-19, all 30 points were within the tolerances. The bench's ``gm_ratio`` differed from the tool's by 0.9 % at most and its load capacitance by 0.4 % at most. The largest errors in gm and -Re(Z) were as follows.
+* On the core's schematic, the tool picks the reference current that puts gm at 0.5, 1, 2, 5 and 10 times gm_crit, and ngspice runs the ``nr`` bench with a testbench source at that current.
+* On the extracted block, the tool predicts the design point as ``milcos predict`` does, and ngspice runs the ``nr`` bench as sign-off does, with the core's gm probed on its merged device. The bench's side of -Re(Z) is its gain margin times Rm, so a block that does not start reads zero.
+
+The tool's gm is held to the core's operating-point gm within 15 %, and its -Re(Z) to the bench's within 20 %. The bench's own ``gm_ratio`` is held to the tool's ratio within 15 %, and its ``cload_pf`` to the tool's load within 5 %, which checks the bench's two-port arithmetic against a second calculation. ``make proof`` fails on any point outside.
+
+In ``make proof`` on 2026-12-20, all 36 points were within the tolerances. The largest errors were as follows.
 
 .. list-table::
    :header-rows: 1
 
    * - Crystal
      - Corner
-     - Largest gm error
-     - Largest -Re(Z) error
+     - Bench on
+     - gm
+     - -Re(Z)
+     - gm_ratio
+     - Load
    * - design
      - typical
+     - core
      - 0.3 %
      - 1.1 %
+     - 0.7 %
+     - 0.3 %
    * - design
      - slow_low_cold
+     - core
      - 0.5 %
      - 1.0 %
+     - 0.7 %
+     - 0.2 %
    * - design
      - fast_high_hot
+     - core
      - 0.2 %
      - 1.4 %
+     - 0.9 %
+     - 0.4 %
    * - second
      - typical
+     - core
      - 0.3 %
      - 1.0 %
+     - 0.4 %
+     - 0.1 %
    * - second
      - slow_low_cold
+     - core
      - 0.5 %
      - 1.8 %
+     - 0.6 %
+     - 0.1 %
    * - second
      - fast_high_hot
+     - core
      - 0.2 %
      - 1.4 %
+     - 0.7 %
+     - 0.2 %
+   * - design
+     - typical
+     - block
+     - 0.1 %
+     - 2.2 %
+     - 1.0 %
+     - 0.6 %
+   * - design
+     - slow_low_cold
+     - block
+     - 0.1 %
+     - 1.9 %
+     - 0.6 %
+     - 0.3 %
+   * - design
+     - fast_high_hot
+     - block
+     - 0.2 %
+     - 2.4 %
+     - 1.2 %
+     - 1.0 %
+   * - second
+     - typical
+     - block
+     - 0.1 %
+     - 2.7 %
+     - 1.3 %
+     - 0.8 %
+   * - second
+     - slow_low_cold
+     - block
+     - 0.1 %
+     - 2.3 %
+     - 1.0 %
+     - 0.4 %
+   * - second
+     - fast_high_hot
+     - block
+     - 0.2 %
+     - 2.8 %
+     - 1.8 %
+     - 1.1 %
 
-Note that both sides use the same BSIM4 models on the schematic, so this comparison checks the model's topology and the tables, not the layout. The layout adds about 0.74 pF of bottom-plate wiring to each pin, which the tool leaves out, and the extracted block's margin comes from sign-off's runs. The same comparison runs in CI as ``tests/test_proof.py``, where a point outside the tolerance must be listed as a known miss.
+The tool reads -Re(Z) 2 to 3 % high on the block, so its margin of 5.66 at slow_low_cold stands against the bench's 5.56. Note that both sides use the same BSIM4 models, so the comparison checks the model's topology, the tables, the bias sweep and the wiring sum, not the models themselves. ``tests/test_proof.py`` runs both comparisons in CI, the block one also for a 40 MHz crystal with a 6 pF CL (within 2 % on -Re(Z)); a point outside the tolerance must be listed there as a known miss. ``make proof`` took 35 s of wall time on 8 cores.

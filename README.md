@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (`doc/ptat.rst`), `make proof` compares the tool with ngspice on two crystals (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide.
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (`doc/budget.rst`), `make core-op` prints the core's operating points at three corners (`doc/core.rst`), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (`doc/ptat.rst`), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (`doc/negres.rst`) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide.
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -19,8 +19,8 @@ The tool itself is the `milcos` command in the virtual environment:
 |---|---|
 | `milcos netlist`, `milcos layout`, `milcos extract` | schematic netlists, Magic layouts and our own extraction with merged fingers, all into `build/` |
 | `milcos tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners |
-| `milcos predict [--crystal FILE] [--corner NAME]` | gm_crit, the core's gm from the tables and the negative-resistance curve, as a table and a plot |
-| `milcos proof` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, for the design crystal and a second one |
+| `milcos predict [--crystal FILE] [--corner NAME] [--plot FILE]` | the core as the block biases it (the PTAT's current at the corner, the extracted pin wiring), its gm_crit, gm and negative-resistance curve, and the load against the crystal's CL, as a table and a plot |
+| `milcos proof [--crystal FILE]... [--jobs N]` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, on the core's schematic and on the extracted block, for the crystals given or the design and a second one; exits 2 on a point outside the tolerance |
 | `milcos spread [--samples N]` | the mismatch spread of `nr.gain_margin` and `nr.idd_ua` on the merged extraction and on Magic's own netlist, through `signoff sim` |
 | `milcos ptat-op [--corner NAME] [--samples N] [--budget CORNER]` | the PTAT's start-up node, kick current and branch current at every corner or in mismatch samples, or each device's share of the supply current's mismatch |
 | `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
