@@ -53,7 +53,7 @@ The witness arm kept 0.7576 of its swing between the first 2 us and the window f
 Tables and short benches
 ------------------------
 
-``make tables`` builds the gm/ID tables in seven ngspice runs, one for each process and temperature of the specification's corners, side by side. On 2026-12-19 it took 17.6 CPU seconds of ngspice and 2.3 s of Python, 4.4 s of wall time on this machine, within the 3 CPU minutes that the tables may take. The ``nr`` bench is a DC and AC run with a 20 us start-up transient, about 1.3 CPU seconds on the schematic, so its 43 sign-off runs take about a minute (``signoff sim signoff/pierce_xo.toml nr --schematic`` took 57 CPU seconds and 12 s of wall time on 2026-12-19). The proof of ``tests/test_proof.py`` runs 30 such benches on the core alone and spends most of its 30 s in the tool's own search for the bias points.
+``make tables`` builds the gm/ID tables in seven ngspice runs, one for each process and temperature of the specification's corners, side by side. On 2026-12-19 it took 17.6 CPU seconds of ngspice and 2.3 s of Python, 4.4 s of wall time on this machine, within the 3 CPU minutes that the tables may take. The ``nr`` bench is a DC and AC run with a 20 us start-up transient, about 1.3 CPU seconds on the schematic, so its 43 sign-off runs take about a minute (``signoff sim signoff/pierce_xo.toml nr --schematic`` took 57 CPU seconds and 12 s of wall time on 2026-12-19). The proof of ``tests/test_proof.py`` runs 30 such benches on the core alone and spends most of its 40 s in the tool's own search for the bias points. Its block comparison runs nine benches and nine PTAT sweeps on the extracted block in 10 s (both on 8 cores, 2026-12-20).
 
 Budget
 ------
