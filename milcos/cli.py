@@ -12,6 +12,7 @@ from milcos.negres import ModelError
 from milcos.spice import SpiceError
 from milcos.spread import SpreadError
 from milcos.tables import TableError
+from milcos.timing import TimingError
 
 
 def netlist(arguments):
@@ -46,9 +47,21 @@ def extract(arguments):
 
 
 def models(arguments):
+    from milcos.corners import load_corners
     from milcos.spice import model_lines
 
-    print("\n".join(model_lines(arguments.process, arguments.temp, arguments.res, arguments.cap)))
+    if arguments.temp is not None:
+        lines = model_lines(arguments.name, arguments.temp, arguments.res or "nom", arguments.cap or "nom")
+    else:
+        if arguments.res or arguments.cap:
+            raise DesignError("--res and --cap go with a process and a temperature; a corner carries its own")
+        corners = {corner.name: corner for corner in load_corners()}
+        if arguments.name not in corners:
+            raise DesignError(f"no corner named {arguments.name}; give one of {', '.join(corners)}, "
+                              "or a process and a temperature")
+        where = corners[arguments.name]
+        lines = model_lines(where.process, where.temp, where.res, where.cap)
+    print("\n".join(lines))
 
 
 def predict(arguments):
@@ -81,13 +94,9 @@ def proof(arguments):
 
 
 def tables(arguments):
-    from milcos.tables import TABLES, TableError, build_tables
+    from milcos.tables import TABLES, build_tables
 
-    try:
-        paths = build_tables()
-    except TableError as error:
-        print(f"milcos: {error}", file=sys.stderr)
-        raise SystemExit(2) from None
+    paths = build_tables(workers=arguments.jobs)
     for path in paths:
         print(f"wrote {path}")
     print((TABLES / "timing.txt").read_text(), end="")
@@ -130,7 +139,18 @@ def check_layout(arguments):
     from milcos.layout.magic import LAYOUT_DIR
 
     if not run_checks(arguments.cells, arguments.rules or RULES, arguments.layouts or LAYOUT_DIR):
-        raise SystemExit(1)
+        print("milcos: the layout check failed, see the FAIL lines above", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError("at least one job")
+    return count
 
 
 def main(argv=None):
@@ -154,10 +174,10 @@ def main(argv=None):
     commands.add_parser("proof", help="the tool's gm and -Re(Z) against ngspice for two crystals").set_defaults(run=proof)
 
     models_parser = commands.add_parser("models", help="print the model lines of one corner for a deck")
-    models_parser.add_argument("process")
-    models_parser.add_argument("temp", type=float)
-    models_parser.add_argument("--res", default="nom")
-    models_parser.add_argument("--cap", default="nom")
+    models_parser.add_argument("name", metavar="CORNER|PROCESS", help="a corner of the limits file, or a process")
+    models_parser.add_argument("temp", type=float, nargs="?", default=None, help="temperature in C, with a process")
+    models_parser.add_argument("--res", default=None, help="resistor corner with a process, nom if not given")
+    models_parser.add_argument("--cap", default=None, help="capacitor corner with a process, nom if not given")
     models_parser.set_defaults(run=models)
 
     extract_parser = commands.add_parser("extract", help="extract the layouts with merged fingers for simulation")
@@ -174,7 +194,9 @@ def main(argv=None):
                              help="each fet's share of the supply current's mismatch at CORNER instead")
     ptat_parser.set_defaults(run=ptat_op)
 
-    commands.add_parser("tables", help="write the gm/ID tables into build/tables").set_defaults(run=tables)
+    tables_parser = commands.add_parser("tables", help="write the gm/ID tables into build/tables")
+    tables_parser.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side, the cores if not given")
+    tables_parser.set_defaults(run=tables)
 
     timing_parser = commands.add_parser("timing", help="time the crystal transient on the extracted core")
     timing_parser.add_argument("--report", type=Path, default=None)
@@ -197,7 +219,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, ModelError) as error:
+    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

@@ -110,10 +110,23 @@ def _checked(table, keys, source):
 def _read_toml(path):
     path = Path(path)
     try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
+        data = path.read_bytes()
     except FileNotFoundError:
         raise DesignError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise DesignError(f"{path}: is a folder, not a TOML file") from None
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+    # TOML is UTF-8 by definition
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise DesignError(f"{path}: not UTF-8 text (byte 0x{data[error.start]:02x} on line {line})") from None
+
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import tempfile
 import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -37,6 +38,7 @@ LOG_VDS = ("gds",)
 BSIM4 = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
 
 RUN_TIMEOUT = 600
+CHECK_TIMEOUT = 120
 BISECTIONS = 60
 NOISE_TAG = "milcos_noise"
 
@@ -303,12 +305,40 @@ def build_one(process, temp, out_dir):
     return path
 
 
+def check_tools(corners):
+    """Raises TableError unless the kit holds every corner's model files and ngspice simulates one of them."""
+    if not corners:
+        raise TableError("no corners to tabulate")
+    try:
+        for process, temp in corners:
+            spice.model_lines(process, temp)
+        process, temp = corners[0]
+        deck = "\n".join([
+            "* ngspice and the kit, before any table is replaced",
+            *spice.model_lines(process, temp),
+            "Vg g 0 0.9",
+            f"Xcheck g g 0 0 {DEVICES['nfet']} w=1 l=0.15 nf=1",
+            ".control", "op", "let check_ua = -i(vg) * 1e6", "print check_ua", "quit", ".endc", ".end", "",
+        ])
+        with tempfile.TemporaryDirectory(prefix="milcos_tables_") as folder:
+            current = spice.figure(spice.run(deck, folder, CHECK_TIMEOUT), "check_ua")
+    except spice.SpiceError as error:
+        raise TableError(f"tables left as they were: {error}") from None
+    if not current > 0:
+        raise TableError(f"tables left as they were: a diode-connected nfet carried {current:g} uA in the check run")
+
+
 def build_tables(out_dir=None, workers=None, corners=None):
     """One table per (process, temp) of the corners, each from its own ngspice run, all side by side."""
     out_dir = Path(out_dir or TABLES)
-    out_dir.mkdir(parents=True, exist_ok=True)
     corners = table_corners() if corners is None else list(corners)
     workers = workers or os.cpu_count() or 1
+    if workers < 1:
+        raise TableError(f"{workers} jobs; give at least one")
+
+    # A missing kit or ngspice would otherwise cost every table its stale copy and leave none.
+    check_tools(corners)
+    out_dir.mkdir(parents=True, exist_ok=True)
 
     # runs side by side, timed
     before = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]

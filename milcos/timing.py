@@ -5,8 +5,8 @@ import resource
 import time
 from pathlib import Path
 
-from milcos.design import ROOT
-from milcos.spice import SpiceError, model_lines, run
+from milcos.design import ROOT, load_crystal
+from milcos.spice import NUMBER, SpiceError, model_lines, run
 
 DECK = ROOT / "benches" / "timing_core.sp"
 EXTRACTED = ROOT / "build" / "extracted_merged"
@@ -31,11 +31,25 @@ FIGURES = {
 def parse(text):
     figures = {}
     for key, name in FIGURES.items():
-        match = re.search(rf"^\s*{name}\s*(?:\(seconds\))?\s*=\s*([-+0-9.eE]+)\s", text, re.MULTILINE)
+        match = re.search(rf"^\s*{name}\s*(?:\(seconds\))?\s*=[ \t]*(\S*)", text, re.MULTILINE)
         if not match:
             raise TimingError(f"ngspice printed no {name}")
+        if not re.fullmatch(NUMBER, match.group(1)):
+            raise TimingError(f"ngspice printed {name} = '{match.group(1)}', which is not a number")
         figures[key] = float(match.group(1))
+
+    # every later figure divides by one of these
+    for key in ("points", "transient_s", "witness_start"):
+        if not figures[key] > 0:
+            raise TimingError(f"ngspice printed {FIGURES[key]} = {figures[key]:g}, expected a positive value")
     return figures
+
+
+def crystal_values(crystal=None):
+    """The design crystal's BVD elements as deck text, for the timing deck's fields."""
+    crystal = crystal or load_crystal()
+    values = {"rm": crystal.rm, "lm": crystal.lm, "cm": crystal.cm, "c0": crystal.c0, "cpin": crystal.c_pin}
+    return {name: f"{value:.9g}" for name, value in values.items()}
 
 
 def run_step(label, step, extracted=EXTRACTED, timeout=3600):
@@ -45,24 +59,45 @@ def run_step(label, step, extracted=EXTRACTED, timeout=3600):
             raise TimingError(f"no extracted netlist of {cell} in {extracted}")
     folder = RUN_DIR / f"{extracted.name}_{label}"
 
+    try:
+        template = DECK.read_text()
+    except OSError as error:
+        raise TimingError(f"cannot read the timing deck {DECK} ({error.strerror or error})") from None
+    try:
+        models = "\n".join(model_lines("tt", 27))
+        deck = template.format(models=models, extracted=extracted, step=step, **crystal_values())
+    except SpiceError as error:
+        raise TimingError(f"step {step}: {error}") from None
+    except (KeyError, IndexError, ValueError) as error:
+        raise TimingError(f"{DECK.name} has a field that the timing run does not fill ({error})") from None
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     try:
-        models = "\n".join(model_lines("tt", 27))
-        output = run(DECK.read_text().format(models=models, extracted=extracted, step=step), folder, timeout)
+        output = run(deck, folder, timeout)
     except SpiceError as error:
         raise TimingError(f"step {step}: {error}") from None
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    figures = parse(output)
+    try:
+        figures = parse(output)
+    except TimingError as error:
+        raise TimingError(f"step {step}: {error}, see {folder / 'ngspice.out'}") from None
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not cpu > 0:
+        raise TimingError(f"step {step}: no CPU time was counted for ngspice")
     figures.update(step=step, wall_s=wall, cpu_s=cpu, points_per_s=figures["points"] / cpu)
     return figures
 
 
 def run_timing(report=None, extracted=None):
     extracted = extracted or EXTRACTED
+    if report:
+        try:
+            Path(report).parent.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise TimingError(f"cannot make the report's folder for {report} ({error.strerror or error})") from None
     rows = [run_step(label, step, extracted) for label, step in STEPS.items()]
     lines = ["step  points  cpu_s  load_s  transient_s  points_per_transient_s  xout_pp_V  witness_kept"]
     for row in rows:
@@ -73,5 +108,8 @@ def run_timing(report=None, extracted=None):
     text = "\n".join(lines)
     print(text)
     if report:
-        Path(report).write_text(text + "\n")
+        try:
+            Path(report).write_text(text + "\n")
+        except OSError as error:
+            raise TimingError(f"cannot write the report {report} ({error.strerror or error})") from None
     return rows

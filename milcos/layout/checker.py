@@ -106,7 +106,11 @@ def load_rules(path=RULES):
     if not path.is_file():
         raise CheckError(f"no rules file at {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_bytes().decode("utf-8"))
+    except OSError as error:
+        raise CheckError(f"{path} cannot be read ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"{path.name} is not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path.name} is not valid TOML: {error}") from None
 
@@ -131,6 +135,9 @@ def cell_rules(cell, section, tolerance, reach=1.5):
     if not isinstance(section, dict) or set(section) - {"group", "ring"}:
         raise CheckError(f"{where}: only group and ring tables belong here")
     rules = CellRules(cell, tolerance, reach)
+    for table in ("group", "ring"):
+        if not isinstance(section.get(table, {}), dict):
+            raise CheckError(f"{where}.{table}: must be a table of named entries")
 
     for name, entry in section.get("group", {}).items():
         place = f"{where}.group.{name}"
@@ -157,7 +164,7 @@ def cell_rules(cell, section, tolerance, reach=1.5):
         place = f"{where}.ring.{name}"
         if not isinstance(entry, dict) or set(entry) != {"encloses"}:
             raise CheckError(f"{place}: takes encloses only")
-        if entry["encloses"] not in rules.groups:
+        if not isinstance(entry["encloses"], str) or entry["encloses"] not in rules.groups:
             raise CheckError(f"{place}: encloses {entry['encloses']!r}, which is no group of {cell}")
         rules.rings[name] = entry["encloses"]
 
@@ -511,7 +518,7 @@ def check(gds, cell, rules, work=None):
         records = parse_ext(text, kinds)
         devices = locate(records, device_regions(layout, top), layout.dbu)
         return judge(devices, p_tap_loops(layout, top), cell_rules)
-    except (LayoutError, OSError) as error:
+    except (LayoutError, OSError, UnicodeDecodeError) as error:
         return [Finding("layout", cell, False, str(error))]
 
 
