@@ -3,6 +3,10 @@
 .include ../netlist/pierce_core.spice
 .include ../netlist/load_caps.spice
 
+* design crystal frequency, which a test holds equal to the design crystal file
+.param crystal_frequency=25e6
+.csparam crystal_hz={crystal_frequency}
+
 * core current forced into XOUT with the feedback resistor closing the bias loop
 Vdd vdd 0 {vdd}
 Ibias ibias 0 {iref}
@@ -30,8 +34,8 @@ print @m.xcore.xcore.msky130_fd_pr__nfet_01v8[gm]
 print @m.xcore.xcore.msky130_fd_pr__nfet_01v8[gds]
 print @m.xcore.xsource.msky130_fd_pr__pfet_01v8[gds]
 print @m.xcore.xsource.msky130_fd_pr__pfet_01v8[vdsat]
-ac lin 1 25meg 25meg
-let load_cap_pf = imag(-i(vcin)) / (2 * pi * 25e6) * 1e12
+ac lin 1 $&crystal_hz $&crystal_hz
+let load_cap_pf = imag(-i(vcin)) / (2 * pi * crystal_hz) * 1e12
 print load_cap_pf
 quit
 .endc

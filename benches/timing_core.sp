@@ -8,20 +8,20 @@ Vdd vdd 0 1.8
 Ibias ibias 0 20u
 Xcore vdd 0 xin xout ibias pierce_core
 Xcaps xin xout 0 load_caps
-Cpin_in xin 0 1p
-Cpin_out xout 0 1p
+Cpin_in xin 0 {cpin}
+Cpin_out xout 0 {cpin}
 
-* crystal, preset through a source in series with Cm that drops at the first time point
-C0 xin xout 3p
-Rm xin m1 50
-Lm m1 m2 8.1057m
-Cm m2 m3 5f
+* design crystal, preset through a source in series with Cm that drops at the first time point
+C0 xin xout {c0}
+Rm xin m1 {rm}
+Lm m1 m2 {lm}
+Cm m2 m3 {cm}
 Vpreset m3 xout pwl(0 1600 1p 0)
 
 * witness arm, started charged, sharing every time step
-Rw w1 0 50
-Lw w1 w2 8.1057m
-Cw w2 w3 5f
+Rw w1 0 {rm}
+Lw w1 w2 {lm}
+Cw w2 w3 {cm}
 Vwitness w3 0 pwl(0 1600 1p 0)
 
 .control

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from milcos.design import DesignError, load_crystal
 from milcos.spice import SpiceError, run
 
 NET = "pgate"
@@ -21,17 +22,23 @@ MIN_POINTS = 20
 
 # The block at its DC operating point with EN high, crystal pins loaded by the pad and C0
 # as in the nr bench. The motional arm is left out, because it is open at DC.
-PIERCE_FIXTURE = """Vdd vdd 0 dc {vdd}
-Ven en 0 dc {vdd}
+PIERCE_FIXTURE = """Vdd vdd 0 dc {{vdd}}
+Ven en 0 dc {{vdd}}
 Xdut vdd 0 xin xout en pierce_xo
-Cpin_in xin 0 1p
-Cpin_out xout 0 1p
-C0 xin xout 3p
+Cpin_in xin 0 {c_pin:.9g}
+Cpin_out xout 0 {c_pin:.9g}
+C0 xin xout {c0:.9g}
 """
 
 
 class StabilityError(RuntimeError):
     pass
+
+
+def pierce_fixture(crystal=None):
+    """PIERCE_FIXTURE with the pin and C0 values of a crystal, the design crystal if none is given."""
+    crystal = crystal or load_crystal()
+    return PIERCE_FIXTURE.format(c_pin=crystal.c_pin, c0=crystal.c0)
 
 
 @dataclass
@@ -419,8 +426,8 @@ def main(argv=None):
         return 2
     try:
         text = Path(netlist).read_text()
-        margin, split = measure(text, arguments.cell, PIERCE_FIXTURE, "xdut", folder, [header], arguments.net)
-    except (OSError, StabilityError) as error:
+        margin, split = measure(text, arguments.cell, pierce_fixture(), "xdut", folder, [header], arguments.net)
+    except (OSError, DesignError, StabilityError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
