@@ -8,7 +8,7 @@ The sizes are in ``design/pierce_xo.toml``, which the schematic and layout gener
 Sizing
 ------
 
-The plan asks for about 3.8 mS at the slow corners and a VGS of 0.6 V or more, with 430 uA at fast_high_hot. The PTAT current spreads about 1.94 times from fast_high_hot to slow_low_cold, so the reference was taken as 27 uA hot and 13.75 uA cold. Until ``ptat_bias`` exists these currents come from a testbench source. The table comes from ``make core-op``, which runs ``benches/core_op.sp`` on the schematic netlist at each corner.
+The plan asks for about 3.8 mS at the slow corners and a VGS of 0.6 V or more, with 430 uA at fast_high_hot. The PTAT current spreads about 1.94 times from fast_high_hot to slow_low_cold, so the reference was taken as 27 uA hot and 13.75 uA cold. In these runs the reference comes from a testbench source in place of ``ptat_bias``. The table comes from ``make core-op``, which runs ``benches/core_op.sp`` on the schematic netlist at each corner.
 
 .. list-table::
    :header-rows: 1

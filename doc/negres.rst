@@ -33,7 +33,7 @@ The ``nr`` bench
    * - ``f_loaded_hz``
      - the loaded resonance frequency
 
-Until the PTAT bias exists the bench feeds the mirror's reference from a 20 uA testbench source, so its rows stay in ``signoff/pending``.
+The bench runs the whole block, so the mirror's reference comes from the PTAT bias as it does on chip.
 
 Agreement with ngspice
 ----------------------

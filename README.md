@@ -2,7 +2,7 @@
 
 Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. A PTAT bias built on pnp_05v5 devices sets the core current, and EN turns it on. The crystal sits off chip between XIN and XOUT. The amplitude regulator and the clock buffer are not built yet (see `signoff/pending`).
 
-Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/crystal.toml`. Python generators read them and write the schematic netlists (hdl21 with sky130-hdl21) and the layouts (Magic Tcl, run in batch Magic with the PDK's magicrc) into `build/`.
+Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/crystal.toml`. Python generators read them and write the schematic netlists (hdl21 with sky130-hdl21) and the layouts (Magic Tcl, run in batch Magic with the PDK's magicrc) into `build/`. The timing deck and the stability bench read the crystal from `design/crystal.toml`. The `nr` and `core_op` decks carry its values as `.param` defaults, because sign-off runs `nr` as it stands, and the tests fail when those defaults differ from the file.
 
 ## Commands
 
@@ -18,12 +18,16 @@ The tool itself is the `milcos` command in the virtual environment:
 | Command | What it does |
 |---|---|
 | `milcos netlist`, `milcos layout`, `milcos extract` | schematic netlists, Magic layouts and our own extraction with merged fingers, all into `build/` |
-| `milcos tables` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners |
+| `milcos tables [--jobs N]` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners, N ngspice runs at a time (the machine's cores if not given) |
 | `milcos predict [--crystal FILE] [--corner NAME]` | gm_crit, the core's gm from the tables and the negative-resistance curve, as a table and a plot |
 | `milcos proof` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, for the design crystal and a second one |
 | `milcos spread [--samples N]` | the mismatch spread of `nr.gain_margin` and `nr.idd_ua` on the merged extraction and on Magic's own netlist, through `signoff sim` |
 | `milcos ptat-op [--corner NAME] [--samples N] [--budget CORNER]` | the PTAT's start-up node, kick current and branch current at every corner or in mismatch samples, or each device's share of the supply current's mismatch |
+| `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and temperature, for a deck |
+| `milcos timing [--extracted DIR] [--report FILE]` | the time-point rate of a crystal transient on the extracted core |
 | `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
+
+A command that fails prints a line starting with `milcos:` and exits with 2, and so does `milcos check-layout` when any check fails. `milcos spread` exits with 1 when the two spreads differ by more than the tolerance. `milcos tables` runs ngspice on the PDK's models once before it replaces anything, so a missing PDK or ngspice leaves the old tables in place.
 
 ## Sign-off
 
@@ -49,4 +53,4 @@ The project needs the machine's sign-off command, `signoff`. `make` and `make te
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `doc/` | design notes, the design-review table and the budget |
-| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere |
+| `tests/` | pytest tests, with their input files in `cases/` and the planted faults of sign-off in `faults/` |
