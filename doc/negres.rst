@@ -61,7 +61,7 @@ The ``nr`` bench
    * - ``f_loaded_hz``
      - the loaded resonance frequency
 
-Sign-off runs the bench on the extracted block, whose PTAT feeds the mirror.
+Sign-off runs the bench on the extracted block, so the mirror's reference comes from the PTAT bias as it does on chip.
 
 Load against the crystal's CL
 -----------------------------
