@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos.design import ROOT, DesignError
-from milcos.spice import SpiceError, model_lines, run
+from milcos.spice import SpiceError, corner_deck, run
 
 DECK = ROOT / "benches" / "ptat_out.sp"
 SCHEMATIC = ROOT / "build" / "netlist" / "pierce_xo.spice"
@@ -79,8 +79,7 @@ def pin_wiring(path):
 def bias_deck(corner, netlist, levels):
     body = DECK.read_text().split("\n", 1)[1]
     body = body.replace("{vdd}", f"{corner.vdd}").replace("{levels}", " ".join(f"{level:.3f}" for level in levels))
-    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    return "\n".join([f"* ptat_out at {corner.name}", *header, f".include {Path(netlist).resolve()}", body])
+    return corner_deck("ptat_out", corner, [netlist], body)
 
 
 def sweep_levels(corner):

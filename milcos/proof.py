@@ -12,7 +12,7 @@ from milcos.corners import corner as find_corner
 from milcos.design import ROOT, DesignError
 from milcos.negres import effective_load, gm_crit, negative_resistance
 from milcos.predict import block_point, operating_point
-from milcos.spice import SpiceError, figure, model_lines, run
+from milcos.spice import SpiceError, corner_deck, figure, run
 
 NR_DECK = ROOT / "benches" / "nr.sp"
 NETLIST_DIR = ROOT / "build" / "netlist"
@@ -66,10 +66,8 @@ def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
     """The nr bench as sign-off runs it, on the core's schematic, with the core's op gm printed too."""
     body = with_gm_probe(with_crystal(NR_DECK.read_text().split("\n", 1)[1], crystal), CORE_GM)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
-    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    netlists = [f".include {(Path(netlist_dir) / f'{cell}.spice').resolve()}" for cell in ("pierce_core", "load_caps")]
-    return "\n".join([f"* nr proof at {corner.name}", *header, f".param vdd={corner.vdd}", *netlists,
-                      CORE_WRAPPER.format(reference=reference), body])
+    netlists = [Path(netlist_dir) / f"{cell}.spice" for cell in ("pierce_core", "load_caps")]
+    return corner_deck("nr proof", corner, netlists, CORE_WRAPPER.format(reference=reference) + body)
 
 
 def block_nr_deck(corner, netlist, crystal=None, gm_vector=None):
@@ -79,9 +77,7 @@ def block_nr_deck(corner, netlist, crystal=None, gm_vector=None):
         body = with_crystal(body, crystal)
     if gm_vector is not None:
         body = with_gm_probe(body, gm_vector)
-    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    return "\n".join([f"* nr at {corner.name}", *header, f".param vdd={corner.vdd}",
-                      f".include {Path(netlist).resolve()}", body])
+    return corner_deck("nr", corner, [netlist], body)
 
 
 NR_FIGURES = ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua", "cload_pf")

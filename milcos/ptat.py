@@ -9,7 +9,7 @@ from pathlib import Path
 
 from milcos.corners import load_corners
 from milcos.design import ROOT, DesignError
-from milcos.spice import SpiceError, figure, model_lines, pdk_root, run
+from milcos.spice import SpiceError, corner_deck, figure, pdk_root, run
 
 DECK = ROOT / "benches" / "ptat_op.sp"
 NETLIST = ROOT / "build" / "netlist" / "pierce_xo.spice"
@@ -29,11 +29,7 @@ class Point:
 def deck(corner, netlist=NETLIST, seed=None):
     """The deck at a corner, nominal or as mismatch sample seed (the seed that sign-off gives that sample)."""
     body = DECK.read_text().split("\n", 1)[1]
-    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    if seed is not None:
-        header = [line.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") for line in header] + [f".option seed={seed}"]
-    return "\n".join([f"* ptat_op at {corner.name}", *header, f".param vdd={corner.vdd}",
-                      f".include {Path(netlist).resolve()}", body.replace("{vdd}", f"{corner.vdd}")])
+    return corner_deck("ptat_op", corner, [netlist], body.replace("{vdd}", f"{corner.vdd}"), seed)
 
 
 def operating_point(corner, folder, netlist=NETLIST, seed=None):
@@ -179,9 +175,7 @@ def mismatch_budget(corner, netlist=NETLIST, folder=RUN_DIR / "budget"):
                     f"print shift_{name}", f"alter {source} = 0"]
     body = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xdut vdd 0 xin xout en pierce_xo", ".control", *control,
             "quit", ".endc", ".end"]
-    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
-    deck = "\n".join([f"* mismatch budget at {corner.name}", *header, f".param vdd={corner.vdd}",
-                      f".include {path.resolve()}", *body]).replace("{vdd}", f"{corner.vdd}")
+    deck = corner_deck("mismatch budget", corner, [path], "\n".join(body).replace("{vdd}", f"{corner.vdd}"))
     output = run(deck, folder)
     constants = matching_constants()
     return [Contribution(cell, name, kind, width, length, mult, figure(output, f"shift_{name}"),

@@ -68,6 +68,18 @@ def model_lines(process, temp, res="nom", cap="nom"):
     return lines
 
 
+def corner_deck(title, corner, netlists, body, seed=None):
+    """A deck at a corner: its title, the corner's models, .param vdd, the netlists, then the body.
+
+    With a seed the kit's mismatch is switched on and ngspice draws that sample.
+    """
+    header = model_lines(corner.process, corner.temp, corner.res, corner.cap)
+    if seed is not None:
+        header = [line.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") for line in header] + [f".option seed={seed}"]
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join([f"* {title} at {corner.name}", *header, f".param vdd={corner.vdd}", *includes, body])
+
+
 def run(deck, folder, timeout=600):
     """Runs one deck in its own folder and returns what ngspice printed."""
     if shutil.which("ngspice") is None:
