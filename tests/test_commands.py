@@ -3,17 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import exit_code
 from milcos import cli, tables, timing
 from milcos.design import load_design
 from milcos.layout import checker, pierce_core
 from milcos.spice import model_lines
-
-
-def exit_code(argv):
-    try:
-        return cli.main(argv)
-    except SystemExit as stop:
-        return stop.code
 
 
 def fake_ngspice(folder, script):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import exit_code
 from milcos import cli, stability, timing
 from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_crystal, load_design
 
@@ -29,13 +30,6 @@ def deck_params(path):
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param "):]):
                 values[name] = spice_number(value)
     return values
-
-
-def exit_code(argv):
-    try:
-        return cli.main(argv)
-    except SystemExit as stop:
-        return stop.code
 
 
 # reading the design and crystal files
@@ -85,37 +79,32 @@ def test_unreadable_file_is_named(tmp_path, monkeypatch, loader, source):
     assert str(path) in str(error.value)
 
 
-@pytest.mark.parametrize("fault, reason", [("latin1", "not UTF-8"), ("folder", "is a folder"),
-                                           ("unreadable", "Permission denied")])
-def test_bad_design_file_exits_2(tmp_path, monkeypatch, capsys, fault, reason):
+def bad_copy(source, tmp_path, monkeypatch, fault):
     if fault == "latin1":
-        path = latin1_copy(DESIGN_POINT, tmp_path)
-    elif fault == "folder":
-        path = tmp_path
-    else:
-        path = tmp_path / "design.toml"
-        path.write_bytes(DESIGN_POINT.read_bytes())
-        refuse_reading(monkeypatch, path)
-    assert exit_code(["--design", str(path), "netlist"]) == 2
-    error = capsys.readouterr().err
-    assert error.startswith(f"milcos: {path}") and reason in error and "Traceback" not in error
+        return latin1_copy(source, tmp_path)
+    if fault == "folder":
+        return tmp_path
+    path = tmp_path / source.name
+    path.write_bytes(source.read_bytes())
+    refuse_reading(monkeypatch, path)
+    return path
 
 
+@pytest.mark.parametrize("kind", ["design", "crystal"])
 @pytest.mark.parametrize("fault, reason", [("latin1", "not UTF-8"), ("folder", "is a folder"),
                                            ("unreadable", "Permission denied")])
-def test_bad_crystal_file_exits_2(tmp_path, monkeypatch, capsys, fault, reason):
-    if fault == "latin1":
-        path = latin1_copy(DESIGN_CRYSTAL, tmp_path)
-    elif fault == "folder":
-        path = tmp_path
+def test_bad_input_file_exits_2(tmp_path, monkeypatch, capsys, kind, fault, reason):
+    plot = tmp_path / "curve.png"
+    if kind == "design":
+        path = bad_copy(DESIGN_POINT, tmp_path, monkeypatch, fault)
+        arguments = ["--design", str(path), "netlist"]
     else:
-        path = tmp_path / "crystal.toml"
-        path.write_bytes(DESIGN_CRYSTAL.read_bytes())
-        refuse_reading(monkeypatch, path)
-    assert exit_code(["predict", "--crystal", str(path), "--plot", str(tmp_path / "curve.png")]) == 2
+        path = bad_copy(DESIGN_CRYSTAL, tmp_path, monkeypatch, fault)
+        arguments = ["predict", "--crystal", str(path), "--plot", str(plot)]
+    assert exit_code(arguments) == 2
     error = capsys.readouterr().err
     assert error.startswith(f"milcos: {path}") and reason in error and "Traceback" not in error
-    assert not (tmp_path / "curve.png").exists()
+    assert not plot.exists()
 
 
 def test_unknown_crystal_key_exits_2(tmp_path, capsys):
