@@ -23,9 +23,42 @@ segments = 16
 [load_caps]
 # cap_mim_m3_1 units on each of XIN and XOUT
 unit_width = 30.0
-unit_length = 30.0
+unit_length = 28.0
 units = 8
 
 [bias]
 # mirror reference current at the typical corner; a bench-side source until the PTAT cell exists
 reference_current = 20e-6
+
+[ptat]
+# pnp_05v5 W3p40L3p40 pair, one emitter against eight
+pnp_ratio = 8
+# res_high_po_1p41 in series segments
+resistor_segment_length = 26.5
+resistor_segments = 2
+# pfet sources of both emitters and of the nfet diode, equal
+source_width = 16.0
+source_length = 4.0
+# nfet-input amplifier that holds the emitters equal
+input_width = 32.0
+input_length = 2.0
+load_width = 12.0
+load_length = 4.0
+tail_width = 4.0
+# nfet diode and the sink that feeds the core's mirror
+diode_width = 8.0
+diode_length = 4.0
+sink_units = 4
+# compensation at the pfet gates, cap_mim_m3_1 to VDD
+compensation_width = 20.0
+compensation_length = 24.0
+# start-up: weak pull-up, detector on the diode, kick on the pfet gates
+pullup_width = 0.5
+pullup_length = 8.0
+detector_width = 16.0
+detector_length = 1.0
+kick_width = 0.42
+kick_length = 4.0
+# EN switches and inverter
+switch_width = 0.42
+switch_length = 0.5
