@@ -1,11 +1,15 @@
+import re
 import shutil
 
 import numpy as np
 import pytest
 
-from milcos import spice
+from milcos import spice, tables
 from milcos.tables import (
+    DEVICES,
     NOISE_TAG,
+    QUANTITIES,
+    SMALL_SIGNAL,
     Table,
     TableError,
     build_tables,
@@ -118,6 +122,17 @@ def test_zero_noise_fails(run_files):
         parse_noise(output.replace(line, " ".join(fields)))
 
 
+@pytest.mark.parametrize("position", range(6))
+@pytest.mark.parametrize("value", ["0", "-1e-22"])
+def test_non_positive_noise_anywhere_in_the_line_fails(position, value):
+    spectra = ["3e-22", "1e-22", "2e-22", "1e-25", "1e-22", "1e-22"]
+    line = f"{NOISE_TAG} nfet 0 0.9 0.6 1000 10000000 " + " ".join(spectra)
+    assert parse_noise(line) == {("nfet", 0, 900, 600): (1e-22, 2e-22)}
+    spectra[position] = value
+    with pytest.raises(TableError, match="non-positive"):
+        parse_noise(f"{NOISE_TAG} nfet 0 0.9 0.6 1000 10000000 " + " ".join(spectra))
+
+
 # table files
 
 def test_missing_table_names_file(tmp_path):
@@ -145,6 +160,80 @@ def test_table_of_another_corner_fails(built, tmp_path):
     shutil.copy(built[1], tmp_path / "ff_125.npz")
     with pytest.raises(TableError, match="not ff 125"):
         Table.load("ff", 125, tmp_path)
+
+
+def small_arrays():
+    """A table of one length on a coarse grid, every figure 1e-6 per um."""
+    arrays = {
+        "process": np.array("tt"), "temp": np.array(27.0), "width": np.array(10.0), "lengths": np.array([0.5]),
+        "vgs": np.array([0.0, 0.9, 1.8]), "vds": np.array([0.1, 1.8]),
+        "noise_vgs": np.array([0.3, 1.8]), "noise_vds": np.array([0.3, 1.5]),
+    }
+    for device in DEVICES:
+        for quantity in QUANTITIES:
+            arrays[f"{device}_{quantity}"] = np.full((1, 3, 2) if quantity in SMALL_SIGNAL else (1, 2, 2), 1e-6)
+    return arrays
+
+
+def saved(folder, **changes):
+    path = folder / "tt_27.npz"
+    np.savez(path, **{**small_arrays(), **changes})
+    return path
+
+
+def test_small_table_loads(tmp_path):
+    saved(tmp_path)
+    assert Table.load("tt", 27, tmp_path).point("nfet", 0.5, 0.45, 0.9, noise=False)["id"] == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("cut", [0.1, 0.5, 0.99])
+def test_truncated_table_names_file(tmp_path, cut):
+    path = saved(tmp_path)
+    content = path.read_bytes()
+    path.write_bytes(content[:int(len(content) * cut)])
+    with pytest.raises(TableError, match=f"^{re.escape(str(path))}: garbled table"):
+        Table.load("tt", 27, tmp_path)
+
+
+def test_table_with_a_flipped_byte_names_file(tmp_path):
+    path = saved(tmp_path)
+    content = bytearray(path.read_bytes())
+    # inside the stored data of the first array, past its zip and npy headers
+    start = content.index(b"\x93NUMPY") + 128
+    content[start] ^= 0xFF
+    path.write_bytes(bytes(content))
+    with pytest.raises(TableError, match=f"^{re.escape(str(path))}: garbled table .*Bad CRC-32"):
+        Table.load("tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"nfet_gm": np.full((1, 3, 1), 1e-6)}, r"nfet_gm has shape \(1, 3, 1\)"),
+    ({"pfet_thermal": np.full((1, 3, 2), 1e-6)}, r"pfet_thermal has shape \(1, 3, 2\)"),
+    ({"nfet_cgs": np.array([[[1e-15, np.nan]] * 3])}, "nfet_cgs has non-finite values"),
+    ({"pfet_flicker": np.array([[[1e-20, np.inf]] * 2])}, "pfet_flicker has non-finite values"),
+    ({"nfet_id": np.array([[[1e-6, -1e-9]] * 3])}, "nfet_id has non-positive values"),
+    ({"vds": np.array([1.8, 0.1])}, "a bias axis is not rising"),
+    ({"noise_vgs": np.array([0.3])}, "a bias axis is not rising"),
+    ({"temp": np.array("hot")}, r"garbled table \(could not convert string to float: 'hot'\)"),
+    ({"lengths": np.array(["half"])}, "garbled table .*'half'"),
+    ({"nfet_id": np.array([None, 1e-6], dtype=object)}, "garbled table .*allow_pickle"),
+])
+def test_garbled_table_content_names_file(tmp_path, changes, problem):
+    path = saved(tmp_path, **changes)
+    with pytest.raises(TableError, match=f"^{re.escape(str(path))}: .*{problem}"):
+        Table.load("tt", 27, tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="Table.load lets the TypeError of a text array through, where it "
+                                      "should raise TableError")
+@pytest.mark.parametrize("name, text", [
+    ("nfet_gm", np.full((1, 3, 2), "1e-6")),
+    ("vgs", np.array(["0", "0.9", "1.8"])),
+])
+def test_text_in_a_number_field_names_file(tmp_path, name, text):
+    path = saved(tmp_path, **{name: text})
+    with pytest.raises(TableError, match=f"^{re.escape(str(path))}: garbled table"):
+        Table.load("tt", 27, tmp_path)
 
 
 # lookups
@@ -181,6 +270,74 @@ def test_vgs_for_current_round_trip(table, device, length, vgs, vds):
 def test_current_out_of_range_fails(table, current):
     with pytest.raises(TableError):
         table.vgs_for_current("nfet", 0.5, current, 0.9)
+
+
+# current along VGS with a leakage bump at 0.2 V, the same at every VDS
+BUMPED = [1e-10, 1e-9, 1e-6, 1e-10, 1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3]
+
+
+def bumped_table(vgs=None, vds=(0.1, 0.5, 1.0)):
+    vgs = np.round(np.arange(11) * 0.1, 3) if vgs is None else np.array(vgs)
+    current = np.tile(np.array(BUMPED)[None, :, None], (1, 1, len(vds)))
+    return Table("bumped.npz", {"process": np.array("tt"), "temp": np.array(27.0), "lengths": np.array([0.5]),
+                                "vgs": vgs, "vds": np.array(vds), "noise_vgs": np.array([0.3, 0.9]),
+                                "noise_vds": np.array([0.3, 0.9]), "nfet_id": current})
+
+
+@pytest.mark.parametrize("vds", [0.5, None])
+def test_vgs_for_current_takes_the_last_crossing(vds):
+    # 5e-7 A/um is met at 0.190 V on the bump's rise, and at 0.670 V, the bias
+    vgs = bumped_table().vgs_for_current("nfet", 0.5, 5e-7, vds)
+    assert vgs == pytest.approx(0.6 + 0.1 * np.log10(5), abs=1e-9)
+
+
+@pytest.mark.parametrize("vgs, vds", [
+    (np.round(np.arange(11) * 0.1, 3), (0.1, 0.5, 1.0)),
+    (np.round(np.arange(11) * 0.1 + 0.1, 3), (0.05, 0.5, 1.2)),
+])
+def test_diode_search_keeps_to_both_axes(vgs, vds):
+    # the VDS axis starts above the VGS axis, then below it and ends beyond it
+    table = bumped_table(vgs, vds)
+    low = table.vgs_for_current("nfet", 0.5, 5e-7, None)
+    assert vgs[0] <= low <= vgs[-1] and vds[0] <= low <= vds[-1]
+    assert table.lookup("nfet", 0, "id", low, low) == pytest.approx(5e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("vgs, expected", [(0.0, BUMPED[0]), (1.0, BUMPED[-1]), (0.2, BUMPED[2])])
+@pytest.mark.parametrize("vds", [0.1, 1.0])
+def test_lookup_at_either_end_of_the_grid(vgs, expected, vds):
+    assert bumped_table().lookup("nfet", 0, "id", vgs, vds) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("workers, used", [(2, 2), (5, 3)])
+def test_table_runs_use_no_more_workers_than_corners(tmp_path, monkeypatch, workers, used):
+    monkeypatch.setattr(tables, "build_one", lambda process, temp, out_dir: tables.table_path(process, temp, out_dir))
+    corners = [("tt", 27), ("ss", -20), ("ff", 125)]
+    paths = build_tables(tmp_path, workers=workers, corners=corners)
+    assert paths == [tmp_path / "tt_27.npz", tmp_path / "ss_m20.npz", tmp_path / "ff_125.npz"]
+    assert f"workers = {used}\n" in (tmp_path / "timing.txt").read_text()
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-6, float("nan")])
+def test_vgs_for_current_needs_a_positive_target(current):
+    with pytest.raises(TableError, match="must be positive"):
+        bumped_table().vgs_for_current("nfet", 0.5, current, 0.5)
+
+
+@pytest.mark.parametrize("current", [2e-3, 5e-11])
+def test_target_beyond_the_table_names_its_range(current):
+    with pytest.raises(TableError, match="lies outside the table's 1e-10 to 0.001 A/um"):
+        bumped_table().vgs_for_current("nfet", 0.5, current, 0.5)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("nfet", 0.5, 1e-6, 1.5), r"VDS = 1\.5 V lies outside the table's 0\.1 to 1 V"),
+    (("nfet", 0.35, 1e-6, 0.5), "length 0.35 um is not in bumped.npz"),
+    (("nmos", 0.5, 1e-6, 0.5), "no device 'nmos'"),
+])
+def test_vgs_for_current_refuses(arguments, message):
+    with pytest.raises(TableError, match=message):
+        bumped_table().vgs_for_current(*arguments)
 
 
 @pytest.mark.parametrize("name", ["n", "p1", "p2"])
