@@ -9,7 +9,7 @@ from milcos.layout import extract as extraction
 from milcos.layout import pierce_xo
 from milcos.layout.extract import carry_fingers, extract, scaled_models
 from milcos.layout.magic import LayoutError
-from milcos.spread import SpreadError, magic_config, read_runs
+from milcos.spread import Spread, SpreadError, magic_config, read_runs
 
 CASES = Path(__file__).parent / "cases"
 CONFIG = Path(__file__).parents[1] / "signoff" / "pierce_xo.toml"
@@ -116,6 +116,33 @@ def test_magic_config_drops_only_the_extracted_key(tmp_path):
 def test_config_without_extracted_key_fails(tmp_path):
     with pytest.raises(SpreadError, match="no extracted netlist"):
         magic_config(CASES / "signoff_without_extracted.toml", tmp_path)
+
+
+def sampled(folder, margins, summary):
+    """Sample logs of the nr bench at slow_low_cold and the lines sign-off prints about them."""
+    for sample, margin in enumerate(margins, 1):
+        log = folder / "nr" / f"slow_low_cold_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"gain_margin = {margin}\nidd_ua = 300\n")
+    return (f"nr slow_low_cold mismatch: {len(margins)} runs, {summary}, idd_ua=300..300(sigma 0)\n"
+            f"Not a sign-off. Extracted netlists; runs in {folder}\n")
+
+
+@pytest.mark.parametrize("margins", [[5.1, 5.7, 6.3], [6.3, 5.7, 5.1]])
+def test_spread_takes_the_least_and_greatest_sample(tmp_path, margins):
+    output = sampled(tmp_path, margins, "gain_margin=5.1..6.3(sigma 0.6)")
+    values = read_runs(output, "nr", "slow_low_cold", 3, ("gain_margin", "idd_ua"))
+    assert values["gain_margin"] == margins
+    line = Spread("merged", values, 1.0).line("gain_margin")
+    assert line == "| gain_margin | merged | 5.1 | 6.3 | 0.6 |"
+
+
+@pytest.mark.parametrize("summary", ["gain_margin=6.3..5.1(sigma 0.6)", "gain_margin=5.1..5.7(sigma 0.6)",
+                                     "gain_margin=5.7..6.3(sigma 0.6)"])
+def test_spread_against_another_summary_fails(tmp_path, summary):
+    output = sampled(tmp_path, [5.1, 5.7, 6.3], summary)
+    with pytest.raises(SpreadError, match="not what signoff printed"):
+        read_runs(output, "nr", "slow_low_cold", 3, ("gain_margin", "idd_ua"))
 
 
 def test_failed_runs_fail_the_spread():

@@ -60,6 +60,22 @@ def test_unequal_members_fail_alike_in_either_order():
     assert first.figure == pytest.approx(1.0) and second.figure == pytest.approx(first.figure)
 
 
+TRIO = {"trio": {"kind": NFET, "member": {name: {"gate": f"IN{name.upper()}"} for name in "abc"}}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("far, passed", [(0.15, False), (0.09, True)])
+def test_group_is_judged_by_its_farthest_pair(reverse, far, passed):
+    # a to b 0.05 um, well inside the 0.1 um limit, and a to c the distance judged
+    devices = [fet(0.0, ["INA", "S", "D"]), fet(0.05, ["INB", "S", "D"]), fet(far, ["INC", "S", "D"])]
+    members = TRIO["trio"]["member"]
+    group = {"trio": {"kind": NFET, "member": dict(reversed(members.items())) if reverse else members}}
+    [finding] = checker.judge(devices[::-1] if reverse else devices, [], rules(group))
+    assert finding.passed is passed
+    assert finding.figure == pytest.approx(far, abs=1e-9)
+    assert ("c and a" if reverse else "a and c") in finding.text
+
+
 def test_member_without_devices_fails():
     [finding] = checker.judge([fet(0.0, ["INA", "S", "D"])], [], rules(PAIR))
     assert not finding.passed and finding.check == "devices" and "member b" in finding.text
@@ -101,17 +117,21 @@ def test_dummy_reach_limit(side, gap, passed):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_nearest_device_beyond_an_end_is_judged_in_either_order(reverse):
-    # beyond the right end: a signal device 0.5 um away and a dummy 1.0 um away
-    near_signal = [*spaced_row(0.5, 0.5, right_net="XOUT"), fet(3.0, ["VSS"] * 3)]
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_nearest_device_beyond_an_end_is_judged_in_either_order(side, reverse):
+    # beyond one end: a signal device 0.5 um away and a dummy 1.0 um away
+    sign = 1 if side == "right" else -1
+    signal_net = {f"{side}_net": "XOUT"}
+    near_signal = [*spaced_row(0.5, 0.5, **signal_net), fet(3.0 * sign, ["VSS"] * 3)]
     # and the other way round: the dummy near, the signal device far
-    near_dummy = [*spaced_row(0.5, 0.5), fet(3.0, ["EN", "VSS", "OUT"])]
+    near_dummy = [*spaced_row(0.5, 0.5), fet(3.0 * sign, ["EN", "VSS", "OUT"])]
+    other = "left" if side == "right" else "right"
     for devices, passed in ((near_signal, False), (near_dummy, True)):
         ordered = devices[::-1] if reverse else devices
         [finding] = checker.judge(ordered, [], rules(CORE))
         assert finding.passed is passed
         if not passed:
-            assert "right end at (1.500, 0.000)" in finding.text and "left end" not in finding.text
+            assert f"{side} end at ({1.5 * sign:.3f}, 0.000)" in finding.text and f"{other} end" not in finding.text
 
 
 def test_row_without_a_device_beyond_its_end_fails():
@@ -182,6 +202,31 @@ def test_p_ring_around_part_of_the_row_fails(tmp_path):
     assert not finding.passed and finding.line().startswith(RING_LINE) and "holds 2 of 4" in finding.text
 
 
+def two_rings(path):
+    """A closed p+ ring round the whole row and a smaller one round its middle two devices."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("rings")
+    for outer in (5.0, 1.7):
+        for side in [(-outer, -outer, outer, -outer + 0.6), (-outer, outer - 0.6, outer, outer),
+                     (-outer, -outer, -outer + 0.6, outer), (outer - 0.6, -outer, outer, outer)]:
+            for layer in (checker.TAP, checker.PSDM):
+                top.shapes(layout.layer(*layer)).insert(db.DBox(*side))
+    layout.write(str(path))
+    return checker.p_tap_loops(*checker.read_layout(path, "rings"))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ring_is_judged_by_the_loop_that_holds_most(tmp_path, reverse):
+    loops = two_rings(tmp_path / "rings.gds")
+    row = core_row()
+    held = [sum(loop.holds(device.outline) for device in row) for loop in loops]
+    assert sorted(held) == [2, 4]
+    ordered = loops[::-1] if reverse else loops
+    [*_, finding] = checker.judge(row, ordered, rules(CORE, {"core": {"encloses": "core"}}))
+    assert finding.passed and finding.figure == 4
+
+
 def test_n_well_ring_does_not_count(tmp_path):
     finding = judge_ring(tmp_path / "ring.gds", kind="n")
     assert not finding.passed and finding.line().startswith(RING_LINE)
@@ -194,6 +239,20 @@ def test_garbled_device_line_fails():
     text = f"style ngspice(si)\nscale 1000 1 0.5\n{device}\n"
     with pytest.raises(checker.CheckError, match="triples"):
         checker.parse_ext(text, {NFET})
+
+
+@pytest.mark.parametrize("across", ["x", "y"])
+def test_gate_width_is_matched_along_either_side(across):
+    # a 1 um wide, 0.5 um long gate, drawn with its width along x or along y
+    box = db.Box(0, 0, 1000, 500) if across == "x" else db.Box(0, 0, 500, 1000)
+    regions = {"mos": [db.Polygon(box)], "pnp": []}
+    square = (0.2, 0.2, 0.3, 0.3)
+    fits = checker.ExtDevice(NFET, square, {"w": 100.0}, ("G", "S", "D"), (), 0.01, 1)
+    [device] = checker.locate([fits], regions, 0.001)
+    assert device.size == pytest.approx(1.0)
+    narrow = checker.ExtDevice(NFET, square, {"w": 80.0}, ("G", "S", "D"), (), 0.01, 2)
+    with pytest.raises(checker.CheckError, match="does not match its gate"):
+        checker.locate([narrow], regions, 0.001)
 
 
 def test_ext_without_scale_fails():

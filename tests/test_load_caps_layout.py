@@ -1,5 +1,7 @@
 from dataclasses import replace
 
+import pytest
+
 from milcos.design import load_design
 from milcos.layout import load_caps
 from milcos.layout.magic import um
@@ -74,3 +76,18 @@ def test_generate_writes_gds(tmp_path):
     assert cell.count(f"use {load_caps.UNIT_CELL} ") == 2 * design["load_caps.units"]
     contacts = cell.split("<< mimcapcontact >>")[1].split("<<")[0]
     assert contacts.count("rect ") == 2 * design["load_caps.units"]
+
+
+@pytest.mark.parametrize("width, length, units, columns, rows", [
+    (30.0, 28.0, 8, 2, 4),
+    # wide units stack in one column, tall ones spread along the row
+    (30.0, 2.0, 8, 1, 8),
+    (2.0, 30.0, 16, 8, 2),
+    # four to seven columns all give two rows; four takes the least area
+    (2.0, 30.0, 8, 4, 2),
+])
+def test_arrays_take_the_squarest_outline(width, length, units, columns, rows):
+    design = load_design()
+    plan = load_caps.Floorplan(replace(design, values={**design.values, "load_caps.unit_width": width,
+                                                       "load_caps.unit_length": length, "load_caps.units": units}))
+    assert (plan.columns, plan.rows) == (columns, rows)

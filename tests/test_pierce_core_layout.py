@@ -1,11 +1,13 @@
 import re
+from dataclasses import replace
 
 import pytest
 
 from milcos.design import load_design
-from milcos.layout import pierce_core
+from milcos.layout import checker, pierce_core
 from milcos.layout.extract import extract
-from milcos.layout.magic import LayoutError
+from milcos.layout.magic import LayoutError, Script, um
+from milcos.layout.route import STRIP_HALF
 from milcos.timing import TimingError, parse
 
 
@@ -69,3 +71,48 @@ def test_unmerged_extraction_keeps_one_instance_a_finger(core_layout, tmp_path):
     assert " M=" not in netlist
     core = re.findall(r"^X\S* (?:XOUT XIN VSS|VSS XIN XOUT) VSS sky130_fd_pr__nfet_01v8 ", netlist, re.MULTILINE)
     assert len(core) == load_design()["core.fingers"]
+
+
+@pytest.mark.parametrize("half, gap, inset", [(5.0, 0.5, 1.0), (1.0, 0.3, 0.3)])
+def test_buses_shrink_on_narrow_fingers(half, gap, inset):
+    upper, lower = pierce_core.split_buses(0.0, half, 1.0)
+    assert upper == pytest.approx((gap, half - inset))
+    assert lower == pytest.approx((-half + inset, -gap))
+
+
+@pytest.mark.parametrize("finger, strip", [(0, 0), (9, 10)])
+def test_dummy_gate_pad_reaches_its_outer_strip_at_either_end(finger, strip):
+    script = Script("test")
+    row = pierce_core.Row(0.0, 0.0, 10, 2.0, 0.5)
+    pierce_core.dummy_gate(script, row, finger, strip)
+    x0, _, x1, _ = (int(value) for value in script.lines[-4].split()[1:])
+    finger_x, strip_x = row.finger_x(finger), row.strip_x(strip)
+    assert (x0, x1) == (um(min(finger_x - 0.23, strip_x - STRIP_HALF)), um(max(finger_x + 0.23, strip_x + STRIP_HALF)))
+    assert x1 - x0 > um(0.46)
+
+
+@pytest.mark.parametrize("segment_length", [13.5, 2.0])
+def test_p_ring_clears_the_taller_of_row_and_resistor(tmp_path, segment_length):
+    # the design's resistor reaches above the core row; a 2 um one stays under it
+    design = load_design()
+    design = replace(design, values={**design.values, "feedback.segment_length": segment_length})
+    resistor_top = design["feedback.segment_length"] + pierce_core.RESISTOR_PAD_END + 2.1 - 0.5
+    assert (resistor_top > design["core.finger_width"]) is (segment_length == 13.5)
+    gds = pierce_core.generate(design, tmp_path)
+    findings = checker.check(gds, "pierce_core", checker.load_rules(), tmp_path / "work")
+    assert [finding.line() for finding in findings if finding.check == "ring"] == [
+        "PASS ring core: closed p+ tap ring encloses all 18 core nfets"]
+
+
+@pytest.mark.parametrize("length", [1.0, 0.5])
+def test_output_bus_joins_the_mirror_and_the_xout_spine(core_layout, tmp_path, length):
+    # 1 um units run the mirror row past the XOUT spine, 0.5 um units end short of it
+    design = load_design()
+    directory = core_layout
+    if length != design["source.length"]:
+        design = replace(design, values={**design.values, "source.length": length})
+        directory = tmp_path / "layout"
+        pierce_core.generate(design, directory)
+    netlist = extract("pierce_core", directory, tmp_path / "extract").read_text()
+    source = re.search(r"^X\S* VDD IBIAS XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    assert source and int(source.group(1)) == design["source.source_units"] * design["source.unit_fingers"]

@@ -1,9 +1,10 @@
 import re
+from dataclasses import replace
 
 import pytest
 
 from milcos.design import load_design
-from milcos.layout import checker, pierce_xo
+from milcos.layout import checker, load_caps, pierce_core, pierce_xo, ptat_bias
 from milcos.layout.extract import extract
 from milcos.layout.magic import labels
 
@@ -37,6 +38,24 @@ def test_ports_in_order_and_probed_nets_labelled_in_the_top_cell(block):
 def test_xin_and_xout_run_equal_lengths(block):
     gds, _ = block
     runs = pierce_xo.Floorplan(load_design(), gds.parent).crystal_runs()
+    assert runs["XIN"] == pytest.approx(runs["XOUT"], abs=1e-6)
+
+
+@pytest.mark.parametrize("unit_width, held_by_the_ptat", [(30.0, False), (28.0, True)])
+def test_core_sits_clear_of_the_ptat_with_equal_runs(block, tmp_path, unit_width, held_by_the_ptat):
+    # narrower caps bring the XIN tab in, so that the equal-run place would overlap the PTAT
+    design = load_design()
+    design = replace(design, values={**design.values, "load_caps.unit_width": unit_width})
+    directory = block[0].parent
+    if unit_width != load_design()["load_caps.unit_width"]:
+        directory = tmp_path
+        for cell in (pierce_core, load_caps, ptat_bias):
+            cell.generate(design, directory)
+    plan = pierce_xo.Floorplan(design, directory)
+    clear = plan.bias.box()[2] + pierce_xo.CELL_GAP - plan.core.outline[0]
+    assert plan.core.x >= clear - 1e-9
+    assert (plan.core.x == pytest.approx(clear)) is held_by_the_ptat
+    runs = plan.crystal_runs()
     assert runs["XIN"] == pytest.approx(runs["XOUT"], abs=1e-6)
 
 

@@ -83,3 +83,41 @@ def test_a_pnp_ratio_the_array_cannot_hold_is_refused():
     design = load_design()
     with pytest.raises(DesignError, match="3 x 3"):
         ptat_bias.Plan(replace(design, values={**design.values, "ptat.pnp_ratio": 6}))
+
+
+@pytest.mark.parametrize("sink_units, widest", [(4, "pfet"), (8, "nfet")])
+def test_ring_clears_the_widest_row(sink_units, widest):
+    design = load_design()
+    plan = ptat_bias.Plan(replace(design, values={**design.values, "ptat.sink_units": sink_units}))
+    rights = {"nfet": max(row.right for row in plan.nrows), "pfet": max(row.right for row in plan.prows)}
+    assert max(rights, key=rights.get) == widest
+    inside = plan.ring_right - ptat_bias.RING_WIDTH - ptat_bias.RING_CLEARANCE
+    assert inside == pytest.approx(rights[widest])
+    assert all(right <= inside + 1e-9 for right in rights.values())
+
+
+@pytest.mark.parametrize("end", [-1, 1])
+def test_resistor_pads_are_drawn_left_to_right_at_either_end(end):
+    plan = ptat_bias.Plan(load_design())
+    x0, y0, x1, y1 = plan.pad(0, end)
+    assert x0 < x1 and y0 < y1
+    # each pad laps onto its bar and runs outward from the bar's end
+    bar_end = plan.resistor_x + end * plan.segment_length / 2
+    assert sorted((end * (x0 - bar_end), end * (x1 - bar_end))) == pytest.approx(ptat_bias.RESISTOR_PAD)
+
+
+def test_rows_and_their_strip_tracks_stay_over_their_floor():
+    # a row whose strip tracks dip under its diffusion is lifted by the dip, the others sit on the floor
+    plan = ptat_bias.Plan(load_design())
+    step = ptat_bias.RING_WIDTH + ptat_bias.BLOCK_GAP
+    blocks = [
+        (plan.nrows, plan.nstrips, [plan.resistor_y + plan.resistor_half + 2 * ptat_bias.BLOCK_GAP, plan.bars[0] + step]),
+        (plan.prows, plan.pstrips, [plan.pring_bottom + ptat_bias.RING_WIDTH + ptat_bias.RING_CLEARANCE,
+                                    plan.bars[1] + step]),
+    ]
+    lifted = []
+    for rows, strips, floors in blocks:
+        for row, channel, floor in zip(rows, strips, floors, strict=True):
+            assert min(row.bottom, channel.low) == pytest.approx(floor)
+            lifted.append(channel.low < row.bottom)
+    assert sorted(lifted) == [False, False, True, True]

@@ -24,6 +24,16 @@ def test_largest_picks_the_greater_in_either_order(reverse):
     assert ptat.largest(points, "kick_na").corner == "hot"
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_budget_lists_the_largest_share_first(reverse):
+    items = [ptat.Contribution("ptat_bias", "xsink", "nfet", 8, 4, 4, -0.02, 2.0),
+             ptat.Contribution("pierce_core", "xmirror", "pfet", 16, 1, 32, 0.004, 1.0),
+             ptat.Contribution("ptat_bias", "xinput", "nfet", 16, 2, 2, 0.5, 1.5)]
+    lines = ptat.budget_report(corner("typical"), items[::-1] if reverse else items).splitlines()
+    assert [line.split()[1] for line in lines[2:-1]] == ["xinput", "xsink"]
+    assert lines[-1].startswith(f"total {(0.75**2 + 0.04**2 + 0.004**2) ** 0.5:.2f} %")
+
+
 def test_largest_of_nothing_fails():
     with pytest.raises(ValueError):
         ptat.largest([], "su_mv")
