@@ -22,10 +22,13 @@ def load_corners(path=LIMITS):
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: cannot read the corners ({error})") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise DesignError(f"{path}: the corners must be a list of [[corner]] tables")
     corners = []
-    for entry in table.get("corner", []):
+    for entry in entries:
         try:
             corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                   entry.get("res", "nom"), entry.get("cap", "nom")))
@@ -40,4 +43,4 @@ def corner(name, path=LIMITS):
     for entry in load_corners(path):
         if entry.name == name:
             return entry
-    raise DesignError(f"no corner named {name}")
+    raise DesignError(f"no corner named {name} in {path}")

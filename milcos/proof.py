@@ -124,6 +124,11 @@ def reference_for_ratio(design, crystal, corner, ratio, tables_dir=None):
     return math.exp((low + high) / 2)
 
 
+def relative_error(value, reference):
+    """value / reference - 1, infinite where the reference is zero."""
+    return value / reference - 1 if reference != 0 else math.inf
+
+
 @dataclass(frozen=True)
 class ProofPoint:
     crystal: str
@@ -141,19 +146,19 @@ class ProofPoint:
 
     @property
     def gm_error(self):
-        return self.tool_gm / self.spice_gm - 1
+        return relative_error(self.tool_gm, self.spice_gm)
 
     @property
     def resistance_error(self):
-        return self.tool_resistance / self.spice_resistance - 1
+        return relative_error(self.tool_resistance, self.spice_resistance)
 
     @property
     def ratio_error(self):
-        return self.ratio / self.spice_ratio - 1
+        return relative_error(self.ratio, self.spice_ratio)
 
     @property
     def load_error(self):
-        return self.tool_load / self.spice_load - 1
+        return relative_error(self.tool_load, self.spice_load)
 
     @property
     def key(self):

@@ -402,6 +402,9 @@ class Table:
         missing = [name for name in names if name not in arrays]
         if missing:
             raise TableError(f"{path}: garbled table, missing {', '.join(missing)}")
+        text = [name for name in names if name != "process" and not np.issubdtype(arrays[name].dtype, np.number)]
+        if text:
+            raise TableError(f"{path}: garbled table, {', '.join(text)} not numbers")
         try:
             table = cls(path, arrays)
         except (TypeError, ValueError) as error:

@@ -27,7 +27,7 @@ def test_corners_of_another_file(tmp_path):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(DesignError, match="^no corner named warm_humid$"):
+    with pytest.raises(DesignError, match="^no corner named warm_humid in "):
         corner("warm_humid")
 
 
@@ -64,15 +64,12 @@ def test_garbled_limits_fail(tmp_path, text):
     assert str(error.value).startswith(f"{path}: cannot read the corners (")
 
 
-@pytest.mark.xfail(strict=True, reason="load_corners takes a [corner] table for a list of corners and "
-                                      "fails with AttributeError, not DesignError")
 def test_corner_table_in_place_of_a_list_fails(tmp_path):
     path = limits(tmp_path, TYPICAL.replace("[[corner]]", "[corner]"))
     with pytest.raises(DesignError, match=f"^{re.escape(str(path))}: "):
         load_corners(path)
 
 
-@pytest.mark.xfail(strict=True, reason="load_corners lets the UnicodeDecodeError of a file that is not UTF-8 through")
 def test_limits_that_are_not_utf8_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_bytes(TYPICAL.replace("typical", "typ\xe9").encode("latin-1"))

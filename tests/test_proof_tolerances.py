@@ -40,3 +40,10 @@ def test_tolerance_edge(figure, sign):
 def test_nan_in_a_figure_is_a_miss(field, figure):
     point = replace(AGREED, **{field: float("nan")})
     assert point.misses == [f"{FIGURES[figure][0]} +nan%"]
+
+
+@pytest.mark.parametrize("field, text", [("spice_gm", "gm off by"), ("spice_resistance", "-Re(Z) off by"),
+                                         ("spice_ratio", "gm/gm_crit off by"), ("spice_load", "load capacitance")])
+def test_zero_from_ngspice_is_a_miss(field, text):
+    [miss] = replace(AGREED, **{field: 0.0}).misses
+    assert miss.startswith(text) and "inf" in miss

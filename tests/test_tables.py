@@ -214,8 +214,8 @@ def test_table_with_a_flipped_byte_names_file(tmp_path):
     ({"nfet_id": np.array([[[1e-6, -1e-9]] * 3])}, "nfet_id has non-positive values"),
     ({"vds": np.array([1.8, 0.1])}, "a bias axis is not rising"),
     ({"noise_vgs": np.array([0.3])}, "a bias axis is not rising"),
-    ({"temp": np.array("hot")}, r"garbled table \(could not convert string to float: 'hot'\)"),
-    ({"lengths": np.array(["half"])}, "garbled table .*'half'"),
+    ({"temp": np.array("hot")}, "garbled table, temp not numbers"),
+    ({"lengths": np.array(["half"])}, "garbled table, lengths not numbers"),
     ({"nfet_id": np.array([None, 1e-6], dtype=object)}, "garbled table .*allow_pickle"),
 ])
 def test_garbled_table_content_names_file(tmp_path, changes, problem):
@@ -224,8 +224,6 @@ def test_garbled_table_content_names_file(tmp_path, changes, problem):
         Table.load("tt", 27, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="Table.load lets the TypeError of a text array through, where it "
-                                      "should raise TableError")
 @pytest.mark.parametrize("name, text", [
     ("nfet_gm", np.full((1, 3, 2), "1e-6")),
     ("vgs", np.array(["0", "0.9", "1.8"])),
