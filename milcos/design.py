@@ -29,7 +29,6 @@ DESIGN_KEYS = {
     "load_caps.unit_width": (float, 2.0, 30.0),
     "load_caps.unit_length": (float, 2.0, 30.0),
     "load_caps.units": (int, 1, 64),
-    "bias.reference_current": (float, 1e-7, 1e-3),
     "ptat.pnp_ratio": (int, 2, 24),
     "ptat.resistor_segment_length": (float, 1.0, 500.0),
     "ptat.resistor_segments": (int, 1, 20),

@@ -71,9 +71,8 @@ def cached_table(process, temp, directory):
     return Table.load(process, temp, directory)
 
 
-def operating_point(design, crystal, corner, reference_current=None, tables_dir=None, wiring=NO_WIRING):
+def operating_point(design, crystal, corner, reference, tables_dir=None, wiring=NO_WIRING):
     table = cached_table(corner.process, corner.temp, tables_dir)
-    reference = design["bias.reference_current"] if reference_current is None else reference_current
 
     core_width = design["core.finger_width"] * design["core.fingers"]
     core_length = design["core.length"]

@@ -139,7 +139,7 @@ def test_whole_number_that_is_not_finite_fails(tmp_path, value):
     ("core.finger_width", "false", "core.finger_width must be a number, not False"),
     ("core.fingers", '"16"', "core.fingers must be a number, not '16'"),
     ("core.length", "[0.5]", "core.length must be a number, not [0.5]"),
-    ("bias.reference_current", "2024-01-01", "bias.reference_current must be a number, not datetime.date(2024, 1, 1)"),
+    ("ptat.source_width", "2024-01-01", "ptat.source_width must be a number, not datetime.date(2024, 1, 1)"),
 ])
 def test_value_of_the_wrong_kind_fails(tmp_path, key, value, expected):
     path = written(tmp_path, key, value)

@@ -27,10 +27,6 @@ unit_width = 30.0
 unit_length = 28.0
 units = 8
 
-[bias]
-# mirror reference current at the typical corner; a bench-side source until the PTAT cell exists
-reference_current = 20e-6
-
 [ptat]
 # pnp_05v5 W3p40L3p40 pair, one emitter against eight
 pnp_ratio = 8
