@@ -45,11 +45,11 @@ test: build pending
 	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
-# tool against ngspice on two crystals, core and extracted block, for doc/negres.rst
+# tool against ngspice on two crystals, core and extracted block, for the negative-resistance notes
 proof: netlists layouts tables
 	$(MILCOS) proof
 
-# crystal transient on the extracted core, ours and Magic's unmerged one, for doc/budget.rst
+# crystal transient on the extracted core, ours and Magic's unmerged one, for the simulation budget
 timing: build
 	$(MILCOS) extract --unmerged
 	$(MILCOS) timing --report build/timing/merged.txt
@@ -68,7 +68,7 @@ core-op: netlists
 	    (cd build/core_op/$$1 && ngspice -b core_op.sp 2>&1) | grep -E '^(vgs|vsg_mirror|idd_ua|feedback_kohm|load_cap_pf|@m)' || exit 1; \
 	done
 
-# the PTAT's start-up node and kick current at every corner, on the schematic, for doc/ptat.rst
+# the PTAT's start-up node and kick current at every corner, on the schematic, for the PTAT notes
 ptat-op: netlists
 	$(MILCOS) ptat-op
 
@@ -79,7 +79,7 @@ review-flicker: setup
 	cp benches/review_buffer_flicker.sp build/review/buffer_flicker.sp
 	cd build/review && ngspice -b buffer_flicker.sp 2>&1 | grep -E '^(gm_total_ms|noise_|pn_1k_dbc)'
 
-# stack headroom of the whole block at slow_low_cold, for doc/ptat.rst
+# stack headroom of the whole block at slow_low_cold, for the PTAT notes
 headroom: netlists
 	@mkdir -p build/headroom/slow_low_cold
 	$(MILCOS) models ss -20 --res high --cap high > build/headroom/slow_low_cold/models.sp

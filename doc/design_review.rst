@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A self-biased PTAT mirror needs about 1.96 V at slow_low_cold and cannot conduct at 1.62 V.
      - high
      - Emitters equalised by an nfet-input amplifier driving pfet sources, every stack checked at slow_low_cold.
-     - ``make headroom`` and ``doc/ptat.rst``: every stack of the block is in saturation at slow_low_cold. Sign-off meets the ``gain_margin`` rows on the extracted block at every corner, with 5.56 at slow_low_cold as the worst (2026-12-20).
+     - ``make headroom`` and the PTAT notes: every stack of the block is in saturation at slow_low_cold. Sign-off meets the ``gain_margin`` rows on the extracted block at every corner, with 5.56 at slow_low_cold as the worst (2026-12-20).
    * - 7
      - No binding check starts from rest, so a block that never starts can pass ``nr`` and ``osc``.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - A margin of 5 needs about 3.8 mS at the slow corners while the PTAT current falls 1.94 times from fast_high_hot to slow_low_cold. The drive level left out C0.
      - medium
      - Core budget of 430 uA at rest at fast_high_hot, VGS of 0.6 V or more, drive level corrected.
-     - Sign-off's ``gain_margin`` and ``supply_current_rest`` rows on the extracted block: at least 5.56 at every corner, 7.01 in 30 samples at the typical corner and 5.39 in 30 at slow_low_cold, and at most 449 uA at rest over the corners and 471 uA in 30 samples at fast_high_hot (2026-12-20). ``tests/test_proof.py`` holds the tool's gm and -Re(Z) to ngspice (``doc/negres.rst``). ``milcos size`` is not built.
+     - Sign-off's ``gain_margin`` and ``supply_current_rest`` rows on the extracted block: at least 5.56 at every corner, 7.01 in 30 samples at the typical corner and 5.39 in 30 at slow_low_cold, and at most 449 uA at rest over the corners and 471 uA in 30 samples at fast_high_hot (2026-12-20). ``tests/test_proof.py`` holds the tool's gm and -Re(Z) to ngspice (the negative-resistance notes). ``milcos size`` is not built.
    * - 9
      - CI run time of 120 to 145 CPU minutes against a 60-minute limit on 2 cores.
      - high
      - Budgets in time points measured on the first extracted cell, ``startup`` with an early stop, rest current from ``nr``, CI prints its times.
-     - ``make timing`` and ``doc/budget.rst``. CI's per-bench printout waits for the benches.
+     - ``make timing`` and the simulation budget. CI's per-bench printout waits for the benches.
    * - 10
      - The 1/f^2 trnoise comparison needs a 10 to 20 ms record, which CI cannot afford.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Injecting 32 phases at ten node pairs with 50 cycles of settling each takes 6.4 M time points an ``osc`` run, about 75 minutes of CI on 2 cores.
      - high
      - Inject only at XIN and XOUT, refer bias and regulator noise to those nodes by small-signal transfer, treat the regulator's slow mode analytically, and budget from the measured rate.
-     - ``doc/budget.rst`` budgets ``osc`` this way. The injection scheme itself is not built.
+     - The simulation budget plans ``osc`` this way. The injection scheme itself is not built.
 
 Review of the first built block
 -------------------------------

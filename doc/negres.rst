@@ -6,7 +6,7 @@ The crystal's motional arm sees the core, the load capacitors, the pins and C0 a
 Model
 -----
 
-The model has two nodes. XIN carries C1 (the MiM array, the pin and the core's gate capacitance to source and bulk), XOUT carries C2 (the MiM array, the pin, the core's drain junction and the mirror's drain), and between them sit the core's Cgd, the feedback resistor and C0. The core is a transconductance gm from XIN to XOUT, and XOUT sees the output conductance of both the core and the mirror. The operating point comes from the gm/ID tables (``milcos tables``). The mirror's reference fixes its VSG, XOUT sits at the core's VGS because the feedback resistor carries no DC current, and the mirror's output current is read at that drain voltage. The MiM capacitance comes from the PDK's own area and edge parameters at the corner's capacitor setting. The feedback resistance is the drawn sheet resistance of res_high_po with its two contacted ends, 204 kohm, which is 7 to 19 % below the 218 to 252 kohm that ngspice gives at the three corners of ``doc/core.rst``. The resistor is large against the load's reactance, so this error is part of the 2 % agreement below.
+The model has two nodes. XIN carries C1 (the MiM array, the pin and the core's gate capacitance to source and bulk), XOUT carries C2 (the MiM array, the pin, the core's drain junction and the mirror's drain), and between them sit the core's Cgd, the feedback resistor and C0. The core is a transconductance gm from XIN to XOUT, and XOUT sees the output conductance of both the core and the mirror. The operating point comes from the gm/ID tables (``milcos tables``). The mirror's reference fixes its VSG, XOUT sits at the core's VGS because the feedback resistor carries no DC current, and the mirror's output current is read at that drain voltage. The MiM capacitance comes from the PDK's own area and edge parameters at the corner's capacitor setting. The feedback resistance is the drawn sheet resistance of res_high_po with its two contacted ends, 204 kohm, which is 7 to 19 % below the 218 to 252 kohm that ngspice gives at the three corners of the core notes. The resistor is large against the load's reactance, so this error is part of the 2 % agreement below.
 
 The core's bias and its pins come from the block as it is built. ``benches/ptat_out.sp`` holds the PTAT's IBIAS output at VDD minus the mirror diode's VSG, from 0.4 V to 0.1 V below VDD in 25 mV steps, and prints the output current at each step. The tool finds the reference current where this curve meets the mirror diode's VSG from the tables, so the PTAT's own spread over the corners reaches the core. Where ``build/extracted_merged`` holds the extracted PTAT and block, the sweep runs on the extracted PTAT, and every extracted capacitor from XIN or XOUT to another net is added to that pin (the one from XIN to XOUT to Cgd). The other nets are AC grounds, or nearly so. Without an extraction the sweep runs on the schematic and no wiring is added. ``milcos predict`` says which it used, and ``--reference`` sets the reference current by hand instead.
 
