@@ -53,4 +53,4 @@ The project needs the machine's sign-off command, `signoff`. `make` and `make te
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `doc/` | design notes, the design-review table and the budget |
-| `tests/` | pytest tests, with their input files in `cases/` and the planted faults of sign-off in `faults/` |
+| `tests/` | pytest tests, with their input files in `cases/`, the planted faults of sign-off in `faults/`, and in `mutations/` one-line bugs of the tool that `test_mutations.py` plants in a copy, where each must fail the tests named for it |
