@@ -8,6 +8,7 @@ import numpy as np
 
 from milcos.design import ROOT, DesignError
 from milcos.spice import SpiceError, corner_deck, run
+from milcos.tables import rising_root
 
 DECK = ROOT / "benches" / "ptat_out.sp"
 SCHEMATIC = ROOT / "build" / "netlist" / "pierce_xo.spice"
@@ -18,7 +19,6 @@ RUN_DIR = ROOT / "build" / "ptat_out"
 VSG_FIRST = 400
 VSG_STEP = 25
 VSG_MARGIN = 100
-BISECTIONS = 60
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*(?:\$.*)?$")
@@ -122,14 +122,7 @@ def reference_current(curve, diode_vsg):
         return current - float(np.interp(vsg, levels, currents))
 
     # the crossing lies between the curve's least and greatest current, where the excess changes sign
-    low, high = float(currents.min()), float(currents.max())
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return rising_root(excess, float(currents.min()), float(currents.max()))
 
 
 @dataclass(frozen=True)

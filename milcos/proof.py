@@ -13,6 +13,7 @@ from milcos.design import ROOT, DesignError
 from milcos.negres import effective_load, gm_crit, negative_resistance
 from milcos.predict import block_point, operating_point
 from milcos.spice import SpiceError, corner_deck, figure, run
+from milcos.tables import rising_root
 
 NR_DECK = ROOT / "benches" / "nr.sp"
 NETLIST_DIR = ROOT / "build" / "netlist"
@@ -115,13 +116,7 @@ def reference_for_ratio(design, crystal, corner, ratio, tables_dir=None):
     low, high = math.log(1e-9), math.log(60e-6)
     if not predicted(math.exp(low)) < ratio < predicted(math.exp(high)):
         raise DesignError(f"gm/gm_crit = {ratio} is out of the mirror's reach at {corner.name}")
-    for _ in range(SEARCH_STEPS):
-        middle = (low + high) / 2
-        if predicted(math.exp(middle)) < ratio:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+    return math.exp(rising_root(lambda level: predicted(math.exp(level)) - ratio, low, high, SEARCH_STEPS))
 
 
 def relative_error(value, reference):

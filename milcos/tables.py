@@ -356,6 +356,17 @@ def build_tables(out_dir=None, workers=None, corners=None):
     return paths
 
 
+def rising_root(excess, low, high, passes=BISECTIONS):
+    """Where excess, negative at low and not at high, crosses zero, by bisection."""
+    for _ in range(passes):
+        middle = 0.5 * (low + high)
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def interpolate(axis, value, what):
     """Index of the lower neighbour and the weight of the upper one."""
     if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -489,11 +500,4 @@ class Table:
             currents = np.array(values) + id_per_um
             raise TableError(f"{device} L={length:g} um: {id_per_um:.4g} A/um lies outside the table's "
                              f"{currents.min():.4g} to {currents.max():.4g} A/um")
-        low, high = knots[brackets[-1]], knots[brackets[-1] + 1]
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if excess(middle) < 0:
-                low = middle
-            else:
-                high = middle
-        return float(0.5 * (low + high))
+        return float(rising_root(excess, knots[brackets[-1]], knots[brackets[-1] + 1]))
