@@ -1,0 +1,223 @@
+"""The osc bench: the block in steady oscillation on sign-off's netlist, settled by count of passes."""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from milcos.design import ROOT, DesignError, load_crystal
+from milcos.envelope import EnvelopeError, cycles, frequency, growth, read_wrdata, settled, steady, witness_holds, \
+    witness_loss
+from milcos.spice import SpiceError, run
+
+DECK = ROOT / "benches" / "osc.sp"
+STEP = 0.2e-9
+SETTLE = 10e-6
+WINDOW = 6e-6
+MAX_PASSES = 6
+FIRST_WINDOW = 0.5e-6
+PRESET_TOLERANCE = 0.10
+LIMIT = 0.005
+FIGURE_CYCLES = 20
+REFERENCE_LOAD = 8e-12
+# time constant assumed for the second pass's preset only, before the envelope's own is measured
+TAU_GUESS = 250e-6
+# a pass moves the preset by at most this factor, so a poor first estimate cannot overshoot far
+LARGEST_STEP = 1.5
+COLUMNS = ("time", "i(vpreset)", "v(xout)", "v(xin)", "i(vdd)", "i(vwitness)")
+
+
+class OscError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    time: np.ndarray
+    arm: np.ndarray
+    xout: np.ndarray
+    xin: np.ndarray
+    supply: np.ndarray
+    witness: np.ndarray
+
+
+@dataclass(frozen=True)
+class Pass:
+    preset: float
+    first: float
+    amplitude: float
+    rate: float
+    record: Record
+
+
+def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP):
+    fields = {
+        "vdd": f"{vdd:g}", "preset": f"{preset:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.6g}", "data": data,
+        "crystal_cpin": f"{crystal.c_pin:.9g}", "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}",
+        "crystal_lm": f"{crystal.lm:.9g}", "crystal_cm": f"{crystal.cm:.9g}",
+    }
+    body = DECK.read_text()
+    for name, value in fields.items():
+        body = body.replace("{" + name + "}", value)
+    if "{" in body.split(".control")[0].replace("{vdd}", ""):
+        raise OscError(f"{DECK.name} has a field that the bench does not fill")
+    title, rest = body.split("\n", 1)
+    return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
+
+
+def ngspice_pass(header, netlist, crystal, vdd, folder):
+    """A runner: one pass in its own folder, read back and its data file removed."""
+
+    def runner(preset, index):
+        where = Path(folder) / f"pass_{index + 1}"
+        run(deck(header, netlist, crystal, vdd, preset, SETTLE + WINDOW), where, timeout=3600)
+        path = where / "osc.txt"
+        try:
+            columns = read_wrdata(path, COLUMNS)
+        finally:
+            path.unlink(missing_ok=True)
+        return Record(*columns)
+
+    return runner
+
+
+def arm_amplitude(preset, crystal):
+    """The arm current's peak that a Cm voltage of preset starts."""
+    return preset * 2 * math.pi * crystal.frequency * crystal.cm
+
+
+def measure_pass(record, preset, crystal):
+    start = record.time <= FIRST_WINDOW
+    first = cycles(record.time[start], record.arm[start])
+    opening = float(np.mean([cycle.amplitude for cycle in first]))
+    expected = arm_amplitude(preset, crystal)
+    if not abs(opening / expected - 1) <= PRESET_TOLERANCE:
+        raise OscError(f"the first window's arm current is {opening * 1e3:.4g} mA against {expected * 1e3:.4g} mA "
+                       f"preset, more than {PRESET_TOLERANCE:.0%} apart")
+
+    ratio = witness_loss(cycles(record.time, record.witness), crystal.rm, crystal.lm)
+    if not witness_holds(ratio):
+        raise OscError(f"the witness kept {ratio:.4f} of the amplitude that its Rm predicts; the integration damps")
+
+    window = record.time >= record.time[-1] - WINDOW
+    fit = growth(cycles(record.time[window], record.arm[window]))
+    return Pass(preset, opening, fit.amplitude, fit.rate, record)
+
+
+def next_preset(passes, crystal):
+    """Where the next pass starts: the secant estimate of the steady amplitude, as a Cm voltage."""
+    last = passes[-1]
+    if len(passes) == 1:
+        target = last.amplitude * (1 + last.rate * TAU_GUESS)
+    else:
+        target = steady([(item.amplitude, item.rate) for item in passes[-2:]]).amplitude
+    target = min(max(target, last.amplitude / LARGEST_STEP), last.amplitude * LARGEST_STEP)
+    return target / (2 * math.pi * crystal.frequency * crystal.cm)
+
+
+def settle(runner, preset, crystal, max_passes=MAX_PASSES, limit=LIMIT):
+    """Passes until the remaining error of the amplitude is under the limit; the passes and the
+    envelope's time constant and remaining error at the last one."""
+    if max_passes < 2:
+        raise OscError("the time constant needs at least two passes")
+    passes, error = [], math.inf
+    for index in range(max_passes):
+        passes.append(measure_pass(runner(preset, index), preset, crystal))
+        if len(passes) >= 2:
+            estimate = steady([(item.amplitude, item.rate) for item in passes[-2:]])
+            error = abs(passes[-1].rate * estimate.tau)
+            if settled(passes[-1].rate, estimate.tau, limit):
+                return passes, estimate.tau, error
+        preset = next_preset(passes, crystal)
+    raise OscError(f"not settled in {max_passes} passes; the last remaining error was {error:.2%} against {limit:.1%}")
+
+
+def load_rated(crystal, load=REFERENCE_LOAD):
+    return crystal.frequency * math.sqrt(1 + crystal.cm / (crystal.c0 + load))
+
+
+def figures(final, crystal):
+    """The steady figures over the last cycles of the settled pass."""
+    record = final.record
+    arm = cycles(record.time, record.arm)[-FIGURE_CYCLES:]
+    start, end = arm[0].start, arm[-1].end
+    window = (record.time >= start) & (record.time <= end)
+    xout = [cycle for cycle in cycles(record.time, record.xout) if cycle.start >= start and cycle.end <= end]
+    xin = [cycle for cycle in cycles(record.time, record.xin) if cycle.start >= start and cycle.end <= end]
+    if len(xout) < FIGURE_CYCLES - 2 or len(xin) < FIGURE_CYCLES - 2:
+        raise OscError(f"XOUT or XIN shows {min(len(xout), len(xin))} whole cycles where the arm shows {FIGURE_CYCLES}")
+
+    oscillation = frequency(cycles(record.time, record.arm), FIGURE_CYCLES)
+    witness = frequency(cycles(record.time, record.witness), FIGURE_CYCLES)
+    corrected = oscillation * crystal.frequency / witness
+    supply = -np.trapezoid(record.supply[window], record.time[window]) / (record.time[window][-1] - record.time[window][0])
+    current = float(np.mean([cycle.amplitude for cycle in arm]))
+    return {
+        "idd_ua": supply * 1e6,
+        "xout_vpp": min(cycle.swing for cycle in xout),
+        "xin_vpp": min(cycle.swing for cycle in xin),
+        "freq_ppm": (corrected / load_rated(crystal) - 1) * 1e6,
+        "drive_uw": crystal.rm * current**2 / 2 * 1e6,
+        "arm_ma": current * 1e3,
+    }
+
+
+def first_preset(crystal, corner_name):
+    """The tool's steady Cm voltage for the design point at the corner."""
+    from milcos.amplitude import steady_amplitude
+    from milcos.corners import corner
+    from milcos.design import load_design
+    from milcos.predict import block_point
+
+    design = load_design()
+    where = corner(corner_name)
+    point = block_point(design, crystal, where)
+    return steady_amplitude(design, crystal, where, point).cm_voltage
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m milcos.osc", description="the block in steady oscillation")
+    parser.add_argument("--preset", type=float, default=None, help="first pass's Cm voltage; the tool's if not given")
+    parser.add_argument("--crystal", type=Path, default=None)
+    arguments = parser.parse_args(argv)
+
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, corner_name = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"osc: {error.args[0]} is not set; sign-off sets it for a command bench", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"osc: SIGNOFF_VDD is not a number ({error})", file=sys.stderr)
+        return 2
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        crystal = load_crystal(arguments.crystal) if arguments.crystal else load_crystal()
+        preset = arguments.preset if arguments.preset is not None else first_preset(crystal, corner_name)
+        passes, tau, error = settle(ngspice_pass(header, netlist, crystal, vdd, folder), preset, crystal)
+        values = figures(passes[-1], crystal)
+    except (OSError, DesignError, SpiceError, EnvelopeError, OscError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for number, item in enumerate(passes, 1):
+        print(f"pass {number}: preset {item.preset:.5g} V, first window {item.first * 1e3:.5g} mA, "
+              f"arm {item.amplitude * 1e3:.5g} mA, growth {item.rate:.4g} /s")
+    print(f"envelope time constant {tau * 1e6:.4g} us")
+    print(f"passes = {len(passes)}")
+    print(f"settle_error_pct = {error * 100:.3f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

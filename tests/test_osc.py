@@ -1,0 +1,124 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from milcos import osc
+from milcos.design import Crystal
+from milcos.envelope import EnvelopeError
+from milcos.osc import OscError, Record, arm_amplitude, figures, load_rated, measure_pass, settle
+
+CRYSTAL = Crystal(frequency=25e6, rm=50.0, c0=3e-12, cm=5e-15, cl=8e-12, c_pin=1e-12)
+STEADY = 2.0e-3
+TAU = 250e-6
+
+
+def synthetic(preset, crystal=CRYSTAL, steady=STEADY, tau=TAU, length=osc.SETTLE + osc.WINDOW, step=osc.STEP,
+              offset_ppm=240.0):
+    """A pass of a first-order envelope from the preset's arm current towards steady."""
+    time = np.arange(0.0, length, step)
+    start = arm_amplitude(preset, crystal)
+    envelope = steady - (steady - start) * np.exp(-time / tau)
+    omega = 2 * math.pi * crystal.frequency * (1 + offset_ppm * 1e-6)
+    phase = omega * time
+    arm = envelope * np.cos(phase)
+    xout = 0.6 - 0.5 * envelope / steady * np.cos(phase)
+    xin = 0.6 + 0.45 * envelope / steady * np.cos(phase)
+    supply = -300e-6 * (1 + 0.1 * np.sin(2 * phase))
+    witness = start * np.exp(-time * crystal.rm / (2 * crystal.lm)) * np.cos(2 * math.pi * crystal.frequency * time)
+    return Record(time, arm, xout, xin, supply, witness)
+
+
+def runner_of(**settings):
+    calls = []
+
+    def runner(preset, index):
+        calls.append(preset)
+        return synthetic(preset, **settings)
+
+    runner.calls = calls
+    return runner
+
+
+@pytest.mark.parametrize("start", [0.6, 1.3])
+def test_settles_from_below_and_above(start):
+    preset = start * STEADY / arm_amplitude(1.0, CRYSTAL)
+    runner = runner_of()
+    passes, tau, error = settle(runner, preset, CRYSTAL)
+    assert error < osc.LIMIT
+    assert passes[-1].amplitude == pytest.approx(STEADY, rel=osc.LIMIT)
+    assert tau == pytest.approx(TAU, rel=0.05)
+    assert 2 <= len(passes) <= 4
+
+
+def test_envelope_that_grows_faster_with_amplitude_fails():
+    # the growth rate rises with the amplitude, so no steady amplitude exists
+    def runner(preset, index):
+        record = synthetic(preset)
+        start = arm_amplitude(preset, CRYSTAL)
+        envelope = start * np.exp(record.time * 2e6 * start)
+        return replace(record, arm=envelope * np.cos(2 * math.pi * 25.006e6 * record.time))
+
+    with pytest.raises(EnvelopeError):
+        settle(runner, 1600.0, CRYSTAL)
+
+
+@pytest.mark.parametrize("passes, fails", [(2, True), (6, False)])
+def test_pass_count_is_a_limit(passes, fails):
+    preset = 0.6 * STEADY / arm_amplitude(1.0, CRYSTAL)
+    if fails:
+        with pytest.raises(OscError, match="not settled in 2 passes"):
+            settle(runner_of(), preset, CRYSTAL, max_passes=passes)
+    else:
+        settle(runner_of(), preset, CRYSTAL, max_passes=passes)
+
+
+def test_one_pass_cannot_settle():
+    with pytest.raises(OscError, match="at least two passes"):
+        settle(runner_of(), 1600.0, CRYSTAL, max_passes=1)
+
+
+@pytest.mark.parametrize("share, fails", [(1.09, False), (1.11, True), (0.91, False), (0.89, True)])
+def test_first_window_must_meet_the_preset(share, fails):
+    record = synthetic(2400.0 * share)
+    if fails:
+        with pytest.raises(OscError, match="first window"):
+            measure_pass(record, 2400.0, CRYSTAL)
+    else:
+        measure_pass(record, 2400.0, CRYSTAL)
+
+
+@pytest.mark.parametrize("extra, fails", [(0.01, False), (0.03, True)])
+def test_witness_losing_more_than_its_rm_fails(extra, fails):
+    record = synthetic(2400.0)
+    loss = np.exp(np.log(1 - extra) * record.time / record.time[-1])
+    record = replace(record, witness=record.witness * loss)
+    if fails:
+        with pytest.raises(OscError, match="witness"):
+            measure_pass(record, 2400.0, CRYSTAL)
+    else:
+        measure_pass(record, 2400.0, CRYSTAL)
+
+
+def test_figures_of_a_known_record():
+    record = synthetic(STEADY / arm_amplitude(1.0, CRYSTAL), offset_ppm=300.0)
+    values = figures(measure_pass(record, STEADY / arm_amplitude(1.0, CRYSTAL), CRYSTAL), CRYSTAL)
+    assert values["xout_vpp"] == pytest.approx(1.0, rel=1e-4)
+    assert values["xin_vpp"] == pytest.approx(0.9, rel=1e-4)
+    assert values["idd_ua"] == pytest.approx(300.0, rel=1e-3)
+    assert values["arm_ma"] == pytest.approx(2.0, rel=1e-4)
+    assert values["drive_uw"] == pytest.approx(50 * 2e-3**2 / 2 * 1e6, rel=1e-3)
+    # the oscillation runs 300 ppm over fs and the witness rings at fs, so against the 8 pF load's frequency
+    expected = ((1 + 300e-6) * CRYSTAL.frequency / load_rated(CRYSTAL) - 1) * 1e6
+    assert values["freq_ppm"] == pytest.approx(expected, abs=0.05)
+
+
+def test_witness_correction_cancels_a_warp():
+    record = synthetic(STEADY / arm_amplitude(1.0, CRYSTAL), offset_ppm=300.0 - 82.0)
+    slow = 2 * math.pi * CRYSTAL.frequency * (1 - 82e-6)
+    witness = record.witness[0] * np.exp(-record.time * CRYSTAL.rm / (2 * CRYSTAL.lm)) * np.cos(slow * record.time)
+    record = replace(record, witness=witness)
+    final = measure_pass(record, STEADY / arm_amplitude(1.0, CRYSTAL), CRYSTAL)
+    expected = ((1 + 300e-6) * CRYSTAL.frequency / load_rated(CRYSTAL) - 1) * 1e6
+    assert figures(final, CRYSTAL)["freq_ppm"] == pytest.approx(expected, abs=0.1)
