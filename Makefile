@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc pending clean
 
 all: signoff
 
@@ -90,6 +90,11 @@ headroom: netlists
 SAMPLES ?= 30
 mismatch-spread: netlists layouts
 	$(MILCOS) spread --config $(CONFIG) --corner slow_low_cold --samples $(SAMPLES)
+
+# the osc bench in mismatch samples at one corner, for the osc notes
+CORNER ?= slow_low_cold
+mc-osc: netlists layouts tables
+	$(MILCOS) mc-osc --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The crystal preset by ``.ic`` on its inner nodes. The motional arm is a DC short, so the bias solution drags XIN and XOUT towards the 2 kV Cm voltage and every ``osc`` figure is void.
      - high
      - A PWL source in series with Cm holds the predicted voltage at DC and drops to 0 V at the first time point. The first window must lie within 10 % of the preset.
-     - Not covered yet. The timing deck (``benches/timing_core.sp``) already presets this way; the ``osc`` bench and its lone-arm test are not built.
+     - The ``osc`` bench presets this way and fails a pass whose first 0.5 us lies more than 10 % from the preset (``tests/test_osc.py`` at 9 % and 11 % either side). In sign-off every run's first window lay within 1 % of its preset (the osc notes).
    * - 2
      - ISF steps read from CLKOUT edges 20 cycles after a kick. The feedback resistor's bias loop still moves the edge by 2 to 3 ps against a 15 fs step.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Numerical warp of a Q of 25,000. Trapezoidal integration at 0.2 ns slows 25 MHz by 82 ppm, Gear damps the arm like 20 ohm of ESR, and breakpoints bias small steps.
      - high
      - Trapezoidal only, a witness arm in every transient deck, frequency against the witness, a zero-amplitude reference in the same session.
-     - Not covered yet. The timing deck carries a witness and reports how much of its swing it keeps; no test gates on it.
+     - Every ``osc`` pass carries a witness arm. Its frequency corrects the oscillation's, and a pass fails when the witness keeps less than 98 % of what its Rm predicts. ``tests/test_witness.py`` runs a lone arm in ngspice and finds -82.23 and -20.56 ppm against -(omega h)^2/12 of -82.25 and -20.56 ppm at 0.2 and 0.1 ns, and Gear at 0.2 ns failing the witness. Gear at 0.1 ns loses only 0.3 % in the test's 20 us and passes, which stays a listed miss there. The zero-amplitude reference waits for the ISF method.
    * - 4
      - A self-biased buffer under a clipped input holds its input at the output's mean, so a trip point 0.15 V low gives 45 % duty.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - With the regulator out of range, the envelope settles with 2 Lm / Rm = 324 us. A preset of 0.815 Vpp against a true final swing of 0.76 Vpp drifts only 0.41 % in 20 us, so it passes the 0.5 % steadiness test and the swing row passes falsely.
      - high
      - The bench bounds the remaining error, not the drift per window. It estimates the final amplitude from the measured drift and the envelope's time constant, corrects the preset and repeats until the estimated error is under 0.5 %.
-     - The case holds by calculation. A net loss of 3.4 ohm in 2 Lm decays the envelope by 0.42 % in 20 us. Not covered yet (``osc`` is not built).
+     - The ``osc`` bench fits the envelope's growth rate in each pass, takes the time constant from two passes, and stops only when the remaining error, growth rate times time constant, is under 0.5 %. ``tests/test_envelope.py`` holds that limit at 0.49 % and 0.51 %, and ``tests/test_osc_limiter.py`` settles an ideal limiter to its describing-function amplitude within 3 %.
    * - 15
      - Start-up with EN tied high while VDD ramps has no gated figure. A regulator with a second stable state that holds the core off would pass every binding row.
      - high
@@ -126,7 +126,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - Free oscillation is current-limited at the slow corners, 0.90 Vpp at slow_low_cold and 0.79 Vpp in one mismatch sample.
      - high
      - The regulator and the bias must leave the slow corner above 0.8 Vpp with margin in mismatch.
-     - Not covered yet (the ``osc`` bench and the regulator are not built).
+     - The ``xout_swing`` rows on the extracted block, and ``make mc-osc`` at slow_low_cold (the osc notes). The regulator is not built.
    * - 21
      - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
      - high

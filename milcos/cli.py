@@ -12,6 +12,7 @@ SECOND_CRYSTAL = ROOT / "tests" / "cases" / "crystal_second.toml"
 from milcos.layout.magic import LayoutError
 from milcos.negres import ModelError
 from milcos.spice import SpiceError
+from milcos.osc import OscError
 from milcos.spread import SpreadError
 from milcos.tables import TableError
 from milcos.timing import TimingError
@@ -152,6 +153,24 @@ def spread(arguments):
         raise SystemExit(2)
 
 
+def mc_osc(arguments):
+    from milcos.osc import MISMATCH_FIGURES, SUMMED, TABLE, mismatch_table, swing_limit
+    from milcos.spread import RUN_DIR, CONFIG, simulate
+
+    if arguments.samples < 1:
+        raise DesignError(f"a count of {arguments.samples} samples")
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    values, seconds = simulate(CONFIG, "osc", arguments.corner, arguments.samples, MISMATCH_FIGURES,
+                               arguments.jobs, "command.log", SUMMED)
+    command = f"make mc-osc CORNER={arguments.corner} SAMPLES={arguments.samples}"
+    text, misses = mismatch_table(values, arguments.corner, command, swing_limit())
+    arguments.table.write_text(text)
+    print(text, end="")
+    print(f"wrote {arguments.table} in {seconds:.0f} s")
+    if misses:
+        print(f"listed misses: samples {', '.join(map(str, misses))} under the swing limit")
+
+
 def check_layout(arguments):
     from milcos.layout.checker import RULES, run_checks
     from milcos.layout.magic import LAYOUT_DIR
@@ -236,6 +255,13 @@ def main(argv=None):
     spread_parser.add_argument("--samples", type=int, default=30)
     spread_parser.set_defaults(run=spread)
 
+    mc_parser = commands.add_parser("mc-osc", help="the osc bench in mismatch samples at one corner, as a table")
+    mc_parser.add_argument("--corner", default="slow_low_cold")
+    mc_parser.add_argument("--samples", type=int, default=30)
+    mc_parser.add_argument("--jobs", type=int, default=None, help="signoff's cores, the machine's if not given")
+    mc_parser.add_argument("--table", type=Path, default=ROOT / "doc" / "osc_mismatch.rst")
+    mc_parser.set_defaults(run=mc_osc)
+
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
     check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
     check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
@@ -245,7 +271,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError) as error:
+    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError, OscError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

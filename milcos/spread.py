@@ -74,8 +74,9 @@ def sample_values(log, figures):
     return values
 
 
-def read_runs(output, bench, corner, samples, figures):
-    """Each figure's values in every sample, checked against the summary that sign-off printed."""
+def read_runs(output, bench, corner, samples, figures, log_name="run.log", checked=None):
+    """Each figure's values in every sample; those of checked (all if None) against the summary that
+    sign-off printed."""
     summaries = [line for line in output.splitlines() if line.startswith(f"{bench} {corner} mismatch: ")]
     folders = re.findall(r"runs in (\S+)$", output, re.MULTILINE)
     if len(summaries) != 1 or len(folders) != 1:
@@ -87,14 +88,15 @@ def read_runs(output, bench, corner, samples, figures):
     spec = ROOT / folders[0]
     values = {figure: [] for figure in figures}
     for sample in range(1, samples + 1):
-        log = spec / bench / f"{corner}_sample_{sample}" / "run.log"
+        log = spec / bench / f"{corner}_sample_{sample}" / log_name
         if not log.is_file():
             raise SpreadError(f"no log of sample {sample} at {log}")
         for figure, value in sample_values(log, figures).items():
             values[figure].append(value)
 
     # the logs must be the runs that sign-off summed up
-    for figure, numbers in values.items():
+    for figure in figures if checked is None else checked:
+        numbers = values[figure]
         printed = re.search(rf"\b{figure}=(\S+)\.\.(\S+)\(sigma (\S+)\)", summary)
         own = (f"{min(numbers):.5g}", f"{max(numbers):.5g}", f"{statistics.stdev(numbers):.3g}")
         if not printed or tuple(float(word) for word in printed.groups()) != tuple(map(float, own)):
@@ -102,10 +104,12 @@ def read_runs(output, bench, corner, samples, figures):
     return values
 
 
-def simulate(config, bench, corner, samples, figures):
+def simulate(config, bench, corner, samples, figures, jobs=None, log_name="run.log", checked=None):
     if shutil.which("signoff") is None:
         raise SpreadError("signoff is not on PATH")
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(samples)]
+    if jobs:
+        command += ["-j", str(jobs)]
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -115,7 +119,7 @@ def simulate(config, bench, corner, samples, figures):
     # Exit 1 also stands for a row missed in some sample, which is a result here, not a broken run.
     if result.returncode not in (0, 1):
         raise SpreadError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
-    return read_runs(result.stdout, bench, corner, samples, figures), seconds
+    return read_runs(result.stdout, bench, corner, samples, figures, log_name, checked), seconds
 
 
 def compare(config=CONFIG, bench="nr", corner="slow_low_cold", samples=30, figures=FIGURES):

@@ -7,7 +7,8 @@ import pytest
 from milcos import osc
 from milcos.design import Crystal
 from milcos.envelope import EnvelopeError
-from milcos.osc import OscError, Record, arm_amplitude, figures, load_rated, measure_pass, settle
+from milcos.osc import OscError, Record, arm_amplitude, figures, load_rated, measure_pass, mismatch_table, settle, \
+    swing_limit
 
 CRYSTAL = Crystal(frequency=25e6, rm=50.0, c0=3e-12, cm=5e-15, cl=8e-12, c_pin=1e-12)
 STEADY = 2.0e-3
@@ -122,3 +123,41 @@ def test_witness_correction_cancels_a_warp():
     final = measure_pass(record, STEADY / arm_amplitude(1.0, CRYSTAL), CRYSTAL)
     expected = ((1 + 300e-6) * CRYSTAL.frequency / load_rated(CRYSTAL) - 1) * 1e6
     assert figures(final, CRYSTAL)["freq_ppm"] == pytest.approx(expected, abs=0.1)
+
+
+def values_of(swings):
+    count = len(swings)
+    return {"xout_vpp": list(swings), "idd_ua": [230.0] * count, "freq_ppm": [10.0] * count,
+            "settle_error_pct": [0.2] * count, "passes": [3.0] * count}
+
+
+@pytest.mark.parametrize("swings, misses", [([0.81, 0.8, 0.95], []), ([0.81, 0.7999, 0.95], [2])])
+def test_samples_under_the_swing_limit_are_listed(swings, misses):
+    text, found = mismatch_table(values_of(swings), "slow_low_cold", "make mc-osc", 0.8)
+    assert found == misses
+    assert ("listed misses" in text) == bool(misses)
+
+
+@pytest.mark.parametrize("swings", [[0.85, 0.97], [0.97, 0.85]])
+def test_least_and_greatest_swing_in_either_order(swings):
+    text, _ = mismatch_table(values_of(swings), "slow_low_cold", "make mc-osc", 0.8)
+    least = swings.index(0.85) + 1
+    assert f"least swing is 0.8500 Vpp (sample {least}) and the greatest 0.9700 Vpp" in text
+
+
+def test_samples_missing_a_figure_fail():
+    values = values_of([0.9, 0.9])
+    values["idd_ua"] = [230.0]
+    with pytest.raises(OscError, match="every figure"):
+        mismatch_table(values, "slow_low_cold", "make mc-osc", 0.8)
+
+
+def test_swing_limit_is_read_from_the_limits(tmp_path):
+    assert swing_limit() == 0.8
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]]\nname = 'xout_swing'\nmin = 'low'\n")
+    with pytest.raises(OscError, match="no minimum"):
+        swing_limit(garbled)
+    missing = tmp_path / "none.toml"
+    with pytest.raises(OscError, match="no minimum"):
+        swing_limit(missing)
