@@ -163,6 +163,25 @@ def summary(crystal, corner, point):
     ]
     if abs(mismatch) > LOAD_WARNING:
         lines.append(f"warning      the load is {mismatch:+.1%} off the crystal's CL (more than {LOAD_WARNING:.0%})")
+
+    # Summary is not handed the design, so the swing is worked out for the default design point. A point
+    # made from another design fails the amplitude's match check, and the line then reads none.
+    from milcos.amplitude import steady_amplitude
+    from milcos.design import load_design
+
+    try:
+        steady = steady_amplitude(load_design(), crystal, corner, point)
+    except DesignError as error:
+        lines.append(f"amplitude    none, {error}")
+    else:
+        lines += [
+            f"amplitude    XIN {steady.xin_vpp:.3f} Vpp, XOUT {steady.xout_vpp:.3f} Vpp, "
+            f"arm {steady.arm_current * 1e3:.3f} mA, Cm {steady.cm_voltage:.0f} V, drive {steady.drive_uw:.1f} uW",
+            f"             gate bias {steady.gate_bias:.3f} V, Gm {steady.gm_large * 1e3:.3f} mS, "
+            f"core in triode {steady.triode_fraction:.0%} of the cycle, mirror headroom {steady.mirror_headroom:.2f} V",
+        ]
+        if not steady.mirror_saturated:
+            lines.append("warning      XOUT's peak comes within the mirror's VSD,sat of VDD, so the swing is overstated")
     lines += [
         "",
         f"{'gm/gm_crit':>10} {'gm_mS':>8} {'-Re(Z)_ohm':>11} {'margin':>7}",
