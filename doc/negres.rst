@@ -176,3 +176,92 @@ In ``make proof`` on 2026-12-20, all 36 points were within the tolerances. The l
      - 1.1 %
 
 The tool reads -Re(Z) 2 to 3 % high on the block, so its margin of 5.66 at slow_low_cold stands against the bench's 5.56. Note that both sides use the same BSIM4 models, so the comparison checks the model's topology, the tables, the bias sweep and the wiring sum, not the models themselves. ``tests/test_proof.py`` runs both comparisons in CI, the block one also for a 40 MHz crystal with a 6 pF CL (within 2 % on -Re(Z)); a point outside the tolerance must be listed there as a known miss. ``make proof`` took 35 s of wall time on 8 cores.
+
+Steady amplitude
+----------------
+
+Once the oscillation has grown, the core no longer works as a small-signal transconductance. The swing drives it into cut-off and triode for part of each cycle, and its fundamental Gm falls until -Re(Z) has come down to Rm. ``milcos predict`` prints the swing where this happens in its ``amplitude`` line, and the ``osc`` testbench will call ``steady_amplitude(design, crystal, corner, point)`` to preset the crystal's Cm at the predicted voltage. At typical it reads:
+
+.. code-block:: text
+
+   amplitude    XIN 1.052 Vpp, XOUT 1.096 Vpp, arm 1.811 mA, Cm 2305 V, drive 82.0 uW
+                gate bias 0.515 V, Gm 0.613 mS, core in triode 31% of the cycle, mirror headroom 0.55 V
+
+The model is a describing function of the core. The gate sits at VG0 + A cos(theta) and the drain at VG0 - B cos(theta), because Rf holds the two DC levels equal and XOUT swings against XIN. For a given A, VG0 is found so that the core's drain current from the tables, averaged over 128 points of the cycle, equals the mirror's current at a drain of VG0. The mirror is a current source, so VG0 drops as A grows. Gm is the fundamental of the drain current divided by A. We evaluate it in its integrated-by-parts form, (1/pi) times the integral of (gm - gds B/A) sin^2(theta), because the tables' gm is ngspice's own derivative while the slope of the interpolated current is a few percent off between the 25 mV grid points, which showed up as about 3 % too much Gm at a 1 mV swing. Gm includes the drain swing, so the core's gds is taken out of go.
+
+The tables cover VGS from 0 to 1.8 V and VDS from 50 mV to 2 V. A VGS outside that range is clamped to it, and a VDS above 2 V reads the 2 V row. Below 50 mV the channel is taken as a resistor, so the current falls linearly to zero at VDS = 0 and turns negative beyond it.
+
+The steady point is found in three steps.
+
+#. The Gm at which the small-signal model of the operating point gives -Re(Z) = Rm is found by bisection between zero and the small-signal gm.
+#. At that Gm, the crystal's arm current is applied as a current into XIN and out of XOUT, and B/A is taken as the magnitude of V(XOUT)/V(XIN). XOUT is then treated as exactly in antiphase with XIN.
+#. A is found by bisection where Gm(A) falls to the value of step 1. Gm falls steadily with A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``xin_vpp``, ``xout_vpp``
+     - fundamental swing of each pin, 2A and 2B
+   * - ``arm_current``
+     - peak current in the motional arm
+   * - ``cm_voltage``
+     - peak voltage across Cm, the arm current over 2 pi f Cm, which the ``osc`` testbench presets
+   * - ``drive_uw``
+     - power in Rm, Rm I^2 / 2, in uW
+   * - ``gm_large``, ``gm_small``
+     - Gm at the steady swing and the small-signal gm
+   * - ``gate_bias``
+     - VG0, the DC level of both pins while oscillating
+   * - ``triode_fraction``
+     - share of the cycle with VDS below the core's VDS,sat, estimated as 2 Id/gm and at least 4 kT/q
+   * - ``mirror_headroom``, ``mirror_saturated``
+     - VDD - VSD,sat - (VG0 + B), with VSD,sat estimated as 2 Id/gm of the mirror at VG0, and whether it is positive
+
+A design whose small-signal margin is below 1 has no steady amplitude, and ``steady_amplitude`` raises an error that says so. ``milcos predict`` then prints ``amplitude none`` with the reason. When XOUT's peak reaches into the mirror's VSD,sat, the result is flagged and ``milcos predict`` warns, because the mirror then stops acting as a current source and the model overstates the swing. The design point keeps 0.51 to 0.55 V of headroom at the three corners below.
+
+For a square-law device with its mean current held at I0 = k Vov^2 / 2, Gm equals gm sqrt(1 - A^2 / (2 Vov^2)) until cut-off begins at A = 0.82 Vov. Note that Gm falls below the rest gm even before cut-off, because VG0 drops to keep the mean current. At A = 2 Vov the device conducts half the cycle and Gm = 4 gm / (3 pi). ``tests/test_amplitude.py`` holds the describing function to both values within 1 %.
+
+On 2026-12-20 we ran the extracted block at three corners in ngspice-45 (``ngspice -b`` with one thread) to check the prediction. The deck is built by ``milcos.spice.corner_deck`` around ``build/extracted_merged/pierce_xo.spice``, with 1 pF on each pin, C0, and the motional arm preset by ``Vpreset m3 xout pwl(0 {cm_voltage} 1p 0)`` in series with Cm. EN rises from 0 V in 10 ns. The transient is trapezoidal, 40 us long with a 0.2 ns maximum step, and the swing is read over the last 20 cycles. Each run took 200,028 time points and 60 to 73 s of CPU. The deck is not kept in the repository, since the ``osc`` testbench will take its place. Where the swing still drifted at the model's preset, a second run was preset at 0.90 (slow_low_cold) or 1.15 (fast_high_hot) times the model's Cm voltage, and the settled swing was taken where the drift crosses zero. At slow_low_cold that point was interpolated between the two runs (-0.74 and +0.31 %), and at fast_high_hot the second run itself drifted only +0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model XIN / XOUT
+     - ngspice at the model's preset
+     - XIN drift in 20 us
+     - ngspice settled
+     - Model error XIN / XOUT
+     - Triode, model / ngspice
+   * - typical
+     - 1.052 / 1.096 Vpp
+     - 1.051 / 1.055 Vpp
+     - -0.02 %
+     - 1.05 / 1.06 Vpp
+     - +0.1 % / +3.9 %
+     - 31 % / 32 %
+   * - slow_low_cold
+     - 0.917 / 0.956 Vpp
+     - 0.895 / 0.939 Vpp
+     - -0.74 %
+     - 0.84 / 0.90 Vpp
+     - +9 % / +6 %
+     - 27 % / 23 %
+   * - fast_high_hot
+     - 1.192 / 1.242 Vpp
+     - 1.235 / 1.213 Vpp
+     - +1.42 %
+     - 1.39 / 1.29 Vpp
+     - -14 % / -4 %
+     - 36 % / 39 %
+
+The ngspice swings are peak to peak, the model's error is taken against the settled swing, and the triode share is the time with V(XOUT) below the core's BSIM4 vdsat at the settled swing. The supply current moved by at most 0.6 % between rest and oscillation, which supports taking the mirror as a current source.
+
+The model is within 4 % at typical, reads 9 % high on XIN at slow_low_cold and 14 % low on XIN at fast_high_hot. The error changes sign between the corners, so no single factor would correct it. The ``osc`` testbench will give the settled figures, and its preset only has to start near them. The model is weak in these places.
+
+* XOUT is not in antiphase with XIN. ngspice shows XOUT 13 to 16 degrees away from it, so the drain's lowest point does not meet the gate's highest, where triode costs the most current. The model puts them together.
+* XOUT carries harmonics that the model leaves out. At fast_high_hot the second and third are 10 and 12 % of the fundamental, and the peak-to-peak reads 6 % below twice the fundamental. The model's ``xout_vpp`` is twice the fundamental.
+* In ngspice the ratio of XOUT's swing to XIN's moves from 1.08 at slow_low_cold to 0.93 at fast_high_hot peak to peak, and from 1.08 to 1.00 in the fundamentals. The two-node model gives 1.04 at every corner.
+* In ngspice the gate's DC sits 10 to 28 mV above the drain's while oscillating (0.523 V against 0.502 V at typical), although Rf holds them equal at rest. We have not traced the cause. The model keeps them equal and puts VG0 between the two (0.515 V at typical).
