@@ -81,7 +81,7 @@ def predict(arguments):
         point = block_point(design, crystal, where, views(arguments.extracted))
     else:
         point = operating_point(design, crystal, where, arguments.reference)
-    print(summary(crystal, where, point))
+    print(summary(design, crystal, where, point))
     print(f"wrote {plot(crystal, where, point, path)}")
 
 

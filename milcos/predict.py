@@ -136,7 +136,7 @@ def load_offset(crystal, circuit):
     return load / crystal.cl - 1, (omega / (2 * math.pi) / load_rated_frequency(crystal) - 1) * 1e6
 
 
-def summary(crystal, corner, point):
+def summary(design, crystal, corner, point):
     circuit = point.circuit
     critical = gm_crit(crystal, circuit.c1, circuit.c2)
     omega, impedance = loaded_resonance(crystal, circuit)
@@ -164,13 +164,10 @@ def summary(crystal, corner, point):
     if abs(mismatch) > LOAD_WARNING:
         lines.append(f"warning      the load is {mismatch:+.1%} off the crystal's CL (more than {LOAD_WARNING:.0%})")
 
-    # Summary is not handed the design, so the swing is worked out for the default design point. A point
-    # made from another design fails the amplitude's match check, and the line then reads none.
     from milcos.amplitude import steady_amplitude
-    from milcos.design import load_design
 
     try:
-        steady = steady_amplitude(load_design(), crystal, corner, point)
+        steady = steady_amplitude(design, crystal, corner, point)
     except DesignError as error:
         lines.append(f"amplitude    none, {error}")
     else:

@@ -7,7 +7,7 @@ import pytest
 from milcos import block
 from milcos.block import output_curve, pin_wiring, reference_current, sweep_levels
 from milcos.corners import corner
-from milcos.design import Crystal, DesignError
+from milcos.design import Crystal, DesignError, load_design
 from milcos.negres import Pierce
 from milcos.predict import LOAD_WARNING, load_offset, summary, OperatingPoint
 from milcos.proof import core_gm_vector
@@ -118,4 +118,4 @@ def test_warning_just_past_ten_percent(pin_pf, warned):
     mismatch, _ = load_offset(CRYSTAL, circuit)
     assert (abs(mismatch) > LOAD_WARNING) == warned
     point = OperatingPoint(20e-6, 300e-6, 0.7, 1.1, circuit.gm, circuit)
-    assert ("warning" in summary(CRYSTAL, corner("typical"), point)) == warned
+    assert ("warning" in summary(load_design(), CRYSTAL, corner("typical"), point)) == warned

@@ -61,3 +61,13 @@ def test_predict_without_tables_fails(tmp_path, capsys, monkeypatch):
     assert cli.main(["predict", "--plot", str(tmp_path / "curve.png")]) == 2
     assert "no table" in capsys.readouterr().err
     predict.cached_table.cache_clear()
+
+
+def test_amplitude_follows_the_design_given(tmp_path, capsys):
+    from milcos.design import DESIGN_POINT
+
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN_POINT.read_text().replace("fingers = 16", "fingers = 20"))
+    assert cli.main(["--design", str(design), "predict", "--plot", str(tmp_path / "curve.png")]) == 0
+    text = capsys.readouterr().out
+    assert "amplitude    XIN" in text and "amplitude    none" not in text
