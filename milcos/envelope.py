@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from milcos.spice import wrdata_rows, wrdata_values
+
 MIN_CYCLES = 50
 
 
@@ -213,28 +215,10 @@ def warp_ppm(frequency, step):
 def read_wrdata(path, names):
     """One array a column of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    if not path.is_file():
-        raise EnvelopeError(f"ngspice wrote no {path.name}")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnvelopeError(f"cannot read {path.name}: {error}") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    rows = wrdata_rows(path, EnvelopeError)
     expected = [name.lower() for name in names]
-    if not rows or [field.lower() for field in rows[0][1]] != expected:
+    if not rows or [field.lower() for field in rows[0]] != expected:
         raise EnvelopeError(f"{path.name} does not begin with the header '{' '.join(names)}'")
     if len(rows) < 2:
         raise EnvelopeError(f"{path.name} holds no data")
-
-    data = []
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise EnvelopeError(f"{path.name} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            data.append([float(field) for field in fields])
-        except ValueError:
-            raise EnvelopeError(f"{path.name} line {number} is not numeric") from None
-    data = np.array(data)
-    if not np.all(np.isfinite(data)):
-        raise EnvelopeError(f"{path.name} holds a value that is not finite")
-    return tuple(data.T)
+    return tuple(wrdata_values(rows[1:], len(names), path.name, EnvelopeError).T)

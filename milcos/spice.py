@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 
 class SpiceError(RuntimeError):
     pass
@@ -103,6 +105,34 @@ def run(deck, folder, timeout=600):
         if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line or "is not available" in line:
             raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
     return output
+
+
+def wrdata_rows(path, error):
+    """The split non-empty lines of a wrdata file, header first."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"ngspice wrote no {path.name}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"cannot read {path.name}: {problem}") from None
+    return [line.split() for line in text.splitlines() if line.strip()]
+
+
+def wrdata_values(rows, width, name, error):
+    """The data rows after the header as an array, each of the width and every value finite."""
+    values = []
+    for number, row in enumerate(rows, start=2):
+        if len(row) != width:
+            raise error(f"{name} line {number} has {len(row)} fields, not {width}")
+        try:
+            values.append([float(field) for field in row])
+        except ValueError:
+            raise error(f"{name} line {number} is not numeric") from None
+    data = np.array(values)
+    if not np.all(np.isfinite(data)):
+        raise error(f"{name} holds a value that is not finite")
+    return data
 
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"

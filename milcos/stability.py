@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos.design import DesignError, load_crystal
-from milcos.spice import SpiceError, run
+from milcos.spice import SpiceError, run, wrdata_rows, wrdata_values
 
 NET = "pgate"
 DRIVER_SUFFIX = "_driver"
@@ -314,27 +314,15 @@ def loop_deck(split, fixture, instance, includes=(), sweep=SWEEP, net=NET):
 def read_wrdata(path, vectors):
     """Frequency and complex columns of a wrdata file with a single scale; anything else is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise StabilityError(f"ngspice wrote no {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows = wrdata_rows(path, StabilityError)
     if not rows or rows[0][0].lower() != "frequency":
         raise StabilityError(f"{path.name} has no header line")
     width = 1 + 2 * vectors
     if len(rows[0]) != width:
         raise StabilityError(f"{path.name} has {len(rows[0]) - 1} data columns, not {2 * vectors}")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != width:
-            raise StabilityError(f"{path.name} line {number} has {len(row)} fields, not {width}")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise StabilityError(f"{path.name} line {number} is not numeric") from None
-    data = np.array(values)
+    data = wrdata_values(rows[1:], width, path.name, StabilityError)
     if len(data) < MIN_POINTS:
         raise StabilityError(f"{path.name} holds {len(data)} points, fewer than {MIN_POINTS}")
-    if not np.all(np.isfinite(data)):
-        raise StabilityError(f"{path.name} holds a value that is not finite")
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise StabilityError(f"{path.name} frequencies are not positive and rising")
