@@ -58,15 +58,15 @@ Tables and short benches
 Budget
 ------
 
-CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 CPU minutes go to the install, the build, the unit tests and sign-off's DRC, LVS and extraction (a whole ``.ci/run`` with two cells took 107 s of wall time on this 8-core machine). The table gives each bench's budget in time points per run and its CPU time at the merged core's rate at 0.2 ns plus 0.4 s of loading a run. Runs are 13 corners and, for binding rows, 30 mismatch samples at the typical corner. The ``startup`` figure assumes the same rate a point at 1 ns as at 0.2 ns, which has not been measured yet.
+CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. The whole extracted block computes about 3,400 time points a CPU second with the crystal oscillating, a quarter of the core's rate above, because its PTAT adds transistors. The ``osc`` row below is measured, and the other rows are budgets at that rate plus 0.4 s of loading a run. Runs are 13 corners and, for binding rows, 30 mismatch samples at the typical corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - Budget per run
-     - CPU minutes at the measured rate
+     - Per run
+     - CPU minutes
    * - ``nr`` (DC and AC)
      - 103, and 26 for two faults
      - 20 us start-up transient
@@ -75,19 +75,21 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. About 10 
      - 103, and 13 for one fault
      - two AC sweeps of 500 points
      - 3
-   * - ``osc`` (settling, 20 measured cycles, ISF injections at XIN and XOUT)
+   * - ``osc`` settling (measured)
      - 43
-     - 700,000 points at 0.2 ns
-     - 40
+     - two or three passes of 80,000 points, 49 to 100 CPU s
+     - 51
+   * - ``osc`` phase-noise injections (budget)
+     - 43
+     - what remains, about 240,000 points
+     - 51
    * - ``startup`` (early stop, 1 ns step)
      - 13
      - 2,000,000 points
-     - 34
+     - 128
    * - ``psrr``
      - 1
      - 1,500,000 points
-     - 2
+     - 7
 
-The ``nr`` and ``stability`` rows each run 13 corners and three sets of 30 samples (the typical corner, and the two corners that the specification names for each). A ``stability`` run took 1.3 to 1.5 CPU seconds in ``signoff sim`` on 2026-12-20. With the 10 minutes for the rest, the total is about 92 CPU minutes, or 46 minutes on 2 cores, which leaves 14 minutes for the rest of the block's transistors. The plan's own figures (``osc`` at 1.5 M points, ``startup`` at 2.5 M) come to about 140 CPU minutes at this rate, 70 minutes on 2 cores, even before the rest of the block is added.
-
-Two consequences follow. The ``osc`` budget of 700,000 points holds 128 injections (32 phases, +q and -q, at XIN and XOUT) only if each is spaced by about 20 cycles, so the slow bias modes must be fitted out rather than waited for. The whole block will compute more slowly than the core alone, so its rate must be measured again once it is extracted. Until the benches exist and fit, the 2-core overrun stands as an item in ``signoff/pending``.
+``make test`` took 69 CPU minutes in all on 2026-12-20 (user and system time, ``osc`` included), which is about 35 minutes on 2 cores and leaves 51 CPU minutes. Spread over the 43 ``osc`` runs, that is about 240,000 points, or 48 us, a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), so 0.37 us or nine cycles an injection. The injections therefore cannot wait for the slow bias modes and must fit them out. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The crystal preset by ``.ic`` on its inner nodes. The motional arm is a DC short, so the bias solution drags XIN and XOUT towards the 2 kV Cm voltage and every ``osc`` figure is void.
      - high
      - A PWL source in series with Cm holds the predicted voltage at DC and drops to 0 V at the first time point. The first window must lie within 10 % of the preset.
-     - The ``osc`` bench presets this way and fails a pass whose first 0.5 us lies more than 10 % from the preset (``tests/test_osc.py`` at 9 % and 11 % either side). In sign-off every run's first window lay within 1 % of its preset (the osc notes).
+     - The ``osc`` bench presets this way and fails a pass whose first 0.5 us lies more than 10 % from the preset (``tests/test_osc.py`` at 9 % and 11 % either side). In sign-off on 2026-12-20 every run's first window lay within 0.18 % of its preset (the osc notes).
    * - 2
      - ISF steps read from CLKOUT edges 20 cycles after a kick. The feedback resistor's bias loop still moves the edge by 2 to 3 ps against a 15 fs step.
      - high
@@ -126,7 +126,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - Free oscillation is current-limited at the slow corners, 0.90 Vpp at slow_low_cold and 0.79 Vpp in one mismatch sample.
      - high
      - The regulator and the bias must leave the slow corner above 0.8 Vpp with margin in mismatch.
-     - The ``xout_swing`` rows on the extracted block, and ``make mc-osc`` at slow_low_cold (the osc notes). The regulator is not built.
+     - The ``xout_swing`` rows on the extracted block, met with 0.908 Vpp at slow_low_cold, and ``make mc-osc``, whose 30 samples at slow_low_cold gave at least 0.878 Vpp on 2026-12-20 (the osc notes). The PTAT of lower offset narrowed the spread, and the regulator is not built.
    * - 21
      - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
      - high

@@ -51,7 +51,9 @@ def test_bench_settles_to_the_limiter_amplitude(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(osc, "SETTLE", 2e-6)
     preset = 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
     assert osc.main(["--preset", f"{preset:.6g}"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    output = capsys.readouterr().out
+    print(output)
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert float(printed["arm_ma"]) == pytest.approx(arm * 1e3, rel=0.03)
     assert float(printed["xout_vpp"]) == pytest.approx(amplitude, rel=0.03)
     rated = crystal.frequency * math.sqrt(1 + crystal.cm / (crystal.c0 + 8e-12))

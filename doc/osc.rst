@@ -1,0 +1,205 @@
+Steady oscillation
+==================
+
+The ``osc`` bench brings the extracted block to steady oscillation and measures what does not need CLKOUT: the supply current, the swing at XIN and XOUT, the frequency and the drive level. It is a sign-off command bench (``milcos/osc.py``) that writes ``benches/osc.sp`` once for each pass, with sign-off's header and netlist of the corner or sample.
+
+How a run settles
+-----------------
+
+The crystal's Q of 25,000 gives the envelope a time constant near 180 us, so waiting for the steady swing would take a millisecond a run. The bench instead estimates where the envelope is heading and starts the crystal there.
+
+1. Each pass solves the operating point with EN low and raises EN in 10 ns at t = 0. The crystal starts from a PWL source in series with Cm, which holds the preset Cm voltage at DC and drops to 0 V at the first time point. We never use ``.ic`` on the arm's inner nodes, because the arm is a DC short and would drag XIN and XOUT towards the kilovolt Cm voltage.
+2. A pass runs 16 us with trapezoidal integration at a 0.2 ns maximum step. The first 10 us let the bias and the gate's DC settle after EN rises. Over the last 6 us (150 cycles) the bench fits the growth rate r of the arm current's envelope and its amplitude a.
+3. Near the steady amplitude the envelope obeys r a = (a_inf - a) / tau. Two passes give a_inf and tau, and the next pass starts where the window should land on a_inf. The first pass starts from the tool's steady amplitude (``milcos predict``), and the second from a 250 us guess of tau.
+4. The run ends when the last pass's remaining error, r tau, is under 0.5 %. After six passes without that, the run fails.
+
+A pass also fails when the arm current in its first 0.5 us lies more than 10 % from the preset, or when the witness keeps less than 98 % of the amplitude that its own Rm predicts. The witness is a second motional arm, preset alike and connected to nothing, that shares every time step. Trapezoidal integration slows a 25 MHz oscillation by (omega h)^2 / 12, 82 ppm at 0.2 ns, so the bench scales the measured frequency by the witness's own error.
+
+Figures
+-------
+
+All figures come from the last 20 cycles of the settled pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``idd_ua``
+     - mean supply current over the 20 cycles
+   * - ``xout_vpp``
+     - least peak-to-peak swing of XOUT in one cycle
+   * - ``freq_ppm``
+     - frequency, corrected by the witness, against the crystal's resonance with exactly 8 pF of load
+   * - ``xin_vpp``
+     - least peak-to-peak swing of XIN
+   * - ``drive_uw``
+     - power in Rm, Rm I^2 / 2
+   * - ``arm_ma``
+     - peak arm current
+   * - ``settle_error_pct``, ``passes``
+     - remaining error of the amplitude and the passes it took
+   * - ``cpu_s``
+     - CPU time of the run's ngspice passes
+
+Results
+-------
+
+Sign-off in ``make test`` on 2026-12-20 gave the figures below on the extracted block. Every run settled, in two or three passes, with a remaining error of at most 0.34 %. Every first window lay within 0.18 % of its preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (uA)
+     - XOUT (Vpp)
+     - XIN (Vpp)
+     - Frequency (ppm)
+     - Drive (uW)
+     - tau (us)
+   * - typical
+     - 302.9
+     - 1.059
+     - 1.056
+     - +4.7
+     - 81.6
+     - 182
+   * - slow_low_cold
+     - 224.5
+     - 0.908
+     - 0.842
+     - -9.1
+     - 61.2
+     - 183
+   * - slow_low_hot
+     - 333.4
+     - 1.061
+     - 1.032
+     - -10.8
+     - 91.0
+     - 172
+   * - slow_high_cold
+     - 233.8
+     - 0.921
+     - 0.859
+     - -9.1
+     - 63.6
+     - 183
+   * - slow_high_hot
+     - 342.4
+     - 1.058
+     - 1.033
+     - -11.0
+     - 91.1
+     - 185
+   * - typical_low_cold
+     - 253.5
+     - 0.992
+     - 0.964
+     - +6.1
+     - 68.4
+     - 175
+   * - typical_low_hot
+     - 376.3
+     - 1.160
+     - 1.180
+     - +3.1
+     - 101.4
+     - 189
+   * - typical_high_cold
+     - 263.9
+     - 1.010
+     - 0.987
+     - +5.9
+     - 71.6
+     - 189
+   * - typical_high_hot
+     - 386.6
+     - 1.161
+     - 1.189
+     - +2.7
+     - 102.8
+     - 188
+   * - fast_low_cold
+     - 294.5
+     - 1.096
+     - 1.129
+     - +21.0
+     - 79.4
+     - 190
+   * - fast_low_hot
+     - 436.8
+     - 1.287
+     - 1.384
+     - +17.2
+     - 118.2
+     - 188
+   * - fast_high_cold
+     - 306.6
+     - 1.118
+     - 1.158
+     - +20.7
+     - 83.5
+     - 192
+   * - fast_high_hot
+     - 449.0
+     - 1.299
+     - 1.404
+     - +16.8
+     - 121.4
+     - 182
+
+In 30 mismatch samples at the typical corner, XOUT swung 1.032 to 1.081 Vpp, the supply drew 286.7 to 316.9 uA and the frequency stayed within +4.3 to +5.2 ppm. The ``supply_current`` and ``xout_swing`` rows and their mismatch twins are met, with 0.908 Vpp at slow_low_cold as the least swing. The supply current differs from the one at rest (``nr``) by at most 0.56 % at any corner, because the mirror feeds the core a fixed current.
+
+The ``frequency_error`` stretch row is missed at the four fast corners, by up to +21.0 ppm at fast_low_cold, and the corners span 32 ppm against the row's 30. This is the MiM corners' ±13 % on the fixed load arrays, which the design review found out of reach until a trimmable bank exists.
+
+Mismatch at slow_low_cold
+-------------------------
+
+The swing is least at slow_low_cold, where the core is current-limited and the design review found XOUT at 0 V for about a quarter of the cycle. ``make mc-osc`` runs the bench in mismatch samples at a corner (``CORNER``, by default slow_low_cold, and ``SAMPLES``, by default 30) through ``signoff sim`` and writes the table below. A sample under the 0.8 Vpp of the ``xout_swing`` row stays a listed miss until the regulator and the bias are reworked.
+
+.. include:: osc_mismatch.rst
+
+The tool's steady amplitude
+---------------------------
+
+``milcos predict`` gives the steady amplitude from a describing function of the core (the negative-resistance notes, section Steady amplitude), and the bench starts its first pass there. Against the bench's settled figures of 2026-12-20 the tool reads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tool XIN / XOUT (Vpp)
+     - Bench XIN / XOUT (Vpp)
+     - Tool arm current (mA)
+     - Bench arm current (mA)
+   * - typical
+     - 1.052 / 1.096
+     - 1.056 / 1.059
+     - 1.811
+     - 1.807
+   * - slow_low_cold
+     - 0.917 / 0.956
+     - 0.842 / 0.908
+     - 1.698
+     - 1.565
+   * - fast_high_hot
+     - 1.192 / 1.242
+     - 1.404 / 1.299
+     - 1.905
+     - 2.203
+
+The arm current is within 0.2 % at typical, 8.5 % high at slow_low_cold and 13.5 % low at fast_high_hot. The bench needs the tool only to start near the answer, and its first correction removes the error.
+
+Checks of the bench
+-------------------
+
+* ``tests/test_envelope.py`` holds the estimator on synthetic envelopes: a remaining error of 0.49 % settles and 0.51 % does not, rising and falling envelopes give the same steady amplitude, and short, garbled or non-rising records fail.
+* ``tests/test_osc.py`` runs the pass loop on closed-form envelopes, from 40 % below and 30 % above the steady amplitude, holds the first window at 9 and 11 % from the preset and the witness at 1 and 3 % extra loss, and checks the figures and the witness correction against the closed form.
+* ``tests/test_osc_limiter.py`` runs the whole bench in ngspice on a limiting negative conductance across the crystal port. Its steady amplitude, from the describing function of tanh, is 0.2507 mA of arm current and 0.4563 V across the port, and the bench must land within 3 % (it gives 0.2508 mA and 0.4564 Vpp at XOUT in four passes). The test also holds the corrected frequency within 3 ppm of the hand figure (it gives +487.2 against +486.7 ppm), which catches a witness correction of the wrong sign, worth 164 ppm.
+* ``tests/test_witness.py`` runs a lone arm in ngspice and finds the trapezoidal frequency error within 0.1 % of (omega h)^2 / 12 at 0.2 and 0.1 ns, where the test allows 15 %. Gear at 0.2 ns fails the witness. Gear at 0.1 ns loses only 0.3 % more than Rm in the test's 20 us, passes, and stays a listed miss.
+
+Run time
+--------
+
+The whole extracted block computes about 3,400 time points a CPU second, against 12,600 for the core alone (the simulation budget). A pass is 80,000 points, so a run of two or three passes took 49 to 100 CPU seconds. The 43 runs of sign-off took 3,052 CPU seconds of ngspice in ``make test`` on 2026-12-20, 51 CPU minutes, and CI prints this sum after each run.
