@@ -126,7 +126,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - Free oscillation is current-limited at the slow corners, 0.90 Vpp at slow_low_cold and 0.79 Vpp in one mismatch sample.
      - high
      - The regulator and the bias must leave the slow corner above 0.8 Vpp with margin in mismatch.
-     - The ``xout_swing`` rows on the extracted block, met with 0.908 Vpp at slow_low_cold, and ``make mc-osc``, whose 30 samples at slow_low_cold gave at least 0.878 Vpp on 2026-12-20 (the osc notes). The PTAT of lower offset narrowed the spread, and the regulator is not built.
+     - The ``xout_swing`` rows on the extracted block, met with 0.908 Vpp at slow_low_cold, and ``make mc-osc``, whose 30 samples at slow_low_cold gave at least 0.878 Vpp on 2026-12-20 (the osc notes). The review's 0.79 Vpp sample came with the earlier PTAT, whose current spread was about three times larger. The regulator is not built.
    * - 21
      - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
      - high

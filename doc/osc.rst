@@ -153,12 +153,16 @@ In 30 mismatch samples at the typical corner, XOUT swung 1.032 to 1.081 Vpp, the
 
 The ``frequency_error`` stretch row is missed at the four fast corners, by up to +21.0 ppm at fast_low_cold, and the corners span 32 ppm against the row's 30. This is the MiM corners' ±13 % on the fixed load arrays, which the design review found out of reach until a trimmable bank exists.
 
-Mismatch at slow_low_cold
--------------------------
+Mismatch at the extreme corners
+-------------------------------
 
 The swing is least at slow_low_cold, where the core is current-limited and the design review found XOUT at 0 V for about a quarter of the cycle. ``make mc-osc`` runs the bench in mismatch samples at a corner (``CORNER``, by default slow_low_cold, and ``SAMPLES``, by default 30) through ``signoff sim`` and writes the table below. A sample under the 0.8 Vpp of the ``xout_swing`` row stays a listed miss until the regulator and the bias are reworked.
 
-.. include:: osc_mismatch.rst
+.. include:: osc_mismatch_slow_low_cold.rst
+
+The supply current is greatest at fast_high_hot, so ``make mc-osc CORNER=fast_high_hot`` runs the same samples there.
+
+.. include:: osc_mismatch_fast_high_hot.rst
 
 The tool's steady amplitude
 ---------------------------

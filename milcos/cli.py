@@ -164,9 +164,10 @@ def mc_osc(arguments):
                                arguments.jobs, "command.log", SUMMED)
     command = f"make mc-osc CORNER={arguments.corner} SAMPLES={arguments.samples}"
     text, misses = mismatch_table(values, arguments.corner, command, swing_limit())
-    arguments.table.write_text(text)
+    table = arguments.table or Path(str(TABLE).format(corner=arguments.corner))
+    table.write_text(text)
     print(text, end="")
-    print(f"wrote {arguments.table} in {seconds:.0f} s")
+    print(f"wrote {table} in {seconds:.0f} s")
     if misses:
         print(f"listed misses: samples {', '.join(map(str, misses))} under the swing limit")
 
@@ -259,7 +260,7 @@ def main(argv=None):
     mc_parser.add_argument("--corner", default="slow_low_cold")
     mc_parser.add_argument("--samples", type=int, default=30)
     mc_parser.add_argument("--jobs", type=int, default=None, help="signoff's cores, the machine's if not given")
-    mc_parser.add_argument("--table", type=Path, default=ROOT / "doc" / "osc_mismatch.rst")
+    mc_parser.add_argument("--table", type=Path, default=None, help="doc/osc_mismatch_CORNER.rst if not given")
     mc_parser.set_defaults(run=mc_osc)
 
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")

@@ -232,7 +232,7 @@ if __name__ == "__main__":
 
 MISMATCH_FIGURES = ("xout_vpp", "idd_ua", "freq_ppm", "settle_error_pct", "passes")
 SUMMED = ("xout_vpp", "idd_ua")
-TABLE = ROOT / "doc" / "osc_mismatch.rst"
+TABLE = ROOT / "doc" / "osc_mismatch_{corner}.rst"
 
 
 def swing_limit(limits=None):
@@ -277,9 +277,10 @@ def mismatch_table(values, corner, command, limit):
                   f"     - {values['freq_ppm'][index]:+.1f}",
                   f"     - {values['settle_error_pct'][index]:.3f}",
                   f"     - {values['passes'][index]:.0f}"]
-    swings = values["xout_vpp"]
+    swings, currents = values["xout_vpp"], values["idd_ua"]
     lines += ["", f"The least swing is {min(swings):.4f} Vpp (sample {swings.index(min(swings)) + 1}) and the greatest "
-                  f"{max(swings):.4f} Vpp."]
+                  f"{max(swings):.4f} Vpp. The supply current is greatest in sample {currents.index(max(currents)) + 1}, "
+                  f"at {max(currents):.1f} uA."]
     if misses:
         lines.append(f"Samples {', '.join(map(str, misses))} fall under the {limit:g} Vpp of the xout_swing row; "
                      "they stand as listed misses.")

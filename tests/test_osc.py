@@ -145,6 +145,14 @@ def test_least_and_greatest_swing_in_either_order(swings):
     assert f"least swing is 0.8500 Vpp (sample {least}) and the greatest 0.9700 Vpp" in text
 
 
+@pytest.mark.parametrize("currents", [[410.0, 470.0], [470.0, 410.0]])
+def test_greatest_supply_current_in_either_order(currents):
+    values = values_of([0.9, 0.9])
+    values["idd_ua"] = currents
+    text, _ = mismatch_table(values, "fast_high_hot", "make mc-osc", 0.8)
+    assert f"greatest in sample {currents.index(470.0) + 1}, at 470.0 uA" in text
+
+
 def test_samples_missing_a_figure_fail():
     values = values_of([0.9, 0.9])
     values["idd_ua"] = [230.0]
