@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The MiM corners move the load by about +1 and -0.9 pF, a 39 ppm spread against 30 ppm.
      - medium
      - Recorded as out of reach by analysis. The stretch row stays printed as unmet with its best figure until a trimmable load bank exists.
-     - Not covered yet (the ``frequency_error`` row needs ``osc``).
+     - The ``osc`` bench measures the row. In ``make test`` on 2026-12-20 the corners ran from -11.0 ppm (slow_high_hot) to +21.0 ppm (fast_low_cold), a 32 ppm spread, and the row stands in ``signoff/pending`` with these figures.
    * - 12
      - The shortened PTAT resistor may stop ``osc`` from settling, which voids a run instead of failing it, and a checker that accepts any closed loop passes with the p+ ring deleted.
      - medium

@@ -151,7 +151,7 @@ Sign-off in ``make test`` on 2026-12-20 gave the figures below on the extracted 
 
 In 30 mismatch samples at the typical corner, XOUT swung 1.032 to 1.081 Vpp, the supply drew 286.7 to 316.9 uA and the frequency stayed within +4.3 to +5.2 ppm. The ``supply_current`` and ``xout_swing`` rows and their mismatch twins are met, with 0.908 Vpp at slow_low_cold as the least swing. The supply current differs from the one at rest (``nr``) by at most 0.56 % at any corner, because the mirror feeds the core a fixed current.
 
-The ``frequency_error`` stretch row is missed at the four fast corners, by up to +21.0 ppm at fast_low_cold, and the corners span 32 ppm against the row's 30. This is the MiM corners' ±13 % on the fixed load arrays, which the design review found out of reach until a trimmable bank exists.
+The ``frequency_error`` stretch row is missed at the four fast corners, by up to +21.0 ppm at fast_low_cold, and the corners span 32 ppm against the row's 30. The fast corners take the MiM's low corner and the slow ones its high corner, and the typical corners sit between +2.7 and +6.1 ppm, so the spread follows the fixed load arrays, which the design review found out of reach until a trimmable bank exists.
 
 Mismatch at the extreme corners
 -------------------------------
