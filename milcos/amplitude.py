@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from milcos.design import DesignError
-from milcos.negres import ModelError, loaded_resonance, negative_resistance
+from milcos.negres import ModelError, loaded_resonance, negative_resistance, node_voltages
 from milcos.predict import cached_table
 from milcos.tables import rising_root
 
@@ -113,19 +113,6 @@ def fundamental(core, amplitude, drain_amplitude, source, start, cosines=None):
         step = bias - error / slope if slope > 0 else None
         bias = step if step is not None and low < step < high else 0.5 * (low + high)
     raise ModelError(f"the core's gate bias did not settle in {BIAS_PASSES} passes at {amplitude:g} V")
-
-
-def node_voltages(circuit, c0, omega):
-    """V(XIN) and V(XOUT) for 1 A from the motional arm into XIN and out of XOUT, C0 across the pins."""
-    bridge = 1j * omega * (circuit.cgd + c0) + (0.0 if math.isinf(circuit.rf) else 1.0 / circuit.rf)
-    admittance = np.array(
-        [
-            [1j * omega * circuit.c1 + bridge, -bridge],
-            [circuit.gm - bridge, 1j * omega * circuit.c2 + circuit.go + bridge],
-        ]
-    )
-    xin, xout = np.linalg.solve(admittance, np.array([1.0, -1.0]))
-    return complex(xin), complex(xout)
 
 
 @dataclass(frozen=True)

@@ -43,8 +43,8 @@ def gm_crit(crystal, c1, c2):
     return crystal.rm * omega**2 * c1 * c2 * (1 + crystal.c0 / cl) ** 2
 
 
-def port_impedance(circuit, c0, omega):
-    """(V(XIN) - V(XOUT)) / I for a test current into XIN and out of XOUT, with C0 across."""
+def node_voltages(circuit, c0, omega):
+    """V(XIN) and V(XOUT) for 1 A into XIN and out of XOUT, with C0 across the pins."""
     bridge = 1j * omega * (circuit.cgd + c0) + (0.0 if math.isinf(circuit.rf) else 1.0 / circuit.rf)
     admittance = np.array(
         [
@@ -52,8 +52,14 @@ def port_impedance(circuit, c0, omega):
             [circuit.gm - bridge, 1j * omega * circuit.c2 + circuit.go + bridge],
         ]
     )
-    voltages = np.linalg.solve(admittance, np.array([1.0, -1.0]))
-    return complex(voltages[0] - voltages[1])
+    xin, xout = np.linalg.solve(admittance, np.array([1.0, -1.0]))
+    return complex(xin), complex(xout)
+
+
+def port_impedance(circuit, c0, omega):
+    """(V(XIN) - V(XOUT)) / I for a test current into XIN and out of XOUT, with C0 across."""
+    xin, xout = node_voltages(circuit, c0, omega)
+    return xin - xout
 
 
 def loaded_resonance(crystal, circuit):

@@ -5,7 +5,7 @@ import math
 import os
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +13,7 @@ import numpy as np
 from milcos.design import ROOT, DesignError, load_crystal
 from milcos.envelope import EnvelopeError, cycles, frequency, growth, read_wrdata, settled, steady, witness_holds, \
     witness_loss
+from milcos.negres import load_rated_frequency
 from milcos.spice import SpiceError, run
 
 DECK = ROOT / "benches" / "osc.sp"
@@ -64,7 +65,7 @@ def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP)
     body = DECK.read_text()
     for name, value in fields.items():
         body = body.replace("{" + name + "}", value)
-    if "{" in body.split(".control")[0].replace("{vdd}", ""):
+    if "{" in body:
         raise OscError(f"{DECK.name} has a field that the bench does not fill")
     title, rest = body.split("\n", 1)
     return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
@@ -143,13 +144,14 @@ def settle(runner, preset, crystal, max_passes=MAX_PASSES, limit=LIMIT):
 
 
 def load_rated(crystal, load=REFERENCE_LOAD):
-    return crystal.frequency * math.sqrt(1 + crystal.cm / (crystal.c0 + load))
+    return load_rated_frequency(replace(crystal, cl=load))
 
 
 def figures(final, crystal):
     """The steady figures over the last cycles of the settled pass."""
     record = final.record
-    arm = cycles(record.time, record.arm)[-FIGURE_CYCLES:]
+    arm_cycles = cycles(record.time, record.arm)
+    arm = arm_cycles[-FIGURE_CYCLES:]
     start, end = arm[0].start, arm[-1].end
     window = (record.time >= start) & (record.time <= end)
     xout = [cycle for cycle in cycles(record.time, record.xout) if cycle.start >= start and cycle.end <= end]
@@ -157,7 +159,7 @@ def figures(final, crystal):
     if len(xout) < FIGURE_CYCLES - 2 or len(xin) < FIGURE_CYCLES - 2:
         raise OscError(f"XOUT or XIN shows {min(len(xout), len(xin))} whole cycles where the arm shows {FIGURE_CYCLES}")
 
-    oscillation = frequency(cycles(record.time, record.arm), FIGURE_CYCLES)
+    oscillation = frequency(arm_cycles, FIGURE_CYCLES)
     witness = frequency(cycles(record.time, record.witness), FIGURE_CYCLES)
     corrected = oscillation * crystal.frequency / witness
     supply = -np.trapezoid(record.supply[window], record.time[window]) / (record.time[window][-1] - record.time[window][0])
