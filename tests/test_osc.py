@@ -169,3 +169,27 @@ def test_swing_limit_is_read_from_the_limits(tmp_path):
     missing = tmp_path / "none.toml"
     with pytest.raises(OscError, match="no minimum"):
         swing_limit(missing)
+
+
+def sample_logs(folder, swings):
+    for index, swing in enumerate(swings, 1):
+        run = folder / "osc" / f"slow_low_cold_sample_{index}"
+        run.mkdir(parents=True)
+        run.joinpath("command.log").write_text(f"passes = {index + 1}\nxout_vpp = {swing}\nidd_ua = 230\n")
+
+
+@pytest.mark.parametrize("printed, fails", [("0.9..0.95(sigma 0.0354)", False), ("0.9..0.96(sigma 0.0354)", True)])
+def test_mismatch_runs_are_held_to_the_summary_of_the_summed_figures(tmp_path, printed, fails):
+    from milcos.spread import SpreadError, read_runs
+
+    sample_logs(tmp_path, [0.9, 0.95])
+    output = (f"osc slow_low_cold mismatch: xout_vpp={printed}, idd_ua=230..230(sigma 0)\n"
+              f"Not a sign-off. Extracted netlists; runs in {tmp_path}\n")
+    arguments = (output, "osc", "slow_low_cold", 2, ("xout_vpp", "idd_ua", "passes"), "command.log",
+                 ("xout_vpp", "idd_ua"))
+    if fails:
+        with pytest.raises(SpreadError, match="xout_vpp in the logs"):
+            read_runs(*arguments)
+    else:
+        values = read_runs(*arguments)
+        assert values["passes"] == [2.0, 3.0] and values["xout_vpp"] == [0.9, 0.95]
