@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf pending clean
 
 all: signoff
 
@@ -95,6 +95,10 @@ mismatch-spread: netlists layouts
 CORNER ?= slow_low_cold
 mc-osc: netlists layouts tables
 	$(MILCOS) mc-osc --corner $(CORNER) --samples $(SAMPLES)
+
+# the ISF at XIN and XOUT and the phase noise at XOUT on the extracted block, for the ISF notes
+isf: netlists layouts tables
+	$(MILCOS) isf --corner $(or $(ISF_CORNER),typical)
 
 clean:
 	rm -rf build

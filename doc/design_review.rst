@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - ISF steps read from CLKOUT edges 20 cycles after a kick. The feedback resistor's bias loop still moves the edge by 2 to 3 ps against a 15 fs step.
      - high
      - Persistent step from the motional current's phase over whole cycles, injection spacing from the slowest measured mode, +q/-q pairs and a zero-charge gate.
-     - Not covered yet (the ISF method is not built).
+     - ``milcos isf`` and the ``osc`` bench at the typical corner read the step from the arm current's phase, demodulated over whole cycles, and fit the bias loop's mode (2.5 to 2.7 us, chosen by least residual) out of pulses 0.5 us apart instead of waiting for it. The amplitude's slower recovery is carried by an AM to PM coefficient from two runs 5 % either side of steady. Each step is half a +q and -q pair, and two zero-charge runs in the same session must agree within 1 fs with an apparent step under 10 % of the smallest |Gamma| used. ``tests/test_isf.py`` holds the code to a test oscillator whose ISF is -sin(theta) (3.0 % rms on 2026-12-20), to a record too short for its slowest mode and to both gates (the ISF notes). The trnoise comparison waits for the next issue.
    * - 3
      - Numerical warp of a Q of 25,000. Trapezoidal integration at 0.2 ns slows 25 MHz by 82 ppm, Gear damps the arm like 20 ohm of ESR, and breakpoints bias small steps.
      - high
      - Trapezoidal only, a witness arm in every transient deck, frequency against the witness, a zero-amplitude reference in the same session.
-     - Every ``osc`` pass carries a witness arm. Its frequency corrects the oscillation's, and a pass fails when the witness keeps less than 98 % of what its Rm predicts. ``tests/test_witness.py`` runs a lone arm in ngspice and finds -82.23 and -20.56 ppm against -(omega h)^2/12 of -82.25 and -20.56 ppm at 0.2 and 0.1 ns, and Gear at 0.2 ns failing the witness. Gear at 0.1 ns loses only 0.3 % in the test's 20 us and passes, which stays a listed miss there. The zero-amplitude reference waits for the ISF method.
+     - Every ``osc`` pass and every ISF run carries a witness arm. Its frequency corrects the oscillation's, and a pass fails when the witness keeps less than 98 % of what its Rm predicts. ``tests/test_witness.py`` runs a lone arm in ngspice and finds -82.23 and -20.56 ppm against -(omega h)^2/12 of -82.25 and -20.56 ppm at 0.2 and 0.1 ns, and Gear at 0.2 ns failing the witness. Gear at 0.1 ns loses only 0.3 % in the test's 20 us and passes, which stays a listed miss there. The ISF runs keep their pulse sources in every run of a session and set the charge by ``alterparam``, so the zero-charge reference shares every breakpoint. Its two runs agreed within 1e-12 fs at the typical corner on 2026-12-20.
    * - 4
      - A self-biased buffer under a clipped input holds its input at the output's mean, so a trip point 0.15 V low gives 45 % duty.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Injecting 32 phases at ten node pairs with 50 cycles of settling each takes 6.4 M time points an ``osc`` run, about 75 minutes of CI on 2 cores.
      - high
      - Inject only at XIN and XOUT, refer bias and regulator noise to those nodes by small-signal transfer, treat the regulator's slow mode analytically, and budget from the measured rate.
-     - The simulation budget plans ``osc`` this way. The injection scheme itself is not built.
+     - The ISF runs inject only at XIN and XOUT. The noise bench reads every device's short-circuit noise current at those pins with ``.noise``, which carries the bias chain's transfer. At the typical corner one session takes 1.38 million time points and 249 CPU s after ``osc`` has settled (the simulation budget). The regulator is not built.
 
 Review of the first built block
 -------------------------------
@@ -131,7 +131,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
      - high
      - Filter the core mirror's gate, and carry bias noise to XIN and XOUT in the ISF method.
-     - Not covered yet (the ISF method is not built).
+     - Partly. The ISF method carries every bias device's noise to XOUT by ``.noise`` and weights it by the core source's gm over the cycle. At the typical corner the bias chain gives 99.4 % of the phase noise at XOUT at 1 kHz and 99.9 % at 1 MHz (-121.8 and -136.4 dBc/Hz against the CLKOUT limits of -125 and -148, the ISF notes), with the PTAT amplifier's input pair and nfet diode first. The mirror gate's filter is not built, so the ``phase_noise`` rows stay pending.
    * - 22
      - The tool's margin reads 16 to 22 % above the extracted block, because it leaves out the pin wiring and takes a fixed reference instead of the PTAT's current.
      - high

@@ -39,8 +39,12 @@ All figures come from the last 20 cycles of the settled pass.
      - peak arm current
    * - ``settle_error_pct``, ``passes``
      - remaining error of the amplitude and the passes it took
+   * - ``pn_xout_1k``, ``pn_xout_1m``
+     - phase noise at XOUT at 1 kHz and 1 MHz by the ISF method, at the typical corner only (the ISF notes)
+   * - ``isf_cpu_s``, ``isf_points``
+     - CPU time and time points of the ISF runs and the noise bench
    * - ``cpu_s``
-     - CPU time of the run's ngspice passes
+     - CPU time of the run's ngspice passes, and of the ISF runs where they ran
 
 Results
 -------
@@ -206,4 +210,4 @@ Checks of the bench
 Run time
 --------
 
-The whole extracted block computes about 3,400 time points a CPU second, against 12,600 for the core alone (the simulation budget). A pass is 80,000 points, so a run of two or three passes took 49 to 100 CPU seconds. The 43 runs of sign-off took 3,052 CPU seconds of ngspice in ``make test`` on 2026-12-20, 51 CPU minutes, and CI prints this sum after each run.
+The whole extracted block computes about 3,400 time points a CPU second, against 12,600 for the core alone (the simulation budget). A pass is 80,000 points, so a run of two or three passes took 49 to 100 CPU seconds. The 43 runs of sign-off took 3,052 CPU seconds of ngspice in ``make test`` on 2026-12-20, 51 CPU minutes, and CI prints this sum after each run. At the typical corner the ISF runs add about 250 CPU seconds. The other corners and the mismatch samples print a line saying that the phase noise was not run there.

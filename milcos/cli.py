@@ -13,6 +13,10 @@ from milcos.layout.magic import LayoutError
 from milcos.negres import ModelError
 from milcos.spice import SpiceError
 from milcos.osc import OscError
+from milcos.isf import IsfError
+from milcos.phasenoise import PhaseNoiseError
+from milcos.sources import SourceError
+from milcos.envelope import EnvelopeError
 from milcos.spread import SpreadError
 from milcos.tables import TableError
 from milcos.timing import TimingError
@@ -172,6 +176,42 @@ def mc_osc(arguments):
         print(f"listed misses: samples {', '.join(map(str, misses))} under the swing limit")
 
 
+def isf(arguments):
+    import os
+
+    from milcos.corners import corner
+    from milcos.design import load_crystal
+    from milcos.isfbench import RUN_DIR, charge_swings, phase_noise, plot, report
+    from milcos.osc import first_preset
+    from milcos.predict import plot_path
+    from milcos.spice import model_lines
+
+    design = load_design(arguments.design)
+    crystal = load_crystal(arguments.crystal)
+    where = corner(arguments.corner)
+    netlist = arguments.extracted / "pierce_xo.spice"
+    if not netlist.is_file():
+        raise DesignError(f"no extracted block at {netlist}; run 'make layouts'")
+    folder = RUN_DIR / where.name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = plot_path(arguments.plot or folder, f"isf_{where.name}.png")
+    header = folder / "header.spice"
+    header.write_text("\n".join(model_lines(where.process, where.temp, where.res, where.cap)) + "\n")
+    preset = first_preset(crystal, where.name)
+    result = phase_noise(header, netlist, crystal, where.vdd, where.process, where.temp, folder, preset,
+                         jobs=arguments.jobs or os.cpu_count() or 1)
+    swings = charge_swings(design, crystal, where, {node: response.amplitude
+                                                    for node, response in result.isf.responses.items()})
+    text = "\n".join(report(result, swings))
+    (folder / "report.txt").write_text(text + "\n")
+    print(text)
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.2f}")
+    print(f"cpu_s = {result.cpu_s:.1f}")
+    print(f"points = {result.points}")
+    print(f"wrote {plot(result, swings, where.name, path)}")
+
+
 def check_layout(arguments):
     from milcos.layout.checker import RULES, run_checks
     from milcos.layout.magic import LAYOUT_DIR
@@ -263,6 +303,14 @@ def main(argv=None):
     mc_parser.add_argument("--table", type=Path, default=None, help="doc/osc_mismatch_CORNER.rst if not given")
     mc_parser.set_defaults(run=mc_osc)
 
+    isf_parser = commands.add_parser("isf", help="the ISF at XIN and XOUT and the phase noise at XOUT, on the extracted block")
+    isf_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
+    isf_parser.add_argument("--corner", default="typical")
+    isf_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
+    isf_parser.add_argument("--jobs", type=jobs, default=None, help="sessions side by side, the cores if not given")
+    isf_parser.add_argument("--plot", type=Path, default=None, help="a .png, .pdf or .svg file, or a folder")
+    isf_parser.set_defaults(run=isf)
+
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
     check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
     check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
@@ -272,7 +320,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError, OscError) as error:
+    except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError, OscError, IsfError,
+            PhaseNoiseError, SourceError, EnvelopeError, OSError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

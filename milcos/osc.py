@@ -30,6 +30,8 @@ REFERENCE_LOAD = 8e-12
 TAU_GUESS = 250e-6
 # a pass moves the preset by at most this factor, so a poor first estimate cannot overshoot far
 LARGEST_STEP = 1.5
+# the corner at which the budget affords the ISF sessions, outside mismatch samples
+ISF_CORNER = "typical"
 COLUMNS = ("time", "i(vpreset)", "v(xout)", "v(xin)", "i(vdd)", "i(vwitness)")
 
 
@@ -212,6 +214,25 @@ def main(argv=None):
     except (OSError, DesignError, SpiceError, EnvelopeError, OscError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
+
+    noise = None
+    if corner_name == ISF_CORNER and not os.environ.get("SIGNOFF_SEED"):
+        from milcos.isf import IsfError
+        from milcos.isfbench import phase_noise
+        from milcos.phasenoise import PhaseNoiseError
+        from milcos.sources import SourceError
+        from milcos.tables import TableError
+
+        try:
+            noise = phase_noise(header, netlist, crystal, vdd, os.environ["SIGNOFF_PROCESS"],
+                                float(os.environ["SIGNOFF_TEMP"]), Path(folder) / "isf", passes[-1].preset,
+                                settled=(passes, tau))
+        except (KeyError, ValueError) as error:
+            print(f"osc: SIGNOFF_PROCESS or SIGNOFF_TEMP is not usable ({error})", file=sys.stderr)
+            return 2
+        except (OSError, SpiceError, EnvelopeError, IsfError, PhaseNoiseError, SourceError, TableError) as error:
+            print(f"osc: phase noise: {error}", file=sys.stderr)
+            return 1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for number, item in enumerate(passes, 1):
@@ -222,6 +243,14 @@ def main(argv=None):
     print(f"settle_error_pct = {error * 100:.3f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if noise is None:
+        print(f"phase noise: not run at {corner_name}{' in a mismatch sample' if os.environ.get('SIGNOFF_SEED') else ''}; "
+              f"the budget affords the ISF at {ISF_CORNER} only")
+    else:
+        for name, value in noise.figures.items():
+            print(f"{name} = {value:.2f}")
+        print(f"isf_cpu_s = {noise.cpu_s:.1f}")
+        print(f"isf_points = {noise.points}")
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     return 0
 

@@ -49,6 +49,8 @@ def test_bench_settles_to_the_limiter_amplitude(tmp_path, monkeypatch, capsys):
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "typical")):
         monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(osc, "SETTLE", 2e-6)
+    # the limiter stands in for the core alone; it has no devices whose noise the ISF could weigh
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
     preset = 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
     assert osc.main(["--preset", f"{preset:.6g}"]) == 0
     output = capsys.readouterr().out
@@ -60,3 +62,39 @@ def test_bench_settles_to_the_limiter_amplitude(tmp_path, monkeypatch, capsys):
     assert float(printed["freq_ppm"]) == pytest.approx((frequency / rated - 1) * 1e6, abs=3)
     assert float(printed["idd_ua"]) == pytest.approx(18.0, rel=1e-3)
     assert float(printed["settle_error_pct"]) < 0.5
+
+
+def limiter_bench(tmp_path, monkeypatch):
+    crystal = load_crystal()
+    _, arm, _ = expected(crystal)
+    where = corner("typical")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* typical", *model_lines(where.process, where.temp), ".param vdd=1.8", ""]))
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", CASES / "osc_limiter.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "typical")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(osc, "SETTLE", 2e-6)
+    return 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
+
+
+def test_phase_noise_that_cannot_run_fails_the_bench(tmp_path, monkeypatch, capsys):
+    """At the typical corner the bench must give the phase noise or fail: without the corner's process
+    it exits 2, and on a netlist without the block's devices it exits 1."""
+    preset = limiter_bench(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert osc.main(["--preset", f"{preset:.6g}"]) == 2
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert osc.main(["--preset", f"{preset:.6g}"]) == 1
+    assert "phase noise" in capsys.readouterr().err
+
+
+def test_phase_noise_is_named_as_not_run_in_a_sample(tmp_path, monkeypatch, capsys):
+    preset = limiter_bench(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert osc.main(["--preset", f"{preset:.6g}"]) == 0
+    output = capsys.readouterr().out
+    assert "phase noise: not run at typical in a mismatch sample" in output
+    assert "pn_xout_1k" not in output

@@ -1,0 +1,26 @@
+* isf: charge injected at XIN and XOUT of the block in steady oscillation, EN rising at t = 0
+.options method=trap
+.param preset={preset}
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 10n {vdd})
+Xdut vdd 0 xin xout en pierce_xo
+Cpin_in xin 0 {crystal_cpin}
+Cpin_out xout 0 {crystal_cpin}
+
+* crystal, preset through a source in series with Cm that holds the Cm voltage at DC and drops
+* at the first time point; .ic on the arm's inner nodes would drag XIN and XOUT to that voltage
+C0 xin xout {crystal_c0}
+Rm xin m1 {crystal_rm}
+Lm m1 m2 {crystal_lm}
+Cm m2 m3 {crystal_cm}
+Vpreset m3 xout pwl(0 {{preset}} 1p 0)
+
+* witness: the same arm alone, started the same way, sharing every time step
+Rw w1 0 {crystal_rm}
+Lw w1 w2 {crystal_lm}
+Cw w2 w3 {crystal_cm}
+Vwitness w3 0 pwl(0 {{preset}} 1p 0)
+
+* charge pulses at the pins, and the runs that alter their charge and the preset
+{injections}
+{control}

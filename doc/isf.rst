@@ -1,0 +1,120 @@
+Phase noise by the ISF
+======================
+
+The phase noise of the block is predicted from its impulse sensitivity function (ISF), after Hajimiri and Lee. We inject small charge pulses into the oscillating block at XIN and at XOUT and read how far each pulse moves the crystal's phase for good. Every noise source of the block is then referred to one of those two pins and weighted by the ISF there. Until the clock buffer exists, the output is XOUT and the figures are named ``pn_xout_1k`` and ``pn_xout_1m``. The specification's ``phase_noise`` rows hold CLKOUT and stay pending.
+
+``milcos isf`` runs the whole method on the extracted block (``make isf``). The ``osc`` bench runs it at the typical corner in sign-off and prints the two figures there.
+
+Injections
+----------
+
+The block is first settled exactly as the ``osc`` bench settles it (the osc notes). The ISF runs then start from the settled preset. Each run raises EN at t = 0, lets the bias settle for 10 us and then takes 32 triangular current pulses of 0.4 ns base (1 % of a period) and 0.1 pC. That charge is about 1.2 % of the pins' charge swing C V at the typical corner. The pulses are spaced by a whole number of cycles near 0.5 us plus a thirty-second of a period, so together they visit 32 phases of the cycle. The record goes on for 14 us after the last pulse.
+
+One ngspice session holds six runs that share every breakpoint, because the pulse sources stay in the deck and ``alterparam`` only changes their charge: +q and -q at XIN, +q and -q at XOUT, and two runs with no charge. Each step is half the difference of the +q and -q runs, so the part that grows with q squared drops out. The two zero-charge runs must agree within 1 fs at every window, and the apparent step of that pair must stay under 10 % of the smallest |Gamma| that the result uses. Gamma at a single phase crosses zero, so the smallest used is the lesser of the ISF's rms and the magnitude of its mean. Every run also carries a witness arm and fails on more than 2 % extra loss, as ``osc`` does. ``milcos isf --jobs N`` splits the 32 phases over N sessions that run side by side, one thread each. The ``osc`` bench runs one session.
+
+Reading the step
+----------------
+
+The phase of the crystal's motional current is demodulated over each whole cycle (the record times exp(-j w t), integrated on the record's own points) and compared with the zero-charge run window by window. After a pulse the crystal's phase moves in three parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cause
+     - How it is read
+   * - immediate step
+     - the pulse's flux into the arm
+     - fitted, one value a pulse
+   * - step that builds up with the slowest mode
+     - the gate's DC level after the pulse, which relaxes through the feedback resistor in about 2.5 us
+     - fitted, one value a pulse, with the time constant chosen by the least residual
+   * - drift while the amplitude recovers
+     - the frequency's dependence on amplitude (AM to PM), over the envelope's time constant of about 180 us
+     - K times the pulse's own amplitude step times the time constant
+
+The pulses overlap in their slow tails, so all 32 are fitted together with windows of the pulse's own first two cycles left out. The fit refuses a slowest mode at the edge of the searched range (0.2 to 20 us), and a record that runs less than three of its time constants past the last pulse. The amplitude's recovery takes far longer than any record, so it is measured apart: two runs preset 5 % above and below the steady amplitude give K, the change of angular frequency with ln(amplitude), and kappa, the same for XOUT's phase against the crystal's. Each part keeps its own low-pass in the noise sum, so the bias loop's part counts fully at 1 kHz and hardly at 1 MHz, and the AM to PM part counts 0.66 of its size at 1 kHz.
+
+XOUT's own fundamental moves apart from the crystal's phase for a cycle or so after a pulse and comes back. The integral of that excursion over time (rad s/C) carries the noise at XOUT that the crystal never sees. It sets the far-out phase noise, and it is read from the same runs as the sum over the pulse's own windows, with its slow parts fitted out like the crystal's.
+
+Noise sources
+-------------
+
+A noise bench holds the block at its DC operating point with EN high and ties XIN and XOUT to ground through 1 ohm and 1 F. The voltage across each 1-ohm resistor is the short-circuit noise current of that pin. ``.noise`` reads it at XIN, at XOUT and for their sum (which gives the correlation, for the feedback resistor between the pins) from 100 Hz to 10 MHz and at the oscillation frequency, with every device's generators apart. The bias chain reaches XOUT through the core's current source, and ``.noise`` applies that transfer, so no bias node is ever injected.
+
+In oscillation each transistor's noise changes with its bias. Its density over the cycle is read from the gm/ID tables at the steady waveforms of XIN and XOUT and divided by its density at the operating point. Outside the tables' noise grid the nearest grid point is scaled by gm + gds for thermal noise and by the drain current squared for flicker. Noise from the bias chain follows the core current source's gm over the cycle.
+
+Phase noise
+-----------
+
+For a source with one-sided density S at a pin, the phase at XOUT follows H = Gamma / (j w) + G, with Gamma the persistent step and G the short-term part, both per coulomb and with their slow parts low-passed. With alpha the source's modulation,
+
+   L(w) = 1/2 [ S(w) |mean(H alpha)|^2 + S(carrier) ( mean(|H alpha|^2) - |mean(H alpha)|^2 ) ]
+
+summed over sources, with the cross-spectrum of the two pins where a source reaches both. The mean over the cycle carries noise at the offset itself, which is how flicker noise reaches the close-in region, and the rest carries white noise from around the harmonics. For a white source at one pin this is Hajimiri and Lee's Gamma_rms^2 S / (2 q_max^2 w^2). ``tests/test_phasenoise.py`` holds the sum to that closed form, to the flicker term through the mean alone, to a source across both pins and to the additive floor.
+
+Checks
+------
+
+The test oscillator of ``tests/cases/isf_lc.spice`` is a 25 MHz LC tank with Q = 16 and a tanh negative conductance, whose voltage is nearly a sinusoid. Its ISF at the tank node is -sin(theta) in closed form. The same injection code, through the same six runs, gave Gamma within 3.0 % rms of -sin(theta) with the right sign at both pins (``tests/test_isf.py``, 2026-12-20). Its limit is 10 %. The code's own tests cover a zero-charge step just over and just under its gate, two zero-charge runs 0.99 and 1.01 fs apart, a record too short for its slowest mode, a synthetic record whose steps and slow mode the fit must return, and missing or garbled waveforms and noise files.
+
+Results at the typical corner
+-----------------------------
+
+``milcos isf --jobs 4`` on 2026-12-20, on the extracted block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - slowest mode
+     - 2.67 us at XIN, 2.54 us at XOUT
+   * - envelope time constant
+     - 182.5 us
+   * - K, kappa
+     - -5,220 rad/s and 0.277 rad per ln(amplitude)
+   * - Gamma at XIN, rms and mean
+     - 0.00377 and -0.00376 (q_max 8.28 pC)
+   * - Gamma at XOUT, rms and mean
+     - 1.36e-4 and -3.8e-5 (q_max 8.64 pC)
+   * - short-term part at XOUT, mean and rms
+     - -746 and 1,048 rad s/C
+   * - zero-charge runs
+     - 8e-13 fs apart, apparent step 0.00 % of the smallest |Gamma|
+   * - ``pn_xout_1k``
+     - -121.9 dBc/Hz
+   * - ``pn_xout_1m``
+     - -136.4 dBc/Hz
+
+Gamma at XIN is almost constant over the cycle. A charge on the gate shifts its DC level, which the feedback resistor drains in 2.7 us, and while it does the core's gm and with it the frequency are off. The amplitude then changes too, and the AM to PM drift undoes about 0.64 of that step at low offsets. Gamma at XOUT is 28 times smaller and has a mean of 0.28 of its rms. The crystal stores 3,000 times the pins' energy, so these are tiny by the measure of an LC oscillator.
+
+The bias chain gives 99.4 % of L(f) at 1 kHz and 99.9 % at 1 MHz. Its largest parts are the PTAT amplifier's input pair (``x47``, ``x51``, about 22 % each) and the PTAT's nfet diode (``x12``, 15 to 21 %). Its noise reaches XOUT through the mirrors' current gain of 64 and is not filtered (design-review finding 21). At 1 MHz it moves XOUT's phase apart from the crystal's through the short-term part's mean, since the phase of XOUT against the arm current depends on the core's drive. At 1 kHz the crystal's own step adds to this. Both figures miss the CLKOUT limits (-125 and -148 dBc/Hz) at XOUT, so the mirror gate's filter of finding 21 is needed before the buffer can meet them.
+
+Hand calculation at 1 MHz
+-------------------------
+
+At 1 MHz the crystal's phase carries noise 1/(w tau_b) and more below its part at low offset, so L(1 MHz) at XOUT is the additive part. We estimate it by hand in two pieces.
+
+**Bias chain.** In the ideal Pierce the arm current i_m charges C1 and the core's large-signal transconductance G_m draws from C2, so V(XOUT) / i_m = -(1 + G_m / (j w C1)) / (j w C2). XOUT's phase against the arm current is therefore 90 degrees - atan(G_m / (w C1)), and a change of G_m moves it by -dG_m / (w C1) / (1 + (G_m / (w C1))^2). In steady oscillation G_m equals the critical transconductance. With the tool's pins at the typical corner (C1 = 15.8 pF, C2 = 15.6 pF) that is 0.580 mS, against w C1 = 2.48 mS. A current-limited core changes G_m in proportion to its current, faster than the amplitude can follow, so with the core's 269 uA
+
+   dpsi / dI = -(0.234 / 1.055) / 269 uA = -825 rad/A.
+
+The ISF runs gave a mean short-term part at XOUT of -746 rad s/C (the same unit), 10 % lower and with the same sign. With the bias chain's noise at XOUT at 1 MHz from ``.noise``, 355 pA/rtHz, L = (825 x 355 pA)^2 / 2 = 4.3e-14, or -133.7 dBc/Hz.
+
+**Core at the carrier.** The core's channel noise near the carrier, 4 k T gamma gm with gm = 4.7 mS and gamma = 1, is 8.8 pA/rtHz. XOUT's impedance at 25 MHz is 1 / |j w C2 + G_m C0 / (C0 + C1)| = 408 ohm, and its amplitude is 0.552 V, so L = (8.8 pA x 408 ohm)^2 / 0.552^2 = 4.2e-17, or -163.7 dBc/Hz. The ISF method puts everything at the pins at 0.1 % of its total, -166 dBc/Hz.
+
+The hand estimate is -133.7 dBc/Hz against -136.4 dBc/Hz from the ISF method, 2.7 dB apart, inside the 3 dB allowed. The hand estimate leaves out how the core source's gm, through which the bias noise arrives, changes over the cycle.
+
+Budget
+------
+
+The figures of the simulation budget name the run and its time points. At the typical corner, one session of six runs of 40 us and the two AM to PM runs of 16 us take about 1.36 million time points after ``osc`` has settled. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
+
+Limits of the method
+--------------------
+
+- The ISF of XIN is read as the mean of its sessions' slowest modes, which differ by a few percent between sessions.
+- The AM to PM coefficients come from runs 5 % off the steady amplitude, a large-signal difference.
+- Noise from the harmonics of the carrier is taken at the carrier's own density.
+- The short-term part's slow tails are fitted with the crystal's slowest mode. Their weight at 1 MHz is small.

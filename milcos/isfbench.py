@@ -1,0 +1,163 @@
+"""The phase noise of the block at XOUT: the osc bench's steady state, the ISF sessions and the noise bench."""
+
+import math
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from milcos import isf, phasenoise, sources
+from milcos.osc import STEP, ngspice_pass, settle
+from milcos.spice import run
+from milcos.tables import Table
+
+# ngspice's time limit for one session, a guard against a hung run rather than a measure
+SESSION_TIMEOUT = 7200
+
+
+@dataclass(frozen=True)
+class Result:
+    isf: object
+    spectra: object
+    found: dict
+    values: np.ndarray
+    labels: dict
+    groups: dict
+    passes: int
+    preset: float
+    cpu_s: float
+    points: int
+
+    @property
+    def figures(self):
+        return phasenoise.figures(self.spectra.offsets, self.values)
+
+
+def session_runner(header, netlist, crystal, vdd, preset, folder, step=STEP):
+    counted = []
+
+    def runner(session_plan, ampm, name):
+        where = Path(folder) / name
+        deck = isf.session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=ampm)
+        run(deck, where, timeout=SESSION_TIMEOUT)
+        names = isf.AMPM_RUNS if ampm else isf.RUNS
+        runs = isf.read_session(where, names)
+        counted.append(sum(len(item.time) for item in runs.values()))
+        return runs
+
+    return runner, counted
+
+
+def arm_frequency(record):
+    return isf.record_frequency(record.time, record.arm, record.time[-1] - 6e-6)
+
+
+def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jobs=1, tables_dir=None, settled=None):
+    """Settle the block (or take the osc bench's settled passes and time constant), measure its ISF and
+    noise sources, and combine them into L(f) at XOUT."""
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if settled is None:
+        passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
+    else:
+        passes, tau_a = settled
+    final = passes[-1]
+    frequency = arm_frequency(final.record)
+    steady_preset = final.preset
+
+    runner, counted = session_runner(header, netlist, crystal, vdd, steady_preset, folder)
+    measured = isf.measure(runner, crystal, frequency, steady_preset, tau_a, jobs=jobs)
+
+    ports, devices = sources.read_block(netlist)
+    noise_folder = folder / "noise"
+    run(sources.noise_deck(header, netlist, ports, vdd, phasenoise.offsets(), measured.frequency), noise_folder)
+    spectra = sources.read_spectra(noise_folder, phasenoise.offsets(), measured.frequency)
+    table = Table.load(process, temp, tables_dir)
+    modulation, groups = sources.modulations(devices, spectra, table, measured.waveforms, vdd)
+    found = phasenoise.contributions(measured, spectra, modulation)
+    values = phasenoise.total(found)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    labels = {name: device.label() for name, device in devices.items()}
+    return Result(measured, spectra, found, values, labels, groups, len(passes), steady_preset, cpu, sum(counted))
+
+
+def charge_swings(design, crystal, corner, response_amplitudes):
+    """q_max at XIN and XOUT: the tool's pin capacitance times each pin's amplitude."""
+    from milcos.predict import block_point
+
+    circuit = block_point(design, crystal, corner).circuit
+    return {"xin": circuit.c1 * response_amplitudes["xin"], "xout": circuit.c2 * response_amplitudes["xout"]}
+
+
+def report(result, swings=None):
+    """Lines for the terminal: Gamma at both pins, L(f), contributors at 1 kHz and 1 MHz, and the figures."""
+    measured = result.isf
+    lines = [f"steady state: {result.passes} osc passes, preset {result.preset:.6g} V, "
+             f"envelope time constant {measured.tau_a * 1e6:.4g} us",
+             f"AM to PM: K = {measured.ampm_k:.5g} rad/s per ln(amplitude), XOUT apart from the crystal "
+             f"{measured.kappa:.4g} rad per ln(amplitude)",
+             f"zero-charge runs: {measured.zero_fs * 1e15:.3g} fs apart, apparent step "
+             f"{measured.zero_ratio:.2%} of the smallest |Gamma| used"]
+    for node in isf.NODES:
+        response = measured.responses[node]
+        gamma = np.real(response.persistent(0.0, measured.tau_a))
+        rms, mean = isf.summary(gamma)
+        scale = swings[node] if swings else None
+        unit = "" if scale else " (rad/C)"
+        lines += ["", f"Gamma at {node.upper()}{unit}, slowest mode {response.tau_b * 1e6:.3g} us, "
+                      f"fit residual {response.residual:.3g} rad/C"
+                      + (f", q_max {scale * 1e12:.4g} pC" if scale else ""),
+                  f"{'phase (deg)':>12} {'Gamma':>11} {'immediate':>11} {'bias loop':>11} {'AM to PM':>11} "
+                  f"{'short (rad s/C)':>16}"]
+        factor = scale or 1.0
+        for k in range(len(gamma)):
+            lines.append(f"{math.degrees(response.theta[k]):12.2f} {gamma[k] * factor:11.4g} "
+                         f"{response.immediate[k] * factor:11.4g} {response.bias[k] * factor:11.4g} "
+                         f"{response.ampm[k] * factor:11.4g} {response.fast[k]:16.4g}")
+        lines.append(f"rms {rms * factor:.4g}, mean {mean * factor:+.4g}")
+    lines += ["", "L(f) at XOUT", f"{'offset (Hz)':>12} {'dBc/Hz':>9}"]
+    for frequency, value in zip(result.spectra.offsets, result.values):
+        lines.append(f"{frequency:12.4g} {phasenoise.dbc(value):9.2f}")
+    for name, frequency in phasenoise.FIGURES.items():
+        lines += ["", f"contributors at {frequency:g} Hz"]
+        shares = phasenoise.group_shares(result.spectra.offsets, result.found, result.groups, frequency)
+        lines.append("groups: " + ", ".join(f"{group} {share:.1%}" for group, share in
+                                            sorted(shares.items(), key=lambda item: -item[1])))
+        rows = phasenoise.contributor_table(result.spectra.offsets, result.found, result.labels, result.groups,
+                                            frequency)
+        for label, group, level, share in rows[:10]:
+            lines.append(f"  {level:8.2f} dBc/Hz {share:7.2%}  {group:5} {label}")
+    return lines
+
+
+RUN_DIR = Path(__file__).resolve().parent.parent / "build" / "isf"
+
+
+def plot(result, swings, corner_name, path):
+    """Gamma at both pins and L(f) at XOUT, in one figure."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(15, 4.2))
+    for axis, node in zip(axes, isf.NODES):
+        response = result.isf.responses[node]
+        gamma = np.real(response.persistent(0.0, result.isf.tau_a)) * swings[node]
+        axis.plot(np.degrees(response.theta), gamma, "o-")
+        axis.axhline(0, color="grey", linewidth=0.5)
+        axis.set_xlabel("phase of XOUT's fundamental (deg), 0 at its peak")
+        axis.set_ylabel("Gamma, persistent step at low offset")
+        axis.set_title(f"ISF at {node.upper()}, {corner_name} (q_max {swings[node] * 1e12:.3g} pC)")
+    right = axes[2]
+    right.semilogx(result.spectra.offsets, [phasenoise.dbc(value) for value in result.values], "o-")
+    right.set_xlabel("offset (Hz)")
+    right.set_ylabel("L(f) at XOUT (dBc/Hz)")
+    right.set_title("phase noise at XOUT")
+    right.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return path

@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes.
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it) for the ISF notes.
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -26,13 +26,14 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and temperature, for a deck |
 | `milcos timing [--extracted DIR] [--report FILE]` | the time-point rate of a crystal transient on the extracted core |
 | `milcos mc-osc [--corner NAME] [--samples N] [--jobs N]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
+| `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
 | `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
 
 A command that fails prints a line starting with `milcos:` and exits with 2. So do `milcos check-layout` when any check fails, `milcos proof` when a point lies outside its tolerance and `milcos spread` when the two spreads differ by more than theirs. `milcos tables` runs ngspice on the PDK's models once before it replaces anything, so a missing PDK or ngspice leaves the old tables in place.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, for the supply current, the swing and the frequency). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, for the supply current, the swing and the frequency, and at the typical corner the phase noise at XOUT by the ISF method). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
 
 ## Requirements
 
