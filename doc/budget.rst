@@ -94,4 +94,4 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. The whole
 
 The ISF method needs six runs of 40 us in one session (1,200,000 points at 0.2 ns) and two AM to PM runs of 16 us (160,000 points), after ``osc`` has settled the block. ``signoff sim signoff/pierce_xo.toml osc --corner typical --samples 0`` on 2026-12-20 counted 1,382,300 points and 249 CPU s for them, against 29 CPU s for the settling itself, so the phase noise costs about nine times the steady figures. The 43 ``osc`` runs as budgeted before it had about 240,000 points a run left, so the ISF runs only at the typical corner in sign-off. Running it at all 43 would add about 180 CPU minutes. ``make isf ISF_CORNER=NAME`` runs it at any corner, and ``milcos isf --jobs 4`` at the typical corner took 727 CPU s and 4 min 16 s of wall time on 2026-12-20, since each of its four sessions repeats the 10 us bias settling.
 
-``make test`` took 69 CPU minutes in all on 2026-12-20 (user and system time, ``osc`` included), which is about 35 minutes on 2 cores and leaves 51 CPU minutes. Spread over the 43 ``osc`` runs, that is about 240,000 points, or 48 us, a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), so 0.37 us or nine cycles an injection. The injections therefore cannot wait for the slow bias modes and must fit them out. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.
+In ``.ci/run`` on a fresh clone on 2026-12-20, with the ISF runs at the typical corner, ``make test`` took 3,106 CPU seconds (52 CPU minutes) and 596 s of wall time on 8 cores, of which the 43 ``osc`` runs took 2,371 CPU s and their ISF runs 311 CPU s. An earlier ``make test`` without the ISF took 69 CPU minutes on 2026-12-20 (user and system time, ``osc`` included), which is about 35 minutes on 2 cores and leaves 51 CPU minutes. Spread over the 43 ``osc`` runs, that is about 240,000 points, or 48 us, a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), so 0.37 us or nine cycles an injection. The injections therefore cannot wait for the slow bias modes and must fit them out. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.
