@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf isf-check isf-long pending clean
 
 all: signoff
 
@@ -99,6 +99,15 @@ mc-osc: netlists layouts tables
 # the ISF at XIN and XOUT and the phase noise at XOUT on the extracted block, for the ISF notes
 isf: netlists layouts tables
 	$(MILCOS) isf --corner $(or $(ISF_CORNER),typical)
+
+# the ISF's phase noise at 0.5 to 2 MHz against transient noise, and its mean against DC currents at both pins
+isf-check: netlists layouts tables
+	$(MILCOS) isf-check --dc $(if $(JOBS),--jobs $(JOBS))
+
+# the same comparison inside the design crystal's 1/f^2 region: four 5 ms records, about 100 million time
+# points, for the ISF notes
+isf-long: netlists layouts tables
+	$(MILCOS) isf-check --record 5e-3 --seeds 4 --band 600 2000 --report doc/isf_long.rst $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

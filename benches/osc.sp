@@ -14,8 +14,9 @@ Lm m1 m2 {crystal_lm}
 Cm m2 m3 {crystal_cm}
 Vpreset m3 xout pwl(0 {preset} 1p 0)
 
-* witness: the same arm alone, started the same way, sharing every time step
-Rw w1 0 {crystal_rm}
+* witness: the same arm alone, started the same way, sharing every time step; a low-Q crystal's
+* witness takes a smaller resistance so that it rings through the run
+Rw w1 0 {witness_rm}
 Lw w1 w2 {crystal_lm}
 Cw w2 w3 {crystal_cm}
 Vwitness w3 0 pwl(0 {preset} 1p 0)

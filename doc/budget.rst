@@ -94,4 +94,27 @@ CI must finish within 60 minutes on 2 cores, which is 120 CPU minutes. The whole
 
 The ISF method needs six runs of 40 us in one session (1,200,000 points at 0.2 ns) and two AM to PM runs of 16 us (160,000 points), after ``osc`` has settled the block. ``signoff sim signoff/pierce_xo.toml osc --corner typical --samples 0`` on 2026-12-20 counted 1,382,300 points and 249 CPU s for them, against 29 CPU s for the settling itself, so the phase noise costs about nine times the steady figures. The 43 ``osc`` runs as budgeted before it had about 240,000 points a run left, so the ISF runs only at the typical corner in sign-off. Running it at all 43 would add about 180 CPU minutes. ``make isf ISF_CORNER=NAME`` runs it at any corner, and ``milcos isf --jobs 4`` at the typical corner took 727 CPU s and 4 min 16 s of wall time on 2026-12-20, since each of its four sessions repeats the 10 us bias settling.
 
+Checks of the ISF
+-----------------
+
+``tests/test_isf_checks.py`` runs in CI and repeats the ISF at the typical corner in one session, then its transient noise runs and its DC current session side by side. On the design crystal that is about 1.2 million points for the ISF and 1.3 million for the checks (two 50 us noise runs and six 28 us DC runs). The low-Q crystal needs one 16 us ``osc`` pass, its ISF session and two 310 us noise runs, about 4.3 million points. The test file therefore adds about 1,500 CPU s to CI.
+
+For the same circuit and band, the ISF prediction and the transient noise runs cost as follows. The ISF's cost includes the settling, its injection sessions and the AM to PM runs. The transient's cost is that of its noisy and quiet runs, which also need the ISF's steady preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ISF
+     - Transient noise
+     - Transient over ISF
+     - Transient against ISF
+   * - low-Q crystal, 50 to 250 kHz, ``milcos isf-check --jobs 4``
+     - 568 CPU s, 3.36 million points
+     - 357 CPU s, 2.10 million points
+     - 0.63
+     - -0.21 dB
+
+The ISF gives the whole curve from 100 Hz to 10 MHz, for every source of the block, at once. A transient record gives one band for one injected source, and the band's offset sets its length, so below a few kHz it costs tens of times the ISF.
+
 In ``.ci/run`` on a fresh clone on 2026-12-20, with the ISF runs at the typical corner, ``make test`` took 3,106 CPU seconds (52 CPU minutes) and 596 s of wall time on 8 cores, of which the 43 ``osc`` runs took 2,371 CPU s and their ISF runs 311 CPU s. An earlier ``make test`` without the ISF took 69 CPU minutes on 2026-12-20 (user and system time, ``osc`` included), which is about 35 minutes on 2 cores and leaves 51 CPU minutes. Spread over the 43 ``osc`` runs, that is about 240,000 points, or 48 us, a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), so 0.37 us or nine cycles an injection. The injections therefore cannot wait for the slow bias modes and must fit them out. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.

@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The 1/f^2 trnoise comparison needs a 10 to 20 ms record, which CI cannot afford.
      - medium
      - CI compares at 1 MHz, and the 1/f^2 comparison runs through make with its run time stated.
-     - Not covered yet (the trnoise check is not built).
+     - ``tests/test_isf_checks.py`` compares the ISF with transient noise at 0.5 to 5 MHz on the design crystal in CI. ``make isf-long`` compares them inside the design crystal's 1/f^2 region with four 5 ms records and writes ``doc/isf_long.rst`` with its run time. ``trnoise`` itself damped a witness arm by 20 to 224 ohm at every sample time tried, so the noise plays from a file through XSPICE's ``filesource``, which sets no breakpoints (the ISF notes).
    * - 11
      - The MiM corners move the load by about +1 and -0.9 pF, a 39 ppm spread against 30 ppm.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The CI check of the ISF at 1 MHz cannot see the ISF's mean, because crystal-borne noise is about 66 dB below the additive noise there. A factor of 2 or a sign error in the mean would pass and give a false 1 kHz figure.
      - high
      - CI also applies a small DC current at XOUT and compares the frequency shift with the ISF's mean, and runs the trnoise comparison on a low-Q test crystal inside its 1/f^2 region.
-     - The case holds by calculation, since (491 Hz / 1 MHz)^2 is -66 dB. Not covered yet (the ISF method is not built).
+     - The case holds by calculation, since (491 Hz / 1 MHz)^2 is -66 dB. ``tests/test_isf_checks.py`` switches on 1 uA into XOUT and 25 nA into XIN at the typical corner and holds the crystal's frequency shift within 20 % of the ISF's mean with the same sign, and fails a shift that the two zero-current runs cannot resolve. It also compares the ISF with transient noise inside the 1/f^2 region of a low-Q test crystal (Q of about 35). On 2026-12-20 the shifts came within 3.1 and 2.5 % and the low-Q comparison within 0.10 dB (the ISF notes). The DC window weights the AM to PM part of the mean by about a tenth.
    * - 17
      - Injecting 32 phases at ten node pairs with 50 cycles of settling each takes 6.4 M time points an ``osc`` run, about 75 minutes of CI on 2 cores.
      - high

@@ -58,6 +58,52 @@ Checks
 
 The test oscillator of ``tests/cases/isf_lc.spice`` is a 25 MHz LC tank with Q = 16 and a tanh negative conductance, whose voltage is nearly a sinusoid. Its ISF at the tank node is -sin(theta) in closed form. The same injection code, through the same six runs, gave Gamma within 3.0 % rms of -sin(theta) with the right sign at both pins (``tests/test_isf.py``, 2026-12-20). Its limit is 10 %. The code's own tests cover a zero-charge step just over and just under its gate, two zero-charge runs 0.99 and 1.01 fs apart, a record too short for its slowest mode, a synthetic record whose steps and slow mode the fit must return, and missing or garbled waveforms and noise files.
 
+Independent checks
+------------------
+
+Two calculations that share none of the ISF code hold its result. Both run on the extracted block at the typical corner, with the crystal preset from the steady state that the ISF used (``milcos isf-check``, ``tests/test_isf_checks.py``).
+
+**Transient noise.** White noise current of a stated density is played into XOUT and the phase of XOUT's fundamental is demodulated over each cycle against a run without it, in separate ngspice runs that start alike. L(f) is the phase's one-sided density over 2, from a Hann-windowed transform, averaged over a band of offsets. The ISF predicts the same band for the same source, with a modulation of 1, and the two must agree within 2 dB. The density, 1e-19 A^2/Hz, is about 58 times the block's own noise at XOUT near the carrier, which keeps XOUT's phase excursion near 1 mrad and the response linear.
+
+ngspice's ``trnoise`` source could not be used. Its every sample is a breakpoint, and each breakpoint restarts the integration with a backward-Euler step. A lone witness arm with a ``trnoise`` source elsewhere in the deck lost as much as 224, 80, 56, 23 and 20 ohm of extra ESR at sample times of 0.2, 1, 0.05, 0.02 and 4 ns over 20 us (2026-12-20), and at 0.02 ns it took 4.4 million points where 100,000 serve. The noise is therefore drawn in Python with a fixed seed, written to a file and played through XSPICE's ``filesource``, which sets no breakpoints. The witness arm kept 1.00002 of its predicted swing with it. Samples of variance s^2 every 0.2 ns, joined by straight lines, have a one-sided density of 2 s^2 h well below 5 GHz.
+
+**DC current.** A current switched on 10 us after EN rises shifts the crystal's frequency by the mean of Gamma over the cycle. The current's step response follows the ISF's own parts, a + b (1 - exp(-t / tau_b)) + c (1 - exp(-t / tau_a)), so the shift predicted for the window from 10 to 18 us after the switch carries the bias loop's part in full and about a tenth of the AM to PM part. +I and -I runs, and two runs without current, share one session. The shift is half the difference of the +I and -I runs' phase slopes against a zero-current run, and must lie within 20 % of the prediction with the same sign. It must also carry at least ten times the phase by which the two zero-current runs disagree over the window, and at least 1 fs, or the check fails. The currents are 25 nA at XIN, which moves the gate's DC level by 5 mV through the feedback resistor, and 1 uA at XOUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Band or current
+     - Transient or measured
+     - ISF
+     - Apart
+   * - design crystal, offsets near 1 MHz
+     - 0.5 to 5 MHz, one 40 us record, 180 bins
+     - -133.27 dBc/Hz
+     - -132.65 dBc/Hz
+     - -0.62 dB
+   * - low-Q test crystal, inside its 1/f^2 region
+     - 40 to 300 kHz, one 300 us record, 78 bins
+     - -111.79 dBc/Hz
+     - -111.89 dBc/Hz
+     - +0.10 dB
+   * - DC current at XIN
+     - 25 nA
+     - -30.95 rad/s
+     - -30.01 rad/s
+     - +3.1 %
+   * - DC current at XOUT
+     - 1 uA
+     - 6.411 rad/s
+     - 6.574 rad/s
+     - -2.5 %
+
+These figures are from ``pytest -s tests/test_isf_checks.py`` on 2026-12-20, which measures the ISF in one session. Earlier runs of ``milcos isf-check`` with four sessions gave -0.92 dB over 0.5 to 2 MHz, -0.21 dB over 50 to 250 kHz on the low-Q crystal, and +4.0 and -0.1 % for the DC currents. The low-Q test crystal (``tests/cases/crystal_lowq.toml``) has Rm = 150 ohm and Cm = 1.2 pF, so Q is about 35 and it runs at 26.4 MHz. Its phase noise for white noise at XOUT falls from -105.8 dBc/Hz at 50 kHz to -116.9 dBc/Hz at 200 kHz by the ISF, well above its additive floor near -127 dBc/Hz at 1 MHz. Its arm decays within the ISF runs' own 10 us of settling, so its steady state comes from one ``osc`` pass, with 2 Lm / Rm standing for the envelope's time constant. Its witness arm takes a resistance of 2 Lm / 100 us, 0.68 ohm, so that it rings through the run; the design crystal's witness keeps its Rm, since 2 Lm / 100 us is 162 ohm there.
+
+With a fixed seed each comparison is a single draw, so its bands are wide enough that chance alone would rarely move it by 2 dB. CI uses 0.5 to 5 MHz (180 bins of a 40 us record) on the design crystal and 40 to 300 kHz (78 bins of a 300 us record) on the low-Q crystal, where a band mean of that many bins scatters by about 0.4 and 0.6 dB.
+
+The long comparison inside the design crystal's own 1/f^2 region, four 5 ms records from 600 Hz to 2 kHz, runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``.
+
 Results at the typical corner
 -----------------------------
 

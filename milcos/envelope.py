@@ -199,6 +199,17 @@ def witness_loss(cycles, rm, lm):
     return last.amplitude / first.amplitude / predicted
 
 
+# the witness must ring at least this long, so a low-Q crystal's witness takes less than its Rm
+WITNESS_RING = 100e-6
+
+
+def witness_resistance(rm, lm, ring=WITNESS_RING):
+    """The witness arm's resistance: the crystal's Rm, or less where Rm would damp the arm within ring."""
+    if not (math.isfinite(rm) and rm >= 0 and math.isfinite(lm) and lm > 0):
+        raise EnvelopeError(f"the witness needs Rm >= 0 and Lm > 0, not Rm {rm} and Lm {lm}")
+    return min(rm, 2 * lm / ring)
+
+
 def witness_holds(ratio, limit=0.02):
     if not (math.isfinite(ratio) and math.isfinite(limit)):
         raise EnvelopeError(f"cannot judge the witness from ratio {ratio} and limit {limit}")

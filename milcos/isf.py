@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos.envelope import EnvelopeError, cycles, read_wrdata, witness_holds, witness_loss
+from milcos.envelope import EnvelopeError, cycles, read_wrdata, witness_holds, witness_loss, witness_resistance
 
 PHASES = 32
 # charge of one pulse; at the typical corner about 1.5 % of XOUT's charge swing
@@ -217,7 +217,7 @@ def read_run(path, nodes):
 
 def check_witness(run, crystal, name):
     try:
-        ratio = witness_loss(cycles(run.time, run.witness), crystal.rm, crystal.lm)
+        ratio = witness_loss(cycles(run.time, run.witness), witness_resistance(crystal.rm, crystal.lm), crystal.lm)
         holds = witness_holds(ratio)
     except EnvelopeError as error:
         raise IsfError(f"{name}: the witness cannot be read: {error}") from None
@@ -227,11 +227,9 @@ def check_witness(run, crystal, name):
 
 
 def same_length(runs):
-    lengths = {len(run.time) for run in runs.values()}
-    ends = {float(run.time[-1]) for run in runs.values()}
-    if len(ends) != 1 or max(abs(end - next(iter(ends))) for end in ends) > 0:
-        raise IsfError(f"the runs of a session end at different times ({sorted(ends)})")
-    return lengths
+    ends = sorted({float(run.time[-1]) for run in runs.values()})
+    if len(ends) != 1:
+        raise IsfError(f"the runs of a session end at different times ({ends})")
 
 
 # fits
@@ -450,7 +448,8 @@ def summary(values):
 # the block's sessions
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "isf.sp"
-FIELDS = ("preset", "vdd", "crystal_cpin", "crystal_c0", "crystal_rm", "crystal_lm", "crystal_cm", "injections",
+FIELDS = ("preset", "vdd", "crystal_cpin", "crystal_c0", "crystal_rm", "witness_rm", "crystal_lm", "crystal_cm",
+          "injections",
           "control")
 VECTORS = ("i(vpreset)", "v(xin)", "v(xout)", "i(vwitness)")
 
@@ -460,6 +459,7 @@ def session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm
     fields = {
         "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
         "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
+        "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}",
         "crystal_cm": f"{crystal.cm:.9g}",
         "injections": "\n".join(injection_lines(session_plan, NODES)),
         "control": control(session_plan, step, VECTORS, preset, ampm=ampm),
@@ -571,3 +571,50 @@ def merge(items):
                         joined("fast"), joined("relative_bias"), joined("relative_ampm"),
                         float(np.mean(taus)), float(max(item.residual for item in items)),
                         float(np.mean([item.amplitude for item in items])))
+
+
+# saved results
+
+RESPONSE_ARRAYS = ("theta", "immediate", "bias", "ampm", "fast", "relative_bias", "relative_ampm")
+
+
+def save(measured, path, preset=None):
+    """The ISF and what it was measured with, and the preset of its runs, as an .npz beside the run."""
+    arrays = {"preset": np.nan if preset is None else preset, "frequency": measured.frequency, "tau_a": measured.tau_a, "ampm_k": measured.ampm_k,
+              "kappa": measured.kappa, "zero_fs": measured.zero_fs, "zero_ratio": measured.zero_ratio}
+    for node, response in measured.responses.items():
+        for name in RESPONSE_ARRAYS:
+            arrays[f"{node}_{name}"] = getattr(response, name)
+        for name in ("tau_b", "residual", "amplitude"):
+            arrays[f"{node}_{name}"] = getattr(response, name)
+    for node, values in (measured.waveforms or {}).items():
+        arrays[f"waveform_{node}"] = values
+    np.savez(path, **arrays)
+    return Path(path)
+
+
+def load_preset(path):
+    try:
+        with np.load(Path(path), allow_pickle=False) as data:
+            preset = float(data["preset"])
+    except (OSError, ValueError, KeyError, EOFError) as error:
+        raise IsfError(f"{path}: no saved preset can be read ({error})") from None
+    if not math.isfinite(preset):
+        raise IsfError(f"{path} was saved without its preset")
+    return preset
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            arrays = {name: data[name] for name in data.files}
+        responses = {node: NodeResponse(node, *(arrays[f"{node}_{name}"] for name in RESPONSE_ARRAYS),
+                                        *(float(arrays[f"{node}_{name}"]) for name in ("tau_b", "residual", "amplitude")))
+                     for node in NODES}
+        waveforms = {node: arrays[f"waveform_{node}"] for node in NODES if f"waveform_{node}" in arrays}
+        return Isf(float(arrays["frequency"]), float(arrays["tau_a"]), float(arrays["ampm_k"]), responses,
+                   float(arrays["zero_fs"]), float(arrays["zero_ratio"]), kappa=float(arrays["kappa"]),
+                   waveforms=waveforms or None)
+    except (OSError, ValueError, KeyError, EOFError) as error:
+        raise IsfError(f"{path}: no saved ISF can be read ({error})") from None

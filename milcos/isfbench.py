@@ -80,6 +80,7 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     labels = {name: device.label() for name, device in devices.items()}
+    isf.save(measured, folder / "isf.npz", steady_preset)
     return Result(measured, spectra, found, values, labels, groups, len(passes), steady_preset, cpu, sum(counted))
 
 

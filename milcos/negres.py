@@ -5,7 +5,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-RESONANCE_PASSES = 8
+# a crystal pulled by a picofarad of Cm settles in tens of passes, the specification's in a few
+RESONANCE_PASSES = 200
 
 
 class ModelError(ValueError):

@@ -12,7 +12,7 @@ import numpy as np
 
 from milcos.design import ROOT, DesignError, load_crystal
 from milcos.envelope import EnvelopeError, cycles, frequency, growth, read_wrdata, settled, steady, witness_holds, \
-    witness_loss
+    witness_loss, witness_resistance
 from milcos.negres import load_rated_frequency
 from milcos.spice import SpiceError, run
 
@@ -62,6 +62,7 @@ def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP)
     fields = {
         "vdd": f"{vdd:g}", "preset": f"{preset:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.6g}", "data": data,
         "crystal_cpin": f"{crystal.c_pin:.9g}", "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}",
+        "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}",
         "crystal_lm": f"{crystal.lm:.9g}", "crystal_cm": f"{crystal.cm:.9g}",
     }
     body = DECK.read_text()
@@ -103,7 +104,7 @@ def measure_pass(record, preset, crystal):
         raise OscError(f"the first window's arm current is {opening * 1e3:.4g} mA against {expected * 1e3:.4g} mA "
                        f"preset, more than {PRESET_TOLERANCE:.0%} apart")
 
-    ratio = witness_loss(cycles(record.time, record.witness), crystal.rm, crystal.lm)
+    ratio = witness_loss(cycles(record.time, record.witness), witness_resistance(crystal.rm, crystal.lm), crystal.lm)
     if not witness_holds(ratio):
         raise OscError(f"the witness kept {ratio:.4f} of the amplitude that its Rm predicts; the integration damps")
 

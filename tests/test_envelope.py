@@ -333,3 +333,17 @@ def test_read_wrdata_refuses(tmp_path, text, message):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(EnvelopeError, match="ngspice wrote no witness.txt"):
         read_wrdata(tmp_path / "witness.txt", NAMES)
+
+
+def test_witness_resistance_is_rm_unless_the_arm_would_die_within_its_ring():
+    from milcos.envelope import WITNESS_RING, witness_resistance
+
+    lm = 8.1057e-3
+    limit = 2 * lm / WITNESS_RING
+    assert witness_resistance(50.0, lm) == 50.0
+    assert witness_resistance(limit * 0.99, lm) == pytest.approx(limit * 0.99)
+    assert witness_resistance(limit * 1.01, lm) == pytest.approx(limit)
+    with pytest.raises(EnvelopeError):
+        witness_resistance(50.0, 0.0)
+    with pytest.raises(EnvelopeError):
+        witness_resistance(float("nan"), lm)

@@ -1,0 +1,30 @@
+* transient noise: sampled white noise current into one pin of the block in steady oscillation
+.options method=trap
+.param preset={preset} gain=0
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 10n {vdd})
+Xdut vdd 0 xin xout en pierce_xo
+Cpin_in xin 0 {crystal_cpin}
+Cpin_out xout 0 {crystal_cpin}
+
+* crystal, preset through a source in series with Cm
+C0 xin xout {crystal_c0}
+Rm xin m1 {crystal_rm}
+Lm m1 m2 {crystal_lm}
+Cm m2 m3 {crystal_cm}
+Vpreset m3 xout pwl(0 {{preset}} 1p 0)
+
+* witness: the same arm alone, sharing every time step
+Rw w1 0 {witness_rm}
+Lw w1 w2 {crystal_lm}
+Cw w2 w3 {crystal_cm}
+Vwitness w3 0 pwl(0 {{preset}} 1p 0)
+
+* the noise plays from a file through XSPICE filesource, which sets no breakpoints; trnoise's
+* breakpoints restart the integration at every sample and damp the crystal
+Anoise %v([noise]) samples
+.model samples filesource (file="{samples}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false)
+Rnoise noise 0 1k
+Gnoise 0 {node} noise 0 {{gain}}
+{control}
