@@ -13,7 +13,7 @@ The crystal's Q of 25,000 gives the envelope a time constant near 180 us, so wai
 3. Near the steady amplitude the envelope obeys r a = (a_inf - a) / tau. Two passes give a_inf and tau, and the next pass starts where the window should land on a_inf. The first pass starts from the tool's steady amplitude (``milcos predict``), and the second from a 250 us guess of tau.
 4. The run ends when the last pass's remaining error, r tau, is under 0.5 %. After six passes without that, the run fails.
 
-A pass also fails when the arm current in its first 0.5 us lies more than 10 % from the preset, or when the witness keeps less than 98 % of the amplitude that its own Rm predicts. The witness is a second motional arm, preset alike and connected to nothing, that shares every time step. Trapezoidal integration slows a 25 MHz oscillation by (omega h)^2 / 12, 82 ppm at 0.2 ns, so the bench scales the measured frequency by the witness's own error.
+A pass also fails when the arm current in its first 0.5 us lies more than 10 % from the preset, or when the witness keeps less than 98 % of the amplitude that its own Rm predicts. The witness is a second motional arm, preset alike and connected to nothing, that shares every time step. A crystal whose own Rm would damp it within 100 us gives its witness a resistance of 2 Lm / 100 us instead, so that it rings through the run; for the design crystal that limit is 162 ohm, so its witness keeps its 50 ohm. Trapezoidal integration slows a 25 MHz oscillation by (omega h)^2 / 12, 82 ppm at 0.2 ns, so the bench scales the measured frequency by the witness's own error.
 
 Figures
 -------

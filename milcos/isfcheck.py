@@ -12,7 +12,7 @@ import numpy as np
 from milcos import isf, phasenoise, sources
 from milcos.envelope import witness_resistance
 from milcos.osc import SETTLE, STEP
-from milcos.spice import run
+from milcos.spice import raw_header, run
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 NOISE_DECK = BENCHES / "transient_noise.sp"
@@ -84,24 +84,9 @@ def read_binary(path, names):
         header = blob[:marker].decode("ascii")
     except UnicodeDecodeError:
         raise CheckError(f"{path.name} has a garbled header") from None
-    fields, listed, listing = {}, [], False
-    for line in header.splitlines():
-        if listing:
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(listed)):
-                raise CheckError(f"{path.name}: garbled variable line '{line}'")
-            listed.append(parts[1].lower())
-        elif line.startswith("Variables:"):
-            listing = True
-        elif ":" in line:
-            key, _, value = line.partition(":")
-            fields[key.strip()] = value.strip()
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise CheckError(f"{path.name}: no variable or point count") from None
-    if fields.get("Flags") != "real" or count != len(listed):
-        raise CheckError(f"{path.name}: {len(listed)} variables against a count of {count}, flags {fields.get('Flags')}")
+    listed, points = raw_header(header, path.name, CheckError)
+    listed = [name.lower() for name in listed]
+    count = len(listed)
     wanted = ["time", *(name.lower() for name in names)]
     missing = [name for name in wanted if name not in listed]
     if missing:

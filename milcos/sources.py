@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from milcos.spice import raw_header
 from milcos.tables import TableError
 
 SENSE = "* pins held by the noise bench"
@@ -175,24 +176,8 @@ def parse_raw(path):
     header, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise SourceError(f"{path.name}: no Values section")
-    names, fields, listing = [], {}, False
-    for line in header.splitlines():
-        if listing:
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(names)):
-                raise SourceError(f"{path.name}: garbled variable line '{line}'")
-            names.append(parts[1])
-        elif line.startswith("Variables:"):
-            listing = True
-        elif ":" in line:
-            key, _, value = line.partition(":")
-            fields[key.strip()] = value.strip()
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise SourceError(f"{path.name}: no variable or point count") from None
-    if count != len(names) or count == 0 or fields.get("Flags") != "real":
-        raise SourceError(f"{path.name}: {len(names)} real variables listed against a count of {count}")
+    names, points = raw_header(header, path.name, SourceError)
+    count = len(names)
     tokens = body.split()
     if len(tokens) != points * (count + 1):
         raise SourceError(f"{path.name}: {len(tokens)} values for {points} points of {count} variables")

@@ -135,6 +135,33 @@ def wrdata_values(rows, width, name, error):
     return data
 
 
+def raw_header(text, where, error, fields_per_variable=None):
+    """Variable names and point count of an ngspice raw file's header of real vectors; a variable line
+    holds its number, name and type, and more (a noise plot's grid) unless fields_per_variable is set."""
+    names, fields, listing = [], {}, False
+    for line in text.splitlines():
+        if listing:
+            parts = line.split()
+            wrong = len(parts) < 3 if fields_per_variable is None else len(parts) != fields_per_variable
+            if wrong or parts[0] != str(len(names)):
+                raise error(f"{where}: garbled variable line '{line}'")
+            names.append(parts[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise error(f"{where}: expected real values, flags are {fields.get('Flags')!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise error(f"{where}: no variable or point count") from None
+    if count != len(names) or count == 0:
+        raise error(f"{where}: {len(names)} variables listed against a count of {count}")
+    return names, points
+
+
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 

@@ -150,28 +150,8 @@ def parse_raw(text, where="dc.raw"):
     header, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise TableError(f"{where}: no Values section")
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header.splitlines():
-        if in_variables:
-            parts = line.split()
-            if len(parts) != 3 or parts[0] != str(len(names)):
-                raise TableError(f"{where}: garbled variable line '{line}'")
-            names.append(parts[1])
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif ":" in line:
-            key, _, value = line.partition(":")
-            fields[key.strip()] = value.strip()
-    if fields.get("Flags") != "real":
-        raise TableError(f"{where}: expected real values, flags are {fields.get('Flags')!r}")
-    try:
-        variables, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise TableError(f"{where}: no variable or point count") from None
-    if variables != len(names) or variables == 0:
-        raise TableError(f"{where}: {len(names)} variables listed against a count of {variables}")
+    names, points = spice.raw_header(header, where, TableError, fields_per_variable=3)
+    variables = len(names)
 
     # values, each point led by its number
     tokens = body.split()

@@ -84,15 +84,19 @@ def synthetic_steps(times, middles, immediate, bias, tau):
     return steps
 
 
-def test_fit_recovers_steps_and_the_slow_mode():
-    period = 1 / F0
+def pulse_record(tail, immediate, bias, tau=2.5e-6):
+    """Eight pulses 0.5 us apart from 10 us, the record running tail past the last, and its window grid."""
     times = 10e-6 + 0.5e-6 * np.arange(1, 9)
-    stop = times[-1] + 10e-6
-    edges = isf.window_grid(10e-6, stop, period)
+    stop = times[-1] + tail
+    edges = isf.window_grid(10e-6, stop, 1 / F0)
     middles = (edges[1:] + edges[:-1]) / 2
+    return times, stop, edges, middles, synthetic_steps(times, middles, immediate, bias, tau)
+
+
+def test_fit_recovers_steps_and_the_slow_mode():
     immediate = np.linspace(-2e-7, 3e-7, 8)
     bias = np.full(8, 5e-7)
-    steps = synthetic_steps(times, middles, immediate, bias, 2.5e-6)
+    times, stop, edges, middles, steps = pulse_record(10e-6, immediate, bias)
     keep = isf.kept_windows(edges, times)
     tau = isf.slowest_mode(middles, steps, times, keep, stop)
     assert tau == pytest.approx(2.5e-6, rel=0.03)
@@ -102,24 +106,19 @@ def test_fit_recovers_steps_and_the_slow_mode():
 
 
 def test_a_record_too_short_for_the_slowest_mode_fails():
-    period = 1 / F0
-    times = 10e-6 + 0.5e-6 * np.arange(1, 9)
-    stop = times[-1] + 5e-6
-    edges = isf.window_grid(10e-6, stop, period)
-    middles = (edges[1:] + edges[:-1]) / 2
-    steps = synthetic_steps(times, middles, np.full(8, 1e-7), np.full(8, 5e-7), 2.5e-6)
+    times, stop, edges, middles, steps = pulse_record(5e-6, np.full(8, 1e-7), np.full(8, 5e-7))
     with pytest.raises(isf.IsfError, match="too short"):
         isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop)
 
 
 def test_a_record_just_long_enough_passes():
-    period = 1 / F0
-    times = 10e-6 + 0.5e-6 * np.arange(1, 9)
-    stop = times[-1] + 7.8e-6
-    edges = isf.window_grid(10e-6, stop, period)
-    middles = (edges[1:] + edges[:-1]) / 2
-    steps = synthetic_steps(times, middles, np.full(8, 1e-7), np.full(8, 5e-7), 2.5e-6)
+    times, stop, edges, middles, steps = pulse_record(7.8e-6, np.full(8, 1e-7), np.full(8, 5e-7))
     assert isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop) < 2.6e-6
+
+
+def test_steps_without_a_slow_mode_need_no_tail():
+    times, stop, edges, middles, steps = pulse_record(1e-6, np.linspace(-2e-7, 3e-7, 8), np.zeros(8))
+    assert isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop) is None
 
 
 def test_zero_gate_just_under_and_just_over():

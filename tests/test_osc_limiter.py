@@ -42,16 +42,9 @@ def expected(crystal):
 def test_bench_settles_to_the_limiter_amplitude(tmp_path, monkeypatch, capsys):
     crystal = load_crystal()
     amplitude, arm, frequency = expected(crystal)
-    where = corner("typical")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(["* typical", *model_lines(where.process, where.temp), ".param vdd=1.8", ""]))
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", CASES / "osc_limiter.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "typical")):
-        monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(osc, "SETTLE", 2e-6)
+    preset = limiter_bench(tmp_path, monkeypatch)
     # the limiter stands in for the core alone; it has no devices whose noise the ISF could weigh
     monkeypatch.setenv("SIGNOFF_SEED", "1")
-    preset = 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
     assert osc.main(["--preset", f"{preset:.6g}"]) == 0
     output = capsys.readouterr().out
     print(output)
