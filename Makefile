@@ -107,7 +107,7 @@ isf-check: netlists layouts tables
 # the same comparison inside the design crystal's 1/f^2 region: four 5 ms records, about 100 million time
 # points, for the ISF notes
 isf-long: netlists layouts tables
-	$(MILCOS) isf-check --record 5e-3 --seeds 4 --band 600 2000 --report doc/isf_long.rst $(if $(JOBS),--jobs $(JOBS))
+	$(MILCOS) isf-check --record 5e-3 --seeds 4 --band 650 2250 --report doc/isf_long.rst $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

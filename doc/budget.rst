@@ -97,7 +97,7 @@ The ISF method needs six runs of 40 us in one session (1,200,000 points at 0.2 n
 Checks of the ISF
 -----------------
 
-``tests/test_isf_checks.py`` runs in CI and repeats the ISF at the typical corner in one session, then its transient noise runs and its DC current session side by side. On the design crystal that is about 1.2 million points for the ISF and 1.3 million for the checks (two 50 us noise runs and six 28 us DC runs). The low-Q crystal needs one 16 us ``osc`` pass, its ISF session and two 310 us noise runs, about 4.3 million points. The test file therefore adds about 1,500 CPU s to CI.
+``tests/test_isf_checks.py`` runs in CI and repeats the ISF at the typical corner in one session, then its transient noise runs and its DC current session side by side. On the design crystal that is about 1.2 million points for the ISF and 1.3 million for the checks (two 50 us noise runs and six 28 us DC runs). The low-Q crystal needs one 16 us ``osc`` pass, its ISF session and two 310 us noise runs, about 4.3 million points. Run alone on 2026-12-20 the test file took 1,283 CPU s (user and system) and 15 min 42 s of wall time on 8 cores shared with another run.
 
 For the same circuit and band, the ISF prediction and the transient noise runs cost as follows. The ISF's cost includes the settling, its injection sessions and the AM to PM runs. The transient's cost is that of its noisy and quiet runs, which also need the ISF's steady preset.
 

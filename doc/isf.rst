@@ -102,7 +102,7 @@ These figures are from ``pytest -s tests/test_isf_checks.py`` on 2026-12-20, whi
 
 With a fixed seed each comparison is a single draw, so its bands are wide enough that chance alone would rarely move it by 2 dB. CI uses 0.5 to 5 MHz (180 bins of a 40 us record) on the design crystal and 40 to 300 kHz (78 bins of a 300 us record) on the low-Q crystal, where a band mean of that many bins scatters by about 0.4 and 0.6 dB.
 
-The long comparison inside the design crystal's own 1/f^2 region, four 5 ms records from 600 Hz to 2 kHz, runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``.
+The long comparison inside the design crystal's own 1/f^2 region, four 5 ms records from 650 Hz to 2.25 kHz, runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``.
 
 Results at the typical corner
 -----------------------------
@@ -155,7 +155,7 @@ The hand estimate is -133.7 dBc/Hz against -136.4 dBc/Hz from the ISF method, 2.
 Budget
 ------
 
-The figures of the simulation budget name the run and its time points. At the typical corner, one session of six runs of 40 us and the two AM to PM runs of 16 us take about 1.36 million time points after ``osc`` has settled. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
+The figures of the simulation budget name the run and its time points. At the typical corner, one session of six runs of 40 us and the two AM to PM runs of 16 us took 1.38 million time points and 249 CPU s after ``osc`` had settled (``signoff sim``, 2026-12-20). Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
 
 Limits of the method
 --------------------
@@ -164,3 +164,5 @@ Limits of the method
 - The AM to PM coefficients come from runs 5 % off the steady amplitude, a large-signal difference.
 - Noise from the harmonics of the carrier is taken at the carrier's own density.
 - The short-term part's slow tails are fitted with the crystal's slowest mode. Their weight at 1 MHz is small.
+- The transient noise check plays stationary white noise into XOUT alone, so it holds the ISF and the sum but not the devices' modulation over the cycle, which rests on the tables.
+- The DC current check reads its window 10 to 18 us after the switch, so it weights the AM to PM part of the mean by about a tenth. That part rests on the two AM to PM runs.

@@ -398,6 +398,13 @@ def zero_agreement(worst_fs):
     return worst_fs
 
 
+def smallest_used(gammas):
+    """The least of the rms and of the mean's magnitude over every node's Gamma per coulomb."""
+    if not gammas:
+        raise IsfError("no Gamma to judge the zero-charge pair against")
+    return min(min(rms, abs(mean)) for rms, mean in (summary(values) for values in gammas))
+
+
 def zero_gate(apparent, smallest):
     """The zero pair's apparent step per coulomb against ZERO_GATE of the smallest |Gamma| used."""
     if not (math.isfinite(apparent) and math.isfinite(smallest)) or smallest <= 0:
@@ -548,8 +555,7 @@ def assemble(sessions, ampm_runs, crystal, tau_a, settle):
         worst = max(worst, fs)
     zero_agreement(worst)
     responses = {node: merge(items) for node, items in parts.items()}
-    smallest = min(min(summary(np.real(response.persistent(0.0, tau_a)))[0],
-                       abs(summary(np.real(response.persistent(0.0, tau_a)))[1])) for response in responses.values())
+    smallest = smallest_used([np.real(response.persistent(0.0, tau_a)) for response in responses.values()])
     ratio = zero_gate(max(apparent), smallest)
     reference = sessions[0].runs["zero_a"]
     start = reference.time[-1] - FOLD_CYCLES / measured

@@ -303,14 +303,24 @@ def predicted_shift(response, tau_a, current, middles, start):
     return float(np.mean(rate))
 
 
+def shift_resolution(apart, frequency):
+    """The least shift that counts as resolved, in rad/s: RESOLUTION_FACTOR times the greatest phase by
+    which the zero-current runs drift apart over the window, or RESOLUTION_FLOOR of time, whichever is
+    more, spread over the window."""
+    apart = np.asarray(apart, dtype=float)
+    if apart.ndim != 1 or len(apart) < 2 or not np.all(np.isfinite(apart)):
+        raise CheckError("the zero-current runs give no phase to judge the resolution by")
+    spread = float(np.max(np.abs(apart - apart[0])))
+    return max(RESOLUTION_FACTOR * spread, RESOLUTION_FLOOR * 2 * math.pi * frequency) / DC_WINDOW
+
+
 def dc_shifts(runs, measured, currents, settle=SETTLE):
     """Measured against predicted frequency shift of each pin's current, with the resolution gate."""
     frequency = measured.frequency
     stop = min(run.time[-1] for run in runs.values())
     start = stop - DC_WINDOW
     _, apart = window_phase(runs["zero_a"], runs["zero_b"], frequency, start, stop)
-    spread = float(np.max(np.abs(apart - apart[0]))) if len(apart) else math.inf
-    resolution = max(RESOLUTION_FACTOR * spread, RESOLUTION_FLOOR * 2 * math.pi * frequency) / DC_WINDOW
+    resolution = shift_resolution(apart, frequency)
     results = []
     for node, current in currents.items():
         middles, plus = window_phase(runs[f"{node}_plus"], runs["zero_a"], frequency, start, stop)

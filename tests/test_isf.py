@@ -221,3 +221,13 @@ def test_isf_command_refuses_a_missing_block_and_a_bad_plot(tmp_path):
     assert exit_code(["isf", "--plot", str(tmp_path / "curve.txt")]) == 2
     assert exit_code(["isf", "--corner", "nokit_corner"]) == 2
     assert exit_code(["isf", "--jobs", "0"]) == 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_smallest_gamma_used_is_the_least_rms_or_mean_over_both_nodes(order):
+    theta = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    gammas = [3e6 * np.ones(32) + 1e6 * np.sin(theta), 5e6 * np.sin(theta) + 2e5]
+    gammas = [gammas[index] for index in order]
+    assert isf.smallest_used(gammas) == pytest.approx(2e5)
+    with pytest.raises(isf.IsfError):
+        isf.smallest_used([])

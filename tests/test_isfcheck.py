@@ -138,3 +138,18 @@ def test_binary_raw_reader(tmp_path):
         isfcheck.read_binary(path, names)
     with pytest.raises(isfcheck.CheckError):
         isfcheck.read_binary(tmp_path / "none.raw", names)
+
+
+@pytest.mark.parametrize("drift", [[0.0, 3e-6, -5e-6, 1e-6], [0.0, -5e-6, 3e-6, 1e-6]])
+def test_resolution_takes_the_greatest_drift_of_the_zero_runs(drift):
+    expected = isfcheck.RESOLUTION_FACTOR * 5e-6 / isfcheck.DC_WINDOW
+    assert isfcheck.shift_resolution(drift, F0) == pytest.approx(expected)
+
+
+def test_resolution_has_a_floor_and_refuses_garbled_drift():
+    floor = isfcheck.RESOLUTION_FLOOR * 2 * math.pi * F0 / isfcheck.DC_WINDOW
+    assert isfcheck.shift_resolution([0.0, 0.0, 0.0], F0) == pytest.approx(floor)
+    with pytest.raises(isfcheck.CheckError):
+        isfcheck.shift_resolution([0.0, float("nan")], F0)
+    with pytest.raises(isfcheck.CheckError):
+        isfcheck.shift_resolution([0.0], F0)
