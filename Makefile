@@ -98,7 +98,7 @@ mc-osc: netlists layouts tables
 
 # the ISF at XIN and XOUT and the phase noise at XOUT on the extracted block, for the ISF notes
 isf: netlists layouts tables
-	$(MILCOS) isf --corner $(or $(ISF_CORNER),typical)
+	$(MILCOS) isf --corner $(or $(ISF_CORNER),typical) $(if $(ISF_TAIL),--tail $(ISF_TAIL))
 
 # the ISF's phase noise at 0.5 to 2 MHz against transient noise, and its mean against DC currents at both pins
 isf-check: netlists layouts tables

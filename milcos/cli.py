@@ -182,6 +182,7 @@ def isf(arguments):
 
     from milcos.corners import corner
     from milcos.design import load_crystal
+    from milcos.isf import TAIL
     from milcos.isfbench import RUN_DIR, charge_swings, phase_noise, plot, report
     from milcos.osc import first_preset
     from milcos.predict import plot_path
@@ -200,7 +201,7 @@ def isf(arguments):
     header.write_text("\n".join(model_lines(where.process, where.temp, where.res, where.cap)) + "\n")
     preset = first_preset(crystal, where.name)
     result = phase_noise(header, netlist, crystal, where.vdd, where.process, where.temp, folder, preset,
-                         jobs=arguments.jobs or os.cpu_count() or 1)
+                         jobs=arguments.jobs or os.cpu_count() or 1, tail=arguments.tail or TAIL)
     swings = charge_swings(design, crystal, where, {node: response.amplitude
                                                     for node, response in result.isf.responses.items()})
     text = "\n".join(report(result, swings))
@@ -369,6 +370,9 @@ def main(argv=None):
     isf_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
     isf_parser.add_argument("--jobs", type=jobs, default=None, help="sessions side by side, the cores if not given")
     isf_parser.add_argument("--plot", type=Path, default=None, help="a .png, .pdf or .svg file, or a folder")
+    isf_parser.add_argument("--tail", type=float, default=None,
+                            help="record after the last pulse in s, at least three time constants of the slowest "
+                                 "mode; 14 us if not given")
     isf_parser.set_defaults(run=isf)
 
     check_isf_parser = commands.add_parser("isf-check", help="the ISF's phase noise against transient noise, and its "

@@ -53,7 +53,8 @@ def arm_frequency(record):
     return isf.record_frequency(record.time, record.arm, record.time[-1] - 6e-6)
 
 
-def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jobs=1, tables_dir=None, settled=None):
+def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jobs=1, tables_dir=None, settled=None,
+                tail=isf.TAIL):
     """Settle the block (or take the osc bench's settled passes and time constant), measure its ISF and
     noise sources, and combine them into L(f) at XOUT."""
     folder = Path(folder)
@@ -67,7 +68,7 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     steady_preset = final.preset
 
     runner, counted = session_runner(header, netlist, crystal, vdd, steady_preset, folder)
-    measured = isf.measure(runner, crystal, frequency, steady_preset, tau_a, jobs=jobs)
+    measured = isf.measure(runner, crystal, frequency, steady_preset, tau_a, jobs=jobs, tail=tail)
 
     ports, devices = sources.read_block(netlist)
     noise_folder = folder / "noise"

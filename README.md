@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it) for the ISF notes. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it, and `ISF_TAIL=18e-6` lengthens the record for the corners whose bias loop is slower) for the ISF notes. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -26,7 +26,7 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and temperature, for a deck |
 | `milcos timing [--extracted DIR] [--report FILE]` | the time-point rate of a crystal transient on the extracted core |
 | `milcos mc-osc [--corner NAME] [--samples N] [--jobs N]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
-| `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
+| `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--tail S] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
 | `milcos isf-check [--crystal FILE] [--band LOW HIGH] [--record S] [--seeds N] [--dc] [--isf FILE] [--report FILE] [--jobs N]` | the ISF's phase noise at XOUT against transient runs with white noise played into XOUT from a file, over a band of offsets, and with `--dc` the ISF's mean against the frequency shift of DC currents into XIN and XOUT; exits 2 when a comparison misses its limit (2 dB, 20 %) |
 | `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
 
