@@ -137,6 +137,47 @@ Gamma at XIN is almost constant over the cycle. A charge on the gate shifts its 
 
 The bias chain gives 99.4 % of L(f) at 1 kHz and 99.9 % at 1 MHz. Its largest parts are the PTAT amplifier's input pair (``x47``, ``x51``, about 22 % each) and the PTAT's nfet diode (``x12``, 15 to 21 %). Its noise reaches XOUT through the mirrors' current gain of 64 and is not filtered (design-review finding 21). At 1 MHz it moves XOUT's phase apart from the crystal's through the short-term part's mean, since the phase of XOUT against the arm current depends on the core's drive. At 1 kHz the crystal's own step adds to this. Both figures miss the CLKOUT limits (-125 and -148 dBc/Hz) at XOUT, so the mirror gate's filter of finding 21 is needed before the buffer can meet them.
 
+Other corners
+-------------
+
+Sign-off affords the ISF at the typical corner only. ``milcos isf --jobs 1`` on 2026-12-20 gave these figures at three extremes, where the record had to be lengthened for the slower bias loop (``make isf ISF_CORNER=NAME ISF_TAIL=18e-6``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Record after the last pulse
+     - Slowest mode at XIN and XOUT
+     - ``pn_xout_1k`` (dBc/Hz)
+     - ``pn_xout_1m`` (dBc/Hz)
+     - Bias chain's share at 1 kHz and 1 MHz
+   * - typical
+     - 14 us
+     - 2.67 and 2.54 us
+     - -121.8
+     - -136.4
+     - 99.4 and 99.9 %
+   * - slow_high_cold
+     - 14 us
+     - 2.99 and 4.23 us
+     - -121.4
+     - -135.2
+     - 99.6 and 99.9 %
+   * - fast_high_hot
+     - 18 us
+     - 2.38 and 5.97 us
+     - -121.5
+     - -138.1
+     - 98.9 and 99.8 %
+   * - slow_low_cold
+     - 14 and 18 us
+     - not resolved
+     - none
+     - none
+     -
+
+At slow_low_cold the fit refused both records. The slowest mode that it found at XOUT grew from 5.3 to 7.1 us as the record went from 14 to 18 us past the last pulse, so no single time constant describes the tail there, and the method gives no figure rather than a wrong one. That stays a weakness of the single-mode fit. Every corner that ran misses the CLKOUT limits at XOUT by the same mechanism.
+
 Hand calculation at 1 MHz
 -------------------------
 
