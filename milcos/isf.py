@@ -9,7 +9,7 @@ import numpy as np
 from milcos.envelope import EnvelopeError, cycles, read_wrdata, witness_holds, witness_loss, witness_resistance
 
 PHASES = 32
-# charge of one pulse; at the typical corner about 1.5 % of XOUT's charge swing
+# charge of one pulse, about 1.2 % of either pin's charge swing at the typical corner
 CHARGE = 1e-13
 # base of the triangular pulse, 1 % of a 25 MHz period
 WIDTH = 0.4e-9
@@ -455,30 +455,21 @@ def summary(values):
 # the block's sessions
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "isf.sp"
-FIELDS = ("preset", "vdd", "crystal_cpin", "crystal_c0", "crystal_rm", "witness_rm", "crystal_lm", "crystal_cm",
-          "injections",
-          "control")
 VECTORS = ("i(vpreset)", "v(xin)", "v(xout)", "i(vwitness)")
 
 
 def session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=False):
     """A session of the block: the six injection runs, or with ampm the two AM to PM runs."""
+    from milcos.spice import fill_bench
+
     fields = {
         "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
         "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
-        "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}",
-        "crystal_cm": f"{crystal.cm:.9g}",
+        "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}", "crystal_cm": f"{crystal.cm:.9g}",
         "injections": "\n".join(injection_lines(session_plan, NODES)),
         "control": control(session_plan, step, VECTORS, preset, ampm=ampm),
     }
-    body = DECK.read_text().replace("{{preset}}", "\0preset\0")
-    for name in FIELDS:
-        if "{" + name + "}" not in body:
-            raise IsfError(f"{DECK.name} has no field {name}")
-        body = body.replace("{" + name + "}", fields[name])
-    body = body.replace("\0preset\0", "{preset}")
-    title, rest = body.split("\n", 1)
-    return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
+    return fill_bench(DECK, fields, header, netlist, IsfError)
 
 
 def read_session(folder, names):

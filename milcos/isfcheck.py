@@ -1,7 +1,6 @@
 """Checks of the ISF prediction that share none of its code: transient noise, and the frequency shift of a DC current."""
 
 import math
-import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ import numpy as np
 from milcos import isf, phasenoise, sources
 from milcos.envelope import witness_resistance
 from milcos.osc import SETTLE, STEP
-from milcos.spice import raw_header, run
+from milcos.spice import fill_bench, raw_header, run
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 NOISE_DECK = BENCHES / "transient_noise.sp"
@@ -38,18 +37,7 @@ class CheckError(RuntimeError):
 
 
 def fill(template, fields, header, netlist):
-    """A bench from its template: fields in braces filled, ngspice's own {{expressions}} kept."""
-    body = Path(template).read_text().replace("{{", "\0").replace("}}", "\1")
-    for name, value in fields.items():
-        if "{" + name + "}" not in body:
-            raise CheckError(f"{Path(template).name} has no field {name}")
-        body = body.replace("{" + name + "}", value)
-    left = re.findall(r"\{(\w+)\}", body)
-    if left:
-        raise CheckError(f"{Path(template).name} has fields that nothing fills: {', '.join(left)}")
-    body = body.replace("\0", "{").replace("\1", "}")
-    title, rest = body.split("\n", 1)
-    return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
+    return fill_bench(template, fields, header, netlist, CheckError)
 
 
 def crystal_fields(crystal, vdd, preset):

@@ -135,6 +135,22 @@ def wrdata_values(rows, width, name, error):
     return data
 
 
+def fill_bench(template, fields, header, netlist, error):
+    """A bench from its template: each {field} filled, ngspice's own {{expressions}} kept as {expressions},
+    and the header and netlist included after the title line."""
+    body = Path(template).read_text().replace("{{", "\0").replace("}}", "\1")
+    for name, value in fields.items():
+        if "{" + name + "}" not in body:
+            raise error(f"{Path(template).name} has no field {name}")
+        body = body.replace("{" + name + "}", value)
+    left = re.findall(r"\{(\w+)\}", body)
+    if left:
+        raise error(f"{Path(template).name} has fields that nothing fills: {', '.join(left)}")
+    body = body.replace("\0", "{").replace("\1", "}")
+    title, rest = body.split("\n", 1)
+    return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
+
+
 def raw_header(text, where, error, fields_per_variable=None):
     """Variable names and point count of an ngspice raw file's header of real vectors; a variable line
     holds its number, name and type, and more (a noise plot's grid) unless fields_per_variable is set."""

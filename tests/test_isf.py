@@ -231,3 +231,16 @@ def test_smallest_gamma_used_is_the_least_rms_or_mean_over_both_nodes(order):
     assert isf.smallest_used(gammas) == pytest.approx(2e5)
     with pytest.raises(isf.IsfError):
         isf.smallest_used([])
+
+
+def test_session_deck_fills_every_field_and_keeps_the_preset_expression(tmp_path):
+    made = isf.plan(F0, range(4), 10e-6)
+    deck = isf.session_deck(tmp_path / "header.spice", tmp_path / "cells.spice", load_crystal(), 1.8, 2300.0, made,
+                            0.2e-9)
+    assert ".param preset=2300" in deck
+    assert "Vpreset m3 xout pwl(0 {preset} 1p 0)" in deck
+    assert "Rw w1 0 50" in deck
+    assert deck.count("alterparam q_xout") == 6 and "{2*q_xin/" in deck
+    ampm = isf.session_deck(tmp_path / "header.spice", tmp_path / "cells.spice", load_crystal(), 1.8, 2300.0,
+                            isf.Plan((), 10e-6, 16e-6), 0.2e-9, ampm=True)
+    assert "alterparam preset=2415" in ampm and "alterparam preset=2185" in ampm
