@@ -153,3 +153,13 @@ def test_resolution_has_a_floor_and_refuses_garbled_drift():
         isfcheck.shift_resolution([0.0, float("nan")], F0)
     with pytest.raises(isfcheck.CheckError):
         isfcheck.shift_resolution([0.0], F0)
+
+
+def test_isf_check_command_refuses_bad_inputs(tmp_path):
+    from conftest import exit_code
+
+    assert exit_code(["isf-check", "--extracted", str(tmp_path)]) == 2
+    assert exit_code(["isf-check", "--band", "2e6", "1e6"]) == 2
+    assert exit_code(["isf-check", "--report", str(tmp_path / "none" / "report.rst")]) == 2
+    assert exit_code(["isf-check", "--isf", str(tmp_path / "none.npz"), "--band", "0", "1e6"]) == 2
+    assert exit_code(["isf-check", "--seeds", "0"]) == 2
