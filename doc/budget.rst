@@ -117,4 +117,4 @@ For the same circuit and band, the ISF prediction and the transient noise runs c
 
 The ISF gives the whole curve from 100 Hz to 10 MHz, for every source of the block, at once. A transient record gives one band for one injected source, and the band's offset sets its length, so below a few kHz it costs tens of times the ISF.
 
-With the ISF's checks added, ``.ci/run`` on a fresh clone on 2026-12-20 took 4,014 CPU seconds (67 CPU minutes, about 34 minutes on 2 cores) for ``make test``, of which the 43 ``osc`` runs took 1,864 CPU s and their ISF runs 250 CPU s. That run shared the machine's cores with ``make isf-long``, so its wall time of 1,804 s says little. Before the checks, with the ISF runs at the typical corner, ``make test`` took 3,106 CPU seconds (52 CPU minutes) and 596 s of wall time on 8 cores, of which the 43 ``osc`` runs took 2,371 CPU s and their ISF runs 311 CPU s. An earlier ``make test`` without the ISF took 69 CPU minutes on 2026-12-20 (user and system time, ``osc`` included), which is about 35 minutes on 2 cores and leaves 51 CPU minutes. Spread over the 43 ``osc`` runs, that is about 240,000 points, or 48 us, a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), so 0.37 us or nine cycles an injection. The injections therefore cannot wait for the slow bias modes and must fit them out. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.
+With the ISF's checks added, ``.ci/run`` on a fresh clone on 2026-12-20 took 4,014 CPU seconds (67 CPU minutes, about 34 minutes on 2 cores) for ``make test``, of which the 43 ``osc`` runs took 1,864 CPU s and their ISF runs 250 CPU s. That run shared the machine's cores with ``make isf-long``, so its wall time of 1,804 s says little. Before the checks, with the ISF runs at the typical corner, ``make test`` took 3,106 CPU seconds (52 CPU minutes) and 596 s of wall time on 8 cores, of which the 43 ``osc`` runs took 2,371 CPU s and their ISF runs 311 CPU s. An earlier ``make test`` without the ISF took 69 CPU minutes on 2026-12-20, about 35 minutes on 2 cores. The 51 CPU minutes that it left, spread over the 43 ``osc`` runs, came to about 240,000 points a run for the 128 injections of the ISF method (32 phases, +q and -q, at XIN and XOUT), nine cycles an injection. That is why the injections fit the slow bias modes out instead of waiting for them, and why the ISF runs at the typical corner only. The ``startup`` bench as planned, 2,000,000 points at 1 ns in 13 runs, would take 128 CPU minutes alone at this rate, so it cannot run in CI whole. Until the benches fit, the 2-core overrun stands as an item in ``signoff/pending``.
