@@ -225,12 +225,13 @@ def main(argv=None):
         from milcos.tables import TableError
 
         try:
-            noise = phase_noise(header, netlist, crystal, vdd, os.environ["SIGNOFF_PROCESS"],
-                                float(os.environ["SIGNOFF_TEMP"]), Path(folder) / "isf", passes[-1].preset,
-                                settled=(passes, tau))
+            process, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError) as error:
             print(f"osc: SIGNOFF_PROCESS or SIGNOFF_TEMP is not usable ({error})", file=sys.stderr)
             return 2
+        try:
+            noise = phase_noise(header, netlist, crystal, vdd, process, temp, Path(folder) / "isf", passes[-1].preset,
+                                settled=(passes, tau))
         except (OSError, SpiceError, EnvelopeError, IsfError, PhaseNoiseError, SourceError, TableError) as error:
             print(f"osc: phase noise: {error}", file=sys.stderr)
             return 1
