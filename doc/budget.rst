@@ -114,6 +114,11 @@ For the same circuit and band, the ISF prediction and the transient noise runs c
      - 357 CPU s, 2.10 million points
      - 0.63
      - -0.21 dB
+   * - design crystal, 650 Hz to 2.25 kHz, ``make isf-long JOBS=5`` (four 5 ms records)
+     - 877 CPU s, 4.27 million points
+     - 23,537 CPU s, 125 million points
+     - 26.8
+     - +3.10 dB
 
 The ISF gives the whole curve from 100 Hz to 10 MHz, for every source of the block, at once. A transient record gives one band for one injected source, and the band's offset sets its length, so below a few kHz it costs tens of times the ISF.
 

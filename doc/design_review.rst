@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The 1/f^2 trnoise comparison needs a 10 to 20 ms record, which CI cannot afford.
      - medium
      - CI compares at 1 MHz, and the 1/f^2 comparison runs through make with its run time stated.
-     - ``tests/test_isf_checks.py`` compares the ISF with transient noise at 0.5 to 5 MHz on the design crystal in CI. ``make isf-long`` compares them inside the design crystal's 1/f^2 region with four 5 ms records and writes ``doc/isf_long.rst`` with its run time. ``trnoise`` itself damped a witness arm by 20 to 224 ohm at every sample time tried, so the noise plays from a file through XSPICE's ``filesource``, which sets no breakpoints (the ISF notes).
+     - ``tests/test_isf_checks.py`` compares the ISF with transient noise at 0.5 to 5 MHz on the design crystal in CI. ``make isf-long`` compares them inside the design crystal's 1/f^2 region with four 5 ms records and writes ``doc/isf_long.rst`` with its run time. On 2026-12-20 it took 92 minutes on 5 cores and found the ISF 3.10 dB under the transient, outside the 2 dB allowed, which stands as a listed miss. ``trnoise`` itself damped a witness arm by 20 to 224 ohm at every sample time tried, so the noise plays from a file through XSPICE's ``filesource``, which sets no breakpoints (the ISF notes).
    * - 11
      - The MiM corners move the load by about +1 and -0.9 pF, a 39 ppm spread against 30 ppm.
      - medium

@@ -102,7 +102,9 @@ These figures are from ``pytest -s tests/test_isf_checks.py`` on 2026-12-20, whi
 
 With a fixed seed each comparison is a single draw, so its bands are wide enough that chance alone would rarely move it by 2 dB. CI uses 0.5 to 5 MHz (180 bins of a 40 us record) on the design crystal and 40 to 300 kHz (78 bins of a 300 us record) on the low-Q crystal, where a band mean of that many bins scatters by about 0.4 and 0.6 dB.
 
-The long comparison inside the design crystal's own 1/f^2 region, four 5 ms records from 650 Hz to 2.25 kHz, runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``.
+The long comparison inside the design crystal's own 1/f^2 region runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``. It plays four noisy records of 5 ms, each with its own seed, and one quiet record side by side, and compares 32 bins from 650 Hz to 2.25 kHz. On 2026-12-20 it took 92 minutes of wall time on 5 cores. The transient gave -125.18 dBc/Hz against -128.28 dBc/Hz from the ISF, 3.10 dB apart, outside the 2 dB allowed, so it stands as a listed miss in ``signoff/pending``. With 32 bins the band mean scatters by about 1 dB, so chance alone explains little of it.
+
+In that band the ISF's mean at XOUT is the small difference of two larger parts. The immediate step has a mean of +9.9e6 rad/C and the AM to PM part -11.7e6 rad/C, and the envelope's low-pass weights the second by 0.45 to 0.85 across the band. The prediction is therefore sensitive to the AM to PM part. Without that part it reads -126.65 dBc/Hz, and with twice that part -126.24 dBc/Hz (both 2026-12-20, from the same saved ISF). The AM to PM coefficient comes from two runs 5 % off the steady amplitude, which is a large-signal difference, and the DC current check weights that part by only a tenth. Both are the likeliest places for the error, and neither was changed to meet the check.
 
 Results at the typical corner
 -----------------------------
@@ -207,3 +209,4 @@ Limits of the method
 - The short-term part's slow tails are fitted with the crystal's slowest mode. Their weight at 1 MHz is small.
 - The transient noise check plays stationary white noise into XOUT alone, so it holds the ISF and the sum but not the devices' modulation over the cycle, which rests on the tables.
 - The DC current check reads its window 10 to 18 us after the switch, so it weights the AM to PM part of the mean by about a tenth. That part rests on the two AM to PM runs.
+- Inside the design crystal's 1/f^2 region the ISF reads 3.1 dB under transient noise (``make isf-long``), where the prediction rests on the AM to PM part.
