@@ -104,7 +104,7 @@ With a fixed seed each comparison is a single draw, so its bands are wide enough
 
 The long comparison inside the design crystal's own 1/f^2 region runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``. It plays four noisy records of 5 ms, each with its own seed, and one quiet record side by side, and compares 32 bins from 650 Hz to 2.25 kHz. On 2026-12-20 it took 92 minutes of wall time on 5 cores. The transient gave -125.18 dBc/Hz against -128.28 dBc/Hz from the ISF, 3.10 dB apart, outside the 2 dB allowed, so it stands as a listed miss in ``signoff/pending``. With 32 bins the band mean scatters by about 1 dB, so chance alone explains little of it.
 
-In that band the ISF's mean at XOUT is the small difference of two larger parts. The immediate step has a mean of +9.9e6 rad/C and the AM to PM part -11.7e6 rad/C, and the envelope's low-pass weights the second by 0.45 to 0.85 across the band. The prediction is therefore sensitive to the AM to PM part. Without that part it reads -126.65 dBc/Hz, and with twice that part -126.24 dBc/Hz (both 2026-12-20, from the same saved ISF). The AM to PM coefficient comes from two runs 5 % off the steady amplitude, which is a large-signal difference, and the DC current check weights that part by only a tenth. Both are the likeliest places for the error, and neither was changed to meet the check.
+In that band the ISF's mean at XOUT is the small difference of two larger parts. The immediate step has a mean of +9.9e6 rad/C and the AM to PM part -11.7e6 rad/C, and the envelope's low-pass weights the second by 0.80 to 0.36 across the band. The prediction is therefore sensitive to the AM to PM part. Without that part it reads -126.65 dBc/Hz, and with twice that part -126.24 dBc/Hz (both 2026-12-20, from the same saved ISF). The AM to PM coefficient comes from two runs 5 % off the steady amplitude, which is a large-signal difference, and the DC current check weights that part by only a tenth. Both are the likeliest places for the error, and neither was changed to meet the check.
 
 Results at the typical corner
 -----------------------------
