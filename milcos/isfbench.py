@@ -49,6 +49,20 @@ def session_runner(header, netlist, crystal, vdd, preset, folder, step=STEP):
     return runner, counted
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_steady(header, netlist, crystal, vdd, folder, preset, frequency, tau_a, jobs=1, tail=isf.TAIL,
+                   saved=None):
+    """The ISF sessions from a steady preset, saved with that preset; the ISF and its time points."""
+    runner, counted = session_runner(header, netlist, crystal, vdd, preset, folder)
+    measured = isf.measure(runner, crystal, frequency, preset, tau_a, jobs=jobs, tail=tail)
+    isf.save(measured, saved or Path(folder) / "isf.npz", preset)
+    return measured, sum(counted)
+
+
 def arm_frequency(record):
     return isf.record_frequency(record.time, record.arm, record.time[-1] - 6e-6)
 
@@ -58,7 +72,7 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     """Settle the block (or take the osc bench's settled passes and time constant), measure its ISF and
     noise sources, and combine them into L(f) at XOUT."""
     folder = Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     if settled is None:
         passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
     else:
@@ -67,8 +81,8 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     frequency = arm_frequency(final.record)
     steady_preset = final.preset
 
-    runner, counted = session_runner(header, netlist, crystal, vdd, steady_preset, folder)
-    measured = isf.measure(runner, crystal, frequency, steady_preset, tau_a, jobs=jobs, tail=tail)
+    measured, points = measure_steady(header, netlist, crystal, vdd, folder, steady_preset, frequency, tau_a, jobs,
+                                      tail)
 
     ports, devices = sources.read_block(netlist)
     noise_folder = folder / "noise"
@@ -78,11 +92,9 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     modulation, groups = sources.modulations(devices, spectra, table, measured.waveforms, vdd)
     found = phasenoise.contributions(measured, spectra, modulation)
     values = phasenoise.total(found)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     labels = {name: device.label() for name, device in devices.items()}
-    isf.save(measured, folder / "isf.npz", steady_preset)
-    return Result(measured, spectra, found, values, labels, groups, len(passes), steady_preset, cpu, sum(counted))
+    return Result(measured, spectra, found, values, labels, groups, len(passes), steady_preset,
+                  children_cpu() - before, points)
 
 
 def charge_swings(design, crystal, corner, response_amplitudes):

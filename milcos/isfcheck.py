@@ -1,7 +1,6 @@
 """Checks of the ISF prediction that share none of its code: transient noise, and the frequency shift of a DC current."""
 
 import math
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -341,16 +340,13 @@ NOISE_TOLERANCE_DB = 2.0
 DEFAULT_CURRENTS = {"xin": 25e-9, "xout": 1e-6}
 
 
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edges, record, seeds, density,
               currents=None, jobs=1, settle=SETTLE):
     """The transient noise runs and, where currents are given, the DC current session, side by side."""
+    from milcos.isfbench import children_cpu
+
     folder = Path(folder)
-    start = cpu()
+    start = children_cpu()
     names, one = noise_session(header, netlist, crystal, vdd, preset, folder / "noise", "xout", density, record,
                                seeds, settle)
     work = [("noise", name) for name in names]
@@ -375,18 +371,18 @@ def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edge
         dc = results[-1]
         points += sum(len(item.time) for item in dc.values())
         shifts = dc_shifts(dc, measured, currents, settle)
-    return comparison, shifts, cpu() - start, points
+    return comparison, shifts, children_cpu() - start, points
 
 
 def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
     """The ISF of the block for a crystal, from its steady state: settled by the osc bench's passes, or,
     for a crystal whose arm decays within the ISF runs' own settling, from one pass that gives the
     frequency, with 2 Lm / Rm standing for the envelope's time constant."""
-    from milcos.isfbench import arm_frequency, session_runner
+    from milcos.isfbench import arm_frequency, children_cpu, measure_steady
     from milcos.osc import first_preset, ngspice_pass, settle
 
     folder = Path(folder)
-    start = cpu()
+    start = children_cpu()
     preset = first_preset(crystal, corner_name)
     arm_time = 2 * crystal.lm / crystal.rm
     if arm_time < SETTLE:
@@ -396,10 +392,9 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
     else:
         passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
         frequency, preset = arm_frequency(passes[-1].record), passes[-1].preset
-    runner, counted = session_runner(header, netlist, crystal, vdd, preset, folder / "isf")
-    measured = isf.measure(runner, crystal, frequency, preset, tau_a, jobs=jobs)
-    isf.save(measured, folder / "isf.npz", preset)
-    return measured, preset, cpu() - start, sum(counted)
+    measured, points = measure_steady(header, netlist, crystal, vdd, folder / "isf", preset, frequency, tau_a, jobs,
+                                      saved=folder / "isf.npz")
+    return measured, preset, children_cpu() - start, points
 
 
 def judge_noise(comparison):
