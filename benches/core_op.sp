@@ -10,11 +10,11 @@
 * core current forced into XOUT with the feedback resistor closing the bias loop
 Vdd vdd 0 {vdd}
 Ibias ibias 0 {iref}
-Xcore vdd 0 xin xout ibias pierce_core
+Xcore vdd 0 xin xout ibias ibias pierce_core
 
 * feedback resistor with 0.2 V across it, and one load-cap array driven at XIN
 Vddprobe vddprobe 0 {vdd}
-Xprobe vddprobe 0 rin rout ibias_probe pierce_core
+Xprobe vddprobe 0 rin rout ibias_probe ibias_probe pierce_core
 Iprobe ibias_probe 0 {iref}
 Vrin rin 0 0.7
 Vrout rout 0 0.9

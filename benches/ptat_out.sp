@@ -2,7 +2,7 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vout ibias 0 {vdd}
-Xbias vdd 0 en ibias ptat_bias
+Xbias vdd 0 en ibias ready ptat_bias
 
 .control
 foreach vsg {levels}

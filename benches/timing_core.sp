@@ -6,7 +6,7 @@
 
 Vdd vdd 0 1.8
 Ibias ibias 0 20u
-Xcore vdd 0 xin xout ibias pierce_core
+Xcore vdd 0 xin xout ibias ibias pierce_core
 Xcaps xin xout 0 load_caps
 Cpin_in xin 0 {cpin}
 Cpin_out xout 0 {cpin}

@@ -52,6 +52,23 @@ DESIGN_KEYS = {
     "ptat.kick_length": (float, 0.15, 20.0),
     "ptat.switch_width": (float, 0.42, 10.0),
     "ptat.switch_length": (float, 0.15, 10.0),
+    "ptat.charge_width": (float, 0.42, 10.0),
+    "ptat.charge_length": (float, 0.15, 20.0),
+    "ptat.delay_width": (float, 2.0, 30.0),
+    "ptat.delay_length": (float, 2.0, 30.0),
+    "ptat.delay_units": (int, 1, 8),
+    "quiet_bias.resistor_segment_length": (float, 1.0, 500.0),
+    "quiet_bias.resistor_segments": (int, 1, 200),
+    "quiet_bias.capacitor_width": (float, 0.42, 100.0),
+    "quiet_bias.capacitor_length": (float, 0.15, 20.0),
+    "quiet_bias.capacitor_units": (int, 1, 400),
+    "quiet_bias.mim_width": (float, 2.0, 30.0),
+    "quiet_bias.mim_length": (float, 2.0, 30.0),
+    "quiet_bias.mim_units": (int, 0, 64),
+    "quiet_bias.switch_width": (float, 0.42, 10.0),
+    "quiet_bias.switch_length": (float, 0.15, 10.0),
+    "quiet_bias.pullup_width": (float, 0.42, 10.0),
+    "quiet_bias.pullup_length": (float, 0.15, 10.0),
 }
 
 CRYSTAL_KEYS = {

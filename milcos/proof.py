@@ -22,7 +22,7 @@ NETLIST_DIR = ROOT / "build" / "netlist"
 # current in place of the PTAT bias.
 CORE_WRAPPER = """\
 .subckt pierce_xo VDD VSS XIN XOUT EN
-xcore VDD VSS XIN XOUT ibias pierce_core
+xcore VDD VSS XIN XOUT ibias ibias pierce_core
 xcaps XIN XOUT VSS load_caps
 Ireference ibias VSS {reference:.9g}
 .ends pierce_xo

@@ -38,15 +38,16 @@ def pierce_core(design):
 
     @h.module
     class pierce_core:
-        VDD, VSS, XIN, XOUT, IBIAS = h.Ports(5)
+        VDD, VSS, XIN, XOUT, IBIAS, GATE = h.Ports(6)
 
         core = sky130.primitives.NMOS_1p8V_STD(
             mos_params(core_width, design["core.length"], design["core.fingers"])
         )(d=XOUT, g=XIN, s=VSS, b=VSS)
 
+        # the source's gate comes back from the quiet-bias filter, the reference's stays on IBIAS
         source = sky130.primitives.PMOS_1p8V_STD(
             mos_params(unit_width * source_units, design["source.length"], unit_fingers * source_units)
-        )(d=XOUT, g=IBIAS, s=VDD, b=VDD)
+        )(d=XOUT, g=GATE, s=VDD, b=VDD)
 
         reference = sky130.primitives.PMOS_1p8V_STD(
             mos_params(unit_width * reference_units, design["source.length"], unit_fingers * reference_units)
@@ -94,8 +95,8 @@ def ptat_bias(design):
 
     @h.module
     class ptat_bias:
-        VDD, VSS, EN, IBIAS = h.Ports(4)
-        pgate, e1, ea, e8, nd, tail, load, su, kick, enb = h.Signals(10)
+        VDD, VSS, EN, IBIAS, READY = h.Ports(5)
+        pgate, e1, ea, e8, nd, tail, load, su, kick, enb, delay, delayb = h.Signals(12)
 
         # one pnp against eight, their bases and collectors on VSS
         single = sky130.primitives.PNP_5p0V_3p40x3p40(sky130.Sky130BipolarParams(m=1))(c=VSS, b=VSS, e=e1)
@@ -135,29 +136,94 @@ def ptat_bias(design):
         invert_p = pfet(2 * switch[0], switch[1])(d=enb, g=EN, s=VDD, b=VDD)
         invert_n = nfet(*switch)(d=enb, g=EN, s=VSS, b=VSS)
 
+        # READY rises a fixed delay after the detector releases: a PTAT current charges MiM units
+        # to VSS that su holds empty, and a keeper snaps them high past the inverter's trip. A
+        # capacitor to VDD would carry the node up with a supply ramp and release READY early.
+        charge = pfet(design["ptat.charge_width"], design["ptat.charge_length"])(d=delay, g=pgate, s=VDD, b=VDD)
+        reset = nfet(*switch)(d=delay, g=su, s=VSS, b=VSS)
+        keeper = pfet(switch[0], 2 * switch[1])(d=delay, g=delayb, s=VDD, b=VDD)
+        sense_p = pfet(2 * switch[0], switch[1])(d=delayb, g=delay, s=VDD, b=VDD)
+        sense_n = nfet(*switch)(d=delayb, g=delay, s=VSS, b=VSS)
+        ready_p = pfet(2 * switch[0], switch[1])(d=READY, g=delayb, s=VDD, b=VDD)
+        ready_n = nfet(*switch)(d=READY, g=delayb, s=VSS, b=VSS)
+
+    delay_unit = sky130.primitives.MIM_M3(
+        sky130.Sky130MimParams(w=design["ptat.delay_width"], l=design["ptat.delay_length"]))
+    for index in range(design["ptat.delay_units"]):
+        ptat_bias.add(delay_unit(p=ptat_bias.delay, n=ptat_bias.VSS), name=f"delay_capacitor{index}")
+
     # PTAT resistor from the amplifier's input down to the eight emitters
     segment = sky130.primitives.PP_PREC_1p41(sky130.Sky130PrecResParams(l=design["ptat.resistor_segment_length"]))
     series_chain(ptat_bias, segment, segments, ptat_bias.ea, ptat_bias.e8, "resistor")
     return ptat_bias
 
 
+def quiet_bias(design):
+    def nfet(width, length, units=1):
+        return sky130.primitives.NMOS_1p8V_STD(unit_params(width, length, units))
+
+    def pfet(width, length, units=1):
+        return sky130.primitives.PMOS_1p8V_STD(unit_params(width, length, units))
+
+    switch = (design["quiet_bias.switch_width"], design["quiet_bias.switch_length"])
+    pullup = (design["quiet_bias.pullup_width"], design["quiet_bias.pullup_length"])
+
+    @h.module
+    class quiet_bias:
+        VDD, VSS, EN, READY, IBIAS, GATE = h.Ports(6)
+        readyb, pullup_mid = h.Signals(2)
+
+        # filter capacitor from the gate to VDD, so that the source's VSG ignores supply ripple:
+        # a pfet MOS capacitor in inversion with MiM units over it
+        capacitor = pfet(design["quiet_bias.capacitor_width"], design["quiet_bias.capacitor_length"],
+                         design["quiet_bias.capacitor_units"])(d=VDD, g=GATE, s=VDD, b=VDD)
+
+        # bypass across the resistor until READY
+        bypass_n = nfet(*switch)(d=IBIAS, g=readyb, s=GATE, b=VSS)
+        bypass_p = pfet(*switch)(d=IBIAS, g=READY, s=GATE, b=VDD)
+        invert_p = pfet(0.84, 0.15)(d=readyb, g=READY, s=VDD, b=VDD)
+        invert_n = nfet(0.42, 0.15)(d=readyb, g=READY, s=VSS, b=VSS)
+
+        # EN low stops the core through its gate; two devices in series keep the leakage at 125 C
+        # off the filter's high-resistance node
+        pullup_outer = pfet(*pullup)(d=pullup_mid, g=EN, s=VDD, b=VDD)
+        pullup_inner = pfet(*pullup)(d=GATE, g=EN, s=pullup_mid, b=VDD)
+
+    mim = sky130.primitives.MIM_M3(
+        sky130.Sky130MimParams(w=design["quiet_bias.mim_width"], l=design["quiet_bias.mim_length"])
+    )
+    for index in range(design["quiet_bias.mim_units"]):
+        quiet_bias.add(mim(p=quiet_bias.GATE, n=quiet_bias.VDD), name=f"mim{index}")
+
+    # One snaked device, as the layout draws it. The kit's res_xhigh_po is a voltage-dependent
+    # resistor, and each instance of it costs the transient benches about an eighth of the whole
+    # block's time (40 segments ran 5.2 times slower than one).
+    length = design["quiet_bias.resistor_segments"] * design["quiet_bias.resistor_segment_length"]
+    resistor = sky130.primitives.PM_PREC_0p35(sky130.Sky130PrecResParams(l=length))
+    quiet_bias.add(resistor(p=quiet_bias.IBIAS, n=quiet_bias.GATE, b=quiet_bias.VSS), name="resistor")
+    return quiet_bias
+
+
 def pierce_xo(design):
     core_module = pierce_core(design)
     caps_module = load_caps(design)
     bias_module = ptat_bias(design)
+    quiet_module = quiet_bias(design)
 
     @h.module
     class pierce_xo:
         VDD, VSS, XIN, XOUT, EN = h.Ports(5)
-        ibias = h.Signal()
-        core = core_module(VDD=VDD, VSS=VSS, XIN=XIN, XOUT=XOUT, IBIAS=ibias)
+        ibias, filtered_gate, ready = h.Signals(3)
+        core = core_module(VDD=VDD, VSS=VSS, XIN=XIN, XOUT=XOUT, IBIAS=ibias, GATE=filtered_gate)
         caps = caps_module(XIN=XIN, XOUT=XOUT, VSS=VSS)
-        ptat = bias_module(VDD=VDD, VSS=VSS, EN=EN, IBIAS=ibias)
+        ptat = bias_module(VDD=VDD, VSS=VSS, EN=EN, IBIAS=ibias, READY=ready)
+        quiet = quiet_module(VDD=VDD, VSS=VSS, EN=EN, READY=ready, IBIAS=ibias, GATE=filtered_gate)
 
     return pierce_xo
 
 
-GENERATORS = {"pierce_core": pierce_core, "load_caps": load_caps, "ptat_bias": ptat_bias, "pierce_xo": pierce_xo}
+GENERATORS = {"pierce_core": pierce_core, "load_caps": load_caps, "ptat_bias": ptat_bias, "quiet_bias": quiet_bias,
+              "pierce_xo": pierce_xo}
 
 
 def write_netlist(cell, design, directory=NETLIST_DIR):

@@ -37,11 +37,15 @@ def test_layout_uses_one_cell_a_row(core_layout):
 def test_extraction_merges_fingers_and_keeps_ports(core_layout, tmp_path):
     netlist = extract("pierce_core", core_layout, tmp_path).read_text()
     design = load_design()
-    assert ".subckt pierce_core VDD VSS XIN XOUT IBIAS" in netlist
+    assert ".subckt pierce_core VDD VSS XIN XOUT IBIAS GATE" in netlist
     core = re.search(r"^X\S* XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
     assert int(core.group(1)) == design["core.fingers"]
-    source = re.search(r"^X\S* VDD IBIAS XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    source = re.search(r"^X\S* VDD GATE XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
     assert int(source.group(1)) == design["source.source_units"] * design["source.unit_fingers"]
+    # the reference keeps its gate on its own drain, apart from the source's gates
+    reference = re.search(r"^X\S* (?:VDD IBIAS IBIAS|IBIAS IBIAS VDD) VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist,
+                          re.MULTILINE)
+    assert int(reference.group(1)) == design["source.reference_units"] * design["source.unit_fingers"]
     resistors = re.findall(r"sky130_fd_pr__res_high_po_0p35", netlist)
     assert len(resistors) == design["feedback.segments"]
 
@@ -114,5 +118,36 @@ def test_output_bus_joins_the_mirror_and_the_xout_spine(core_layout, tmp_path, l
         directory = tmp_path / "layout"
         pierce_core.generate(design, directory)
     netlist = extract("pierce_core", directory, tmp_path / "extract").read_text()
-    source = re.search(r"^X\S* VDD IBIAS XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
+    source = re.search(r"^X\S* VDD GATE XOUT VDD sky130_fd_pr__pfet_01v8 .* M=(\d+)", netlist, re.MULTILINE)
     assert source and int(source.group(1)) == design["source.source_units"] * design["source.unit_fingers"]
+
+
+@pytest.mark.parametrize("order, runs", [
+    (["source", "reference", "source"], [("source", 0, 1), ("reference", 1, 2), ("source", 2, 3)]),
+    (["source", "source", "reference", "reference", "source", "source"],
+     [("source", 0, 2), ("reference", 2, 4), ("source", 4, 6)]),
+    (["reference", "source", "reference"], [("reference", 0, 1), ("source", 1, 2), ("reference", 2, 3)]),
+    (["source"], [("source", 0, 1)]),
+])
+def test_gate_bus_parts_follow_the_runs_of_units(order, runs):
+    assert pierce_core.unit_runs(order) == runs
+
+
+def test_gate_bus_parts_leave_the_pad_gap_between_them(core_layout):
+    # the metal1 parts over the pfet row's pads: two on GATE either side of the one on IBIAS
+    design = load_design()
+    tcl = (core_layout / "pierce_core.tcl").read_text().splitlines()
+    pfet = re.search(r"pfet_01v8_draw .*\{w (\S+) l (\S+) nf (\d+)", "\n".join(tcl))
+    pitch = float(pfet.group(2)) + 0.29
+    boxes = [tuple(int(value) for value in line.split()[1:]) for line, after in zip(tcl, tcl[1:])
+             if line.startswith("box ") and after == "paint metal1"]
+    height = um(pierce_core.PAD_END + 0.3 - pierce_core.PAD_START)
+    parts = sorted(box for box in boxes if box[3] - box[1] == height and box[2] - box[0] > um(pitch))
+    top_row = max(box[1] for box in parts)
+    parts = [box for box in parts if box[1] == top_row]
+    assert len(parts) == 3
+    gaps = [right[0] - left[2] for left, right in zip(parts, parts[1:])]
+    assert gaps == [um(pierce_core.PART_GAP)] * 2
+    reference = parts[1][2] - parts[1][0]
+    assert reference == um(design["source.reference_units"] * design["source.unit_fingers"] * pitch
+                           - pierce_core.PART_GAP)

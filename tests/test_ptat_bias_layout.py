@@ -113,11 +113,47 @@ def test_rows_and_their_strip_tracks_stay_over_their_floor():
     blocks = [
         (plan.nrows, plan.nstrips, [plan.resistor_y + plan.resistor_half + 2 * ptat_bias.BLOCK_GAP, plan.bars[0] + step]),
         (plan.prows, plan.pstrips, [plan.pring_bottom + ptat_bias.RING_WIDTH + ptat_bias.RING_CLEARANCE,
-                                    plan.bars[1] + step]),
+                                    plan.bars[1] + step, plan.bars[2] + step]),
     ]
     lifted = []
     for rows, strips, floors in blocks:
         for row, channel, floor in zip(rows, strips, floors, strict=True):
             assert min(row.bottom, channel.low) == pytest.approx(floor)
             lifted.append(channel.low < row.bottom)
-    assert sorted(lifted) == [False, False, True, True]
+    assert lifted == [False, True, False, True, True]
+
+
+def test_ready_leaves_at_the_right_edge(bias_layout, tmp_path):
+    gds, _ = bias_layout
+    netlist = extract(ptat_bias.CELL, gds.parent, tmp_path).read_text()
+    assert ".subckt ptat_bias VDD VSS EN IBIAS READY" in netlist
+    # the output inverter drives READY from delayb, and the delay MiM units hang on its input
+    design = load_design()
+    mims = re.findall(r"^X\S* (\S+) VSS sky130_fd_pr__cap_mim_m3_1 l=(\S+) w=(\S+)", netlist, re.MULTILINE)
+    delay = [(float(length), float(width)) for node, length, width in mims if node != "VDD"]
+    assert delay == [(design["ptat.delay_length"], design["ptat.delay_width"])] * design["ptat.delay_units"]
+    assert re.search(r"^X\S* (?:READY \S+ VSS|VSS \S+ READY) VSS sky130_fd_pr__nfet_01v8 ", netlist, re.MULTILINE)
+    assert re.search(r"^X\S* (?:READY \S+ VDD|VDD \S+ READY) VDD sky130_fd_pr__pfet_01v8 ", netlist, re.MULTILINE)
+
+
+@pytest.mark.parametrize("width, columns", [(19.6, 2), (19.8, 1)])
+def test_delay_units_sit_side_by_side_while_the_ptat_is_wide_enough(width, columns):
+    # two 19.6 um units and their plates just fit across the cell, 19.8 um ones stack
+    design = load_design()
+    plan = ptat_bias.Plan(replace(design, values={**design.values, "ptat.delay_width": width, "ptat.delay_units": 2}))
+    assert (plan.delay_columns, plan.delay_rows) == (columns, 2 // columns)
+    assert plan.delay_bottom > max(plan.pnp_ring[3], plan.mim_y + plan.mim_length / 2)
+    capm_bottom = plan.delay_bottom + ptat_bias.PLATE_MARGIN_Y
+    assert plan.delay_landing() + route.LANDING / 2 + ptat_bias.CAPM_CLEARANCE <= capm_bottom + 1e-9
+
+
+@pytest.mark.parametrize("width, refused", [(42.4, False), (42.6, True)])
+def test_a_delay_unit_wider_than_the_ptat_is_refused(width, refused):
+    # past the design bounds, as a wider PTAT would allow: the plates need 1.86 um beside the capm
+    design = replace(load_design(), values={**load_design().values, "ptat.delay_width": width,
+                                            "ptat.delay_length": 10.0})
+    if refused:
+        with pytest.raises(DesignError, match="wider than the PTAT"):
+            ptat_bias.Plan(design)
+    else:
+        assert ptat_bias.Plan(design).delay_columns == 1

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from milcos.design import DesignError
 from milcos.layout.magic import LAYOUT_DIR, Script, run
-from milcos.layout.route import CONTACTED_PITCH, STRIP_HALF
+from milcos.layout.route import CONTACTED_PITCH, LANDING, STRIP_HALF, via2
 
 # Magic's sky130 procedures draw fingers at a pitch of L + 0.29 um, metal1 source and drain
 # strips 0.23 um wide, and gate pads from 0.16 um past the diffusion edge.
@@ -17,6 +17,8 @@ RESISTOR_PAD_END = 1.9
 
 RING_WIDTH = 0.6
 VIA_SIZE = 0.26
+# Gate pads stop 0.165 um short of the strip between two fingers, so a split gate bus is cut there.
+PART_GAP = 0.33
 
 
 @dataclass
@@ -66,6 +68,17 @@ def centroid_order(source_units, reference_units):
     if order != order[::-1]:
         raise DesignError("mirror units are not in common-centroid order")
     return order
+
+
+def unit_runs(order):
+    """(kind, first unit, unit past the last) of each run of equal units in a row."""
+    runs = []
+    for index, kind in enumerate(order):
+        if runs and runs[-1][0] == kind:
+            runs[-1][2] = index + 1
+        else:
+            runs.append([kind, index, index + 1])
+    return [tuple(run) for run in runs]
 
 
 def split_buses(centre, half, inset):
@@ -222,10 +235,35 @@ def generate(design, directory=LAYOUT_DIR):
                 script.paint("metal1", x - STRIP_HALF, ptop - 0.2, x + STRIP_HALF, ptop + PAD_START + 0.05)
     via1(script, prow.strip_x(0), *supply_bus)
     via1(script, prow.strip_x(prow.fingers), *supply_bus)
-    script.paint("metal1", prow.finger_x(1) - 0.5, ptop + PAD_START, prow.finger_x(prow.fingers - 2) + 0.5,
-                 ptop + PAD_END + 0.3)
     dummy_gate(script, prow, 0, 0)
     dummy_gate(script, prow, prow.fingers - 1, prow.fingers)
+
+    # gate bus over the top pads, one part a run of units: the reference's on IBIAS, the source's on GATE
+    bus = (ptop + PAD_START, ptop + PAD_END + 0.3)
+    parts = {"source": [], "reference": []}
+    for kind, start, stop in unit_runs(order):
+        low = prow.strip_x(1 + start * unit_fingers) + PART_GAP / 2 if start else prow.finger_x(1) - 0.5
+        high = (prow.strip_x(1 + stop * unit_fingers) - PART_GAP / 2 if stop < len(order)
+                else prow.finger_x(prow.fingers - 2) + 0.5)
+        script.paint("metal1", low, bus[0], high, bus[1])
+        parts[kind].append((low, high))
+
+    # source parts joined by a metal2 bridge over the reference
+    bridge_y = (bus[0] + bus[1]) / 2
+    bridge = (parts["source"][0][0], bridge_y - 0.15, parts["source"][-1][1], bridge_y + 0.15)
+    for low, high in parts["source"]:
+        via1(script, (low + high) / 2, bridge_y - 0.13, bridge_y + 0.13)
+    script.paint("metal2", *bridge)
+
+    # reference parts led up past the bridge to metal3
+    tab_y = bus[1] + 0.7
+    tabs = [(low + high) / 2 for low, high in parts["reference"]]
+    for x in tabs:
+        script.paint("metal1", x - 0.23, bus[1] - 0.1, x + 0.23, tab_y + 0.18)
+        via1(script, x, tab_y - 0.13, tab_y + 0.13)
+        via2(script, x, tab_y)
+    ibias = (tabs[0] - LANDING / 2, tab_y - LANDING / 2, tabs[-1] + LANDING / 2, tab_y + LANDING / 2)
+    script.paint("metal3", *ibias)
 
     # n-well with its n+ tap ring
     nring = (prow.left - well_margin, pbottom - well_margin, prow.right + well_margin, ptop + well_margin)
@@ -250,8 +288,8 @@ def generate(design, directory=LAYOUT_DIR):
     # ports
     script.label("XIN", "metal1", gate_low, top + PAD_START, gate_high, top + PAD_END + 0.3, port=3)
     script.label("XOUT", "metal2", spine[0], drain_bus[0], spine[1], output_bus[1], port=4)
-    script.label("IBIAS", "metal1", prow.finger_x(1) - 0.5, ptop + PAD_START, prow.finger_x(prow.fingers - 2) + 0.5,
-                 ptop + PAD_END + 0.3, port=5)
+    script.label("IBIAS", "metal3", *ibias, port=5)
+    script.label("GATE", "metal2", *bridge, port=6)
     script.label("VDD", "metal1", nring[0], nring[3] - RING_WIDTH, nring[2], nring[3], port=1)
     script.label("VSS", "metal1", ring_left, ring_bottom, ring_right, ring_bottom + RING_WIDTH, port=2)
 

@@ -1,4 +1,5 @@
-"""Layout of pierce_xo: the PTAT bias and the core side by side over the load caps."""
+"""Layout of pierce_xo: the PTAT bias and the core side by side over the load caps, the quiet-bias
+filter over the core."""
 
 import re
 from dataclasses import dataclass, field
@@ -7,9 +8,9 @@ from pathlib import Path
 import klayout.db as db
 
 from milcos.design import DesignError, load_design
-from milcos.layout import load_caps, pierce_core, ptat_bias
+from milcos.layout import load_caps, pierce_core, ptat_bias, quiet_bias
 from milcos.layout.magic import LAYOUT_DIR, LayoutError, Script, run
-from milcos.layout.route import horizontal, stack, via2, vertical
+from milcos.layout.route import LANDING, horizontal, stack, via2, vertical
 
 CELL = "pierce_xo"
 CORE_CELL = "pierce_core"
@@ -22,6 +23,8 @@ CELL_GAP = 2.0
 PIN_WIRE = 1.0
 SUPPLY_WIRE = 1.0
 STRAP_WIDTH = 2.0
+GATE_WIRE = 0.4
+CONTROL_WIRE = 0.34
 
 LABEL = re.compile(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$", re.MULTILINE)
 
@@ -68,7 +71,7 @@ def centre(rect):
 
 class Floorplan:
     """The load caps at the origin; above them the PTAT at the left edge and the core to its right,
-    placed so that XIN and XOUT run equal lengths to their tabs."""
+    placed so that XIN and XOUT run equal lengths to their tabs, and the filter over the core."""
 
     def __init__(self, design, directory):
         self.caps_plan = load_caps.Floorplan(design)
@@ -76,6 +79,7 @@ class Floorplan:
         self.caps = Child(load_caps.CELL).read(directory)
         self.core = Child(CORE_CELL).read(directory)
         self.bias = Child(ptat_bias.CELL).read(directory)
+        self.quiet = Child(quiet_bias.CELL).read(directory)
 
         caps_top = self.caps.box()[3]
         self.turn_y = caps_top + CAPS_GAP / 2
@@ -104,6 +108,12 @@ class Floorplan:
         if not spine[1] + PIN_WIRE <= self.xout[1] <= spine[3] - PIN_WIRE:
             raise DesignError(f"XOUT cannot match XIN's {xin_run:.2f} um run from the core's spine")
 
+        # filter over the core and right of the PTAT, IBIAS along the gap under it
+        core_top = self.core.box()[3]
+        self.channel_y = core_top + CELL_GAP / 2
+        self.quiet.x = self.bias.box()[2] + CELL_GAP - self.quiet.outline[0]
+        self.quiet.y = core_top + CELL_GAP - self.quiet.outline[1]
+
     def crystal_runs(self):
         """Wire length of XIN and XOUT from the core to the top of their tabs."""
         tab_top = self.caps_plan.cell_height
@@ -114,7 +124,7 @@ class Floorplan:
 
 
 def place_children(script, plan):
-    for child in (plan.caps, plan.core, plan.bias):
+    for child in (plan.caps, plan.core, plan.bias, plan.quiet):
         script.place(child.name, child.x, child.y)
 
     # Magic reads subcells only when it needs them, so the kit's pnp cell is read here first
@@ -134,17 +144,53 @@ def draw_crystal_pins(script, plan):
 
 
 def draw_bias_wire(script, plan):
-    """IBIAS on metal3 from the PTAT's right edge to the left end of the core's mirror gate bus."""
+    """IBIAS on metal3 from the PTAT's right edge down beside the core, then along under the filter
+    to the tab of the core's reference and the filter's resistor."""
     pin = plan.bias.pin("IBIAS")
-    bus = plan.core.pin("IBIAS")
+    tab = centre(plan.core.pin("IBIAS"))
+    resistor = centre(plan.quiet.pin("IBIAS"))
     start = (pin[0] - 0.1, centre(pin)[1])
-    end = (bus[0] + PIN_WIRE / 2, centre(bus)[1])
     via2(script, *start)
     horizontal(script, "metal3", start[0], plan.riser, start[1], PIN_WIRE)
-    vertical(script, "metal3", plan.riser, start[1], end[1], PIN_WIRE)
-    horizontal(script, "metal3", plan.riser, end[0], end[1], PIN_WIRE)
-    stack(script, *end)
-    return plan.riser, (start[1] + end[1]) / 2
+    vertical(script, "metal3", plan.riser, start[1], plan.channel_y, PIN_WIRE)
+    horizontal(script, "metal3", plan.riser, max(tab[0], resistor[0]), plan.channel_y, PIN_WIRE)
+    vertical(script, "metal3", tab[0], plan.channel_y, tab[1], PIN_WIRE)
+    vertical(script, "metal3", resistor[0], plan.channel_y, resistor[1], PIN_WIRE)
+    return plan.riser, (start[1] + plan.channel_y) / 2
+
+
+def draw_gate_wire(script, plan):
+    """GATE on metal2 straight down from the filter to the bridge over the core's source gates, clear
+    of the reference's tab and of the metal3 that XOUT runs on."""
+    pin = centre(plan.quiet.pin("GATE"))
+    bridge = plan.core.pin("GATE")
+    tab = plan.core.pin("IBIAS")
+    if not bridge[0] + GATE_WIRE <= pin[0] <= bridge[2] - GATE_WIRE:
+        raise DesignError("the filter's GATE does not sit over the core's gate bridge")
+    if tab[0] - PIN_WIRE < pin[0] < tab[2] + PIN_WIRE:
+        raise DesignError("the filter's GATE would land on the core's IBIAS tab")
+    vertical(script, "metal2", pin[0], pin[1], centre(bridge)[1], GATE_WIRE)
+    return pin[0], plan.channel_y
+
+
+def draw_control_wires(script, plan):
+    """READY and EN on metal2 from the PTAT's right edge to the filter's spines."""
+    bias = plan.bias_plan
+    exits = {
+        "READY": centre(plan.bias.pin("READY"))[1],
+        "EN": plan.bias.y + bias.channel(bias.pgates, "EN").y["EN"],
+    }
+    edge = plan.bias.x + bias.width
+    middles = {}
+    for net, y in exits.items():
+        spine = plan.quiet.pin(net)
+        x = centre(spine)[0]
+        if not spine[1] + LANDING <= y <= spine[3] - LANDING:
+            raise DesignError(f"the PTAT's {net} leaves at y = {y:.2f} um, beside no part of the filter's {net} spine")
+        horizontal(script, "metal2", edge, x, y, CONTROL_WIRE)
+        via2(script, x, y)
+        middles[net] = ((edge + x) / 2, y)
+    return middles
 
 
 def draw_vdd(script, plan):
@@ -161,7 +207,8 @@ def draw_vdd(script, plan):
 
 
 def draw_vss(script, plan):
-    """VSS straps of metal1 from both p+ rings down to the load caps' top tap strip."""
+    """VSS straps of metal1 from both p+ rings down to the load caps' top tap strip, and one down the
+    gap from the filter's p+ ring."""
     bias = plan.bias_plan
     core_ring = plan.core.pin("VSS")
     rings = [
@@ -175,10 +222,26 @@ def draw_vss(script, plan):
         for x in (left + STRAP_WIDTH, (left + right) / 2, right - STRAP_WIDTH):
             script.paint("metal1", x - STRAP_WIDTH / 2, bottom, x + STRAP_WIDTH / 2, y + 0.1)
             straps.append((x, bottom))
+
+    ring = plan.quiet.pin("VSS")
+    corner = (plan.quiet.x + quiet_bias.RING_WIDTH, centre(ring)[1])
+    vertical(script, "metal1", plan.riser, bottom + SUPPLY_WIRE / 2, corner[1], SUPPLY_WIRE)
+    horizontal(script, "metal1", plan.riser, corner[0], corner[1], SUPPLY_WIRE / 2)
     return straps[0]
 
 
-def draw_labels(script, plan, vdd, vss, ibias):
+def draw_filter_vdd(script, plan):
+    """VDD straps of metal1 from the core's n+ ring up to the filter's."""
+    core = plan.core.pin("VDD")
+    quiet = plan.quiet.pin("VDD")
+    left, right = max(core[0], quiet[0]), min(core[2], quiet[2])
+    if right - left < STRAP_WIDTH:
+        raise DesignError("the filter's n+ ring does not reach over the core's")
+    for x in (left + STRAP_WIDTH / 2, right - STRAP_WIDTH / 2):
+        script.paint("metal1", x - STRAP_WIDTH / 2, core[1], x + STRAP_WIDTH / 2, quiet[3])
+
+
+def draw_labels(script, plan, vdd, vss, ibias, gate, controls):
     """Ports and probed nets, each on a patch of the metal it names."""
 
     def tag(text, layer, x, y, port=None):
@@ -198,6 +261,8 @@ def draw_labels(script, plan, vdd, vss, ibias):
     for net in PROBED:
         tag(net, plan.bias.pins[net][0], *centre(plan.bias.pin(net)))
     tag("ibias", "metal3", *ibias)
+    tag("filtered_gate", "metal2", *gate)
+    tag("ready", "metal2", *controls["READY"])
 
 
 def build(design, directory):
@@ -206,9 +271,12 @@ def build(design, directory):
     place_children(script, plan)
     draw_crystal_pins(script, plan)
     ibias = draw_bias_wire(script, plan)
+    gate = draw_gate_wire(script, plan)
+    controls = draw_control_wires(script, plan)
     vdd = draw_vdd(script, plan)
     vss = draw_vss(script, plan)
-    draw_labels(script, plan, vdd, vss, ibias)
+    draw_filter_vdd(script, plan)
+    draw_labels(script, plan, vdd, vss, ibias, gate, controls)
     return script
 
 
@@ -217,6 +285,7 @@ def generate(design, directory=LAYOUT_DIR):
     pierce_core.generate(design, directory)
     load_caps.generate(design, directory)
     ptat_bias.generate(design, directory)
+    quiet_bias.generate(design, directory)
     return run(build(design, directory), directory)
 
 

@@ -6,6 +6,7 @@ from milcos.design import DesignError, load_design
 from milcos.layout.magic import LAYOUT_DIR, Script, run
 from milcos.layout.pierce_core import ring, tap_ring
 from milcos.layout.route import (
+    LANDING,
     SPINE_PITCH,
     SPINE_WIDTH,
     Fet,
@@ -17,11 +18,12 @@ from milcos.layout.route import (
     strip_channel,
     via1,
     via2,
+    via3,
     vertical,
 )
 
 CELL = "ptat_bias"
-PORTS = ("VDD", "VSS", "EN", "IBIAS")
+PORTS = ("VDD", "VSS", "EN", "IBIAS", "READY")
 PROBED = ("pgate", "e1", "ea", "nd", "e8", "load", "tail", "su")
 
 # The pnp procedure places the kit's fixed cell with its lower left corner on the origin; its
@@ -56,6 +58,11 @@ PLATE_MARGIN_X = 0.93
 PLATE_MARGIN_Y = 0.2
 # capm.11: unrelated metal3 keeps this far from the capm
 CAPM_CLEARANCE = 1.34
+# the top plate's metal4 stops 0.195 um inside the capm
+TOP_INSET = 0.195
+CAPM_SHIFT = 0.73
+DELAY_CELL = f"{CELL}_delay"
+DELAY_BAR = 0.5
 
 RING_WIDTH = 0.6
 RING_CLEARANCE = 1.0
@@ -63,6 +70,7 @@ WELL_MARGIN = 0.4
 BLOCK_GAP = 0.6
 EDGE = 0.5
 BAND_GAP = 2.0
+DELAY_SPACING = 1.2
 
 
 def fet_rows(design):
@@ -107,6 +115,13 @@ def fet_rows(design):
         nfet(switch, ["EN"], ["enb", "VSS"]),
     ]
 
+    # READY's delay: the capacitor's reset, and the nfets of the sense and output inverters
+    ready = [
+        nfet(switch, ["su"], ["delay", "VSS"]),
+        nfet(switch, ["delay"], ["VSS", "delayb"]),
+        nfet(switch, ["delayb"], ["READY", "VSS"]),
+    ]
+
     # sources as e1 nd ea ea nd e1, all three about one centroid
     units = ["e1", "nd", "ea"]
     order = units + units[::-1]
@@ -125,12 +140,20 @@ def fet_rows(design):
         pfet(switch, ["EN", "EN"], ["pgate", "VDD", "IBIAS"]),
         pfet((2 * switch[0], switch[1]), ["EN"], ["enb", "VDD"]),
     ]
-    return [[mirror], [pair, start]], [[sources], [load, enable]]
+
+    # READY's delay: the charge source, the keeper and the inverters' pfets
+    delay = [
+        pfet((design["ptat.charge_width"], design["ptat.charge_length"]), ["pgate"], ["VDD", "delay"]),
+        pfet((switch[0], 2 * switch[1]), ["delayb"], ["delay", "VDD"]),
+        pfet((2 * switch[0], switch[1]), ["delay"], ["VDD", "delayb"]),
+        pfet((2 * switch[0], switch[1]), ["delayb"], ["READY", "VDD"]),
+    ]
+    return [[mirror], [pair, start, ready]], [[sources], [load, enable], [delay]]
 
 
 class Plan:
     """Places the blocks bottom up: the nfet block with the resistor in its p+ ring, the pfet block
-    in its n-well, and above them the MiM and the pnp array."""
+    in its n-well, above them the MiM and the pnp array, and on top the delay's MiM units."""
 
     def __init__(self, design):
         if design["ptat.pnp_ratio"] != PNP_ARRAY**2 - 1:
@@ -180,6 +203,20 @@ class Plan:
         self.plate_right = self.mim_x + self.mim_width / 2 + PLATE_MARGIN_X
         if self.plate_right + CAPM_CLEARANCE > self.pnp_ring[0]:
             raise DesignError("the compensation MiM and the pnp array do not fit side by side")
+
+        # READY's delay MiM units over both, in as few rows as the cell's width allows
+        self.delay_width = design["ptat.delay_width"]
+        self.delay_length = design["ptat.delay_length"]
+        self.delay_units = design["ptat.delay_units"]
+        self.delay_pitch_x = self.delay_width + 2 * PLATE_MARGIN_X + DELAY_SPACING
+        self.delay_pitch_y = self.delay_length + 2 * PLATE_MARGIN_Y + DELAY_SPACING
+        room = self.ring_right - EDGE + DELAY_SPACING
+        self.delay_columns = min(self.delay_units, int(room // self.delay_pitch_x))
+        if self.delay_columns < 1:
+            raise DesignError(f"a {self.delay_width} um delay MiM unit is wider than the PTAT")
+        self.delay_rows = -(-self.delay_units // self.delay_columns)
+        self.delay_bottom = max(self.mim_y + self.mim_length / 2 + PLATE_MARGIN_Y, self.pnp_ring[3]) + BAND_GAP
+        self.delay_top = self.delay_bottom + self.delay_rows * self.delay_pitch_y - DELAY_SPACING
 
         # resistor against the block's right side, ea and e8 at that end
         self.resistor_x = self.ring_right - RING_WIDTH - RING_CLEARANCE - RESISTOR_PAD[1] - self.segment_length / 2
@@ -236,6 +273,20 @@ class Plan:
         e8 = ((e8_pad[0] + e8_pad[2]) / 2 - LANDING_OFFSET, (e8_pad[1] + e8_pad[3]) / 2)
         return {"ea": ea, "e8": e8}
 
+    # delay MiM
+
+    def delay_units_placed(self):
+        """(row, column) and origin of every delay unit, row by row from the bottom."""
+        for index in range(self.delay_units):
+            row, column = divmod(index, self.delay_columns)
+            x = EDGE + self.delay_width / 2 + PLATE_MARGIN_X + column * self.delay_pitch_x
+            y = self.delay_bottom + PLATE_MARGIN_Y + self.delay_length / 2 + row * self.delay_pitch_y
+            yield (row, column), (x, y)
+
+    def delay_landing(self):
+        """The delay spine's top, clear of the band's capm by capm.11."""
+        return self.delay_bottom + PLATE_MARGIN_Y - CAPM_CLEARANCE - LANDING / 2
+
     # spines
 
     def place_spines(self):
@@ -248,7 +299,7 @@ class Plan:
             "ea": landings["ea"][0],
             "e8": landings["e8"][0],
         }
-        free = ["nd", "load", "su", "enb", "EN", "IBIAS"]
+        free = ["nd", "load", "su", "enb", "EN", "IBIAS", "delay", "delayb", "READY"]
         spines = dict(fixed)
         x = fixed["pgate"]
         for net in free:
@@ -340,6 +391,42 @@ def draw_mim(script, plan):
     vertical(script, "metal4", plan.mim_x, ring_y, plan.mim_y, 1.0)
 
 
+def draw_delay(script, plan):
+    script.draw(DELAY_CELL, MIM, {"w": plan.delay_width, "l": plan.delay_length})
+    units = dict(plan.delay_units_placed())
+    for x, y in units.values():
+        script.place(DELAY_CELL, x, y)
+
+    # bottom plates in one metal3 sheet on VSS, down to the pnp array's ring
+    tab_x = plan.pnp_centre[0] + PNP_PITCH
+    ring_y = plan.pnp_ring[3] - RING_WIDTH / 2
+    right = max(x for x, _ in units.values()) + plan.delay_width / 2 + PLATE_MARGIN_X
+    script.paint("metal3", EDGE, plan.delay_bottom, max(right, tab_x + LANDING / 2), plan.delay_top)
+    stack(script, tab_x, ring_y)
+    vertical(script, "metal3", tab_x, ring_y, plan.delay_bottom, LANDING)
+
+    # top plates joined on metal4 up each column and across a bar above the band, and over to the
+    # delay spine below the band
+    reach = plan.delay_length / 2 - TOP_INSET
+    bar_y = plan.delay_top + DELAY_BAR / 2 + 0.3
+    columns = {}
+    for (row, column), (x, y) in units.items():
+        capm_x = x - CAPM_SHIFT
+        above = units.get((row + 1, column))
+        top = above[1] - reach if above else bar_y
+        script.paint("metal4", capm_x - 0.26, y + reach, capm_x + 0.26, top)
+        columns[column] = capm_x
+    horizontal(script, "metal4", min(columns.values()), max(columns.values()), bar_y, DELAY_BAR)
+    spine_x = plan.spines["delay"]
+    landing = plan.delay_landing()
+    bottom_row = [x - CAPM_SHIFT for (row, _), (x, _) in units.items() if row == 0]
+    nearest = min(bottom_row, key=lambda x: abs(x - spine_x))
+    via3(script, spine_x, landing)
+    horizontal(script, "metal4", spine_x, nearest, landing, DELAY_BAR)
+    inside = plan.delay_bottom + PLATE_MARGIN_Y + TOP_INSET + DELAY_BAR
+    vertical(script, "metal4", nearest, landing, inside, DELAY_BAR)
+
+
 def wire(script, plan):
     router = Router(script)
     ring_x = EDGE + RING_WIDTH / 2
@@ -354,7 +441,8 @@ def wire(script, plan):
     for net, x in plan.spines.items():
         router.spine(net, x)
 
-    # ends beyond the rows: the resistor, the MiM's plate, the emitters
+    # ends beyond the rows: the resistor, the MiMs' plates, the emitters
+    router.land("delay", plan.delay_landing())
     landings = plan.landings()
     router.land("ea", landings["ea"][1])
     router.land("e8", landings["e8"][1])
@@ -375,21 +463,24 @@ def wire(script, plan):
     router.land("VSS", nring_y)
     router.land("VSS", pnp_ring_y)
 
-    # EN out at the left edge and IBIAS at the right, towards the core, on their tracks
-    plan.channel(plan.pgates, "EN").reach["EN"].append(0.0)
+    # EN out at both edges, IBIAS and READY at the right towards the core and the filter
+    plan.channel(plan.pgates, "EN").reach["EN"] += [0.0, plan.width]
     plan.channel(plan.pstrips, "IBIAS").reach["IBIAS"].append(plan.width)
+    plan.channel(plan.pstrips, "READY").reach["READY"].append(plan.width)
     router.finish()
 
 
 def draw_labels(script, plan):
     en_y = plan.channel(plan.pgates, "EN").y["EN"]
     ibias_y = plan.channel(plan.pstrips, "IBIAS").y["IBIAS"]
+    ready_y = plan.channel(plan.pstrips, "READY").y["READY"]
     places = {
         "VDD": ("metal1", EDGE + 1.0, plan.pring_top - RING_WIDTH + 0.1, plan.ring_right - 1.0, plan.pring_top - 0.1),
         "VSS": ("metal1", EDGE + 1.0, plan.nring_bottom + 0.1, plan.ring_right - 1.0,
                 plan.nring_bottom + RING_WIDTH - 0.1),
         "EN": ("metal2", -0.3, en_y - 0.1, 0.0, en_y + 0.1),
         "IBIAS": ("metal2", plan.width - 0.3, ibias_y - 0.1, plan.width, ibias_y + 0.1),
+        "READY": ("metal2", plan.width - 0.3, ready_y - 0.1, plan.width, ready_y + 0.1),
     }
     for port, name in enumerate(PORTS, start=1):
         script.label(name, *places[name], port=port)
@@ -415,6 +506,7 @@ def build(design):
     draw_pnps(script, plan)
     draw_mim(script, plan)
     wire(script, plan)
+    draw_delay(script, plan)
     draw_labels(script, plan)
     return script
 

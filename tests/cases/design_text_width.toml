@@ -59,3 +59,27 @@ kick_length = 4.0
 # EN switches and inverter
 switch_width = 0.42
 switch_length = 0.5
+# READY delay: a PTAT-mirrored charge current into cap_mim_m3_1 units to VSS, about 1.7 pF
+charge_width = 1.0
+charge_length = 8.0
+delay_width = 19.6
+delay_length = 22.5
+delay_units = 2
+
+[quiet_bias]
+# low-pass on the core source's gate: res_xhigh_po_0p35 in equal series segments, about 40 Mohm
+resistor_segment_length = 135.0
+resistor_segments = 40
+# pfet MOS capacitor units from the gate to VDD, and cap_mim_m3_1 units over them
+capacitor_width = 10.0
+capacitor_length = 10.0
+capacitor_units = 60
+mim_width = 25.0
+mim_length = 25.0
+mim_units = 8
+# transmission gate across the resistor until READY
+switch_width = 2.0
+switch_length = 0.5
+# two EN-low pull-ups of the gate in series
+pullup_width = 1.0
+pullup_length = 0.5

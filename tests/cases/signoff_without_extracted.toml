@@ -2,7 +2,7 @@
 include = "signoff/pierce_xo.limits.toml"
 
 [library]
-cells = ["pierce_core", "load_caps", "ptat_bias", "pierce_xo"]
+cells = ["pierce_core", "load_caps", "ptat_bias", "quiet_bias", "pierce_xo"]
 layout = "build/layout/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 
