@@ -20,6 +20,8 @@ Lw w1 w2 {crystal_lm}
 Cw w2 w3 {crystal_cm}
 Vwitness w3 0 pwl(0 {{preset}} 1p 0)
 
+{hold}
+
 * the currents switch on once the bias has settled
 Idc_xin 0 xin pwl(0 0 {start} 0 {ramp} {{i_xin}})
 Idc_xout 0 xout pwl(0 0 {start} 0 {ramp} {{i_xout}})

@@ -22,6 +22,8 @@ Lw w1 w2 {crystal_lm}
 Cw w2 w3 {crystal_cm}
 Vwitness w3 0 pwl(0 {{preset}} 1p 0)
 
+{hold}
+
 * charge pulses at the pins, and the runs that alter their charge and the preset
 {injections}
 {control}

@@ -21,11 +21,13 @@ Lw w1 w2 {crystal_lm}
 Cw w2 w3 {crystal_cm}
 Vwitness w3 0 pwl(0 {preset} 1p 0)
 
+{hold}
+
 .control
 set wr_singlescale
 set wr_vecnames
 tran {step} {stop} 0 {step}
-wrdata {data} i(vpreset) v(xout) v(xin) i(vdd) i(vwitness)
+wrdata {data} i(vpreset) v(xout) v(xin) i(vdd) i(vwitness) v(xdut.ready) v(xdut.filtered_gate) v(xdut.ibias)
 quit
 .endc
 .end

@@ -20,6 +20,8 @@ Lw w1 w2 {crystal_lm}
 Cw w2 w3 {crystal_cm}
 Vwitness w3 0 pwl(0 {{preset}} 1p 0)
 
+{hold}
+
 * the noise plays from a file through XSPICE filesource, which sets no breakpoints; trnoise's
 * breakpoints restart the integration at every sample and damp the crystal
 Anoise %v([noise]) samples

@@ -23,10 +23,14 @@ FAST = 80e-9
 FOLD_CYCLES = 20
 # the record after the last pulse must span this many time constants of the slowest mode
 TAIL_FACTOR = 3
-# candidate time constants of the slowest mode
+# candidate time constants of the slow modes
 TAU_GRID = tuple(np.geomspace(0.2e-6, 20e-6, 81))
-# a slow mode is taken as present where it leaves less than this part of the residual of plain steps
+# a slow mode is taken as present where it leaves less than this part of the residual without it
 SLOW_MODE_GAIN = 0.5
+# two slow modes are told apart only where the best pair's time constants lie at least this ratio apart
+MODE_SEPARATION = 1.5
+# residuals under this part of the steps' own rms are rounding
+ROUNDING = 1e-9
 # the zero-charge pair's apparent step against the smallest |Gamma| used, and the two zero runs' agreement
 ZERO_GATE = 0.10
 ZERO_AGREEMENT = 1e-15
@@ -249,48 +253,160 @@ def kept_windows(edges, times, fast=FAST):
     return keep
 
 
-def step_columns(middles, times, tau):
-    """An immediate step and a step that builds up with tau, for each pulse."""
+def step_columns(middles, times, *taus):
+    """An immediate step for each pulse, and a step that builds up with each tau."""
     columns = []
     for time in times:
         since = np.clip(middles - time, 0, None)
         after = (middles > time).astype(float)
-        columns += [after, after * (1 - np.exp(-since / tau))]
+        columns.append(after)
+        columns += [after * (1 - np.exp(-since / tau)) for tau in taus]
     return np.array(columns).T
 
 
 def least_squares(matrix, values, keep):
+    if np.count_nonzero(keep) <= matrix.shape[1]:
+        raise IsfError(f"{np.count_nonzero(keep)} windows for {matrix.shape[1]} unknowns; the fit is not determined")
     solution = np.linalg.lstsq(matrix[keep], values[keep], rcond=None)[0]
     residual = values[keep] - matrix[keep] @ solution
     return solution, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def slowest_mode(middles, steps, times, keep, record_end, grid=TAU_GRID):
-    """The time constant of the slowest mode, where the step fit leaves the least residual, or None
-    where a slow mode takes away less than half of the residual of immediate steps alone.
+def orthonormal(matrix):
+    """An orthonormal basis of the columns, without the directions that they barely span."""
+    if matrix.shape[1] == 0:
+        return matrix
+    basis, values, _ = np.linalg.svd(matrix, full_matrices=False)
+    if not values[0] > 0:
+        return basis[:, :0]
+    return basis[:, values > values[0] * 1e-12]
 
-    A resolved mode's least residual must lie inside the grid, and the record after the last pulse must
-    span TAIL_FACTOR time constants; otherwise the run fails.
+
+def off(matrix, basis):
+    return matrix - basis @ (basis.T @ matrix)
+
+
+def pair_squares(middles, steps, times, keep, grid=TAU_GRID):
+    """Sums of squared residuals of two modes at each pair of the grid, faster first, infinite elsewhere.
+
+    The immediate steps and then the faster mode are projected out before the slower mode is fitted, so
+    that each pair costs one small fit rather than a fit of every column.
     """
-    plain = least_squares(step_columns(middles, times, 1.0)[:, 0::2], steps, keep)[1]
-    residuals = [least_squares(step_columns(middles, times, tau), steps, keep)[1] for tau in grid]
-    best = int(np.argmin(residuals))
-    if not residuals[best] < SLOW_MODE_GAIN * plain:
-        return None
-    if best in (0, len(grid) - 1):
-        raise IsfError(f"the slowest mode's time constant lies at the end of the searched range "
-                       f"({grid[0]:.3g} to {grid[-1]:.3g} s); it is not resolved")
-    tau = float(grid[best])
-    tail = record_end - max(times)
-    if tail < TAIL_FACTOR * tau:
-        raise IsfError(f"the record runs {tail * 1e6:.3g} us past the last pulse, shorter than {TAIL_FACTOR} "
-                       f"time constants of the slowest mode ({tau * 1e6:.3g} us): too short to read the step")
-    return tau
+    middles, values = middles[keep], steps[keep]
+    immediate = orthonormal(step_columns(middles, times))
+    values = off(values, immediate)
+    builds = [off(step_columns(middles, times, tau)[:, 1::2], immediate) for tau in grid]
+    bases = [orthonormal(build) for build in builds]
+    left = [off(values, basis) for basis in bases]
+    table = np.full((len(grid), len(grid)), np.inf)
+    for fast in range(len(grid)):
+        for slow in range(fast + 1, len(grid)):
+            rest = off(left[fast], orthonormal(off(builds[slow], bases[fast])))
+            table[fast, slow] = float(rest @ rest)
+    return table
+
+
+@dataclass(frozen=True)
+class ModeSearch:
+    """Sums of squares over one record's kept windows: the steps themselves, and the residuals of plain
+    steps, of one mode at each time constant of the grid, of two modes at each pair (faster index first,
+    infinite elsewhere), and of the best single mode with a free scale on the AM to PM drift."""
+
+    steps: float
+    plain: float
+    single: np.ndarray
+    paired: np.ndarray
+    windows: int
+    tail: float
+    drifted: float
+
+
+def mode_search(middles, steps, times, keep, record_end, grid=TAU_GRID, drift=None):
+    """The fits of one record's steps, with the AM to PM drift already taken out; drift is that drift,
+    whose scale the last fit frees."""
+    middles, steps, keep = np.asarray(middles, dtype=float), np.asarray(steps, dtype=float), np.asarray(keep, dtype=bool)
+    if steps.ndim != 1 or steps.shape != middles.shape or keep.shape != middles.shape:
+        raise IsfError("the phase steps, their windows and the kept windows differ in length")
+    if not np.all(np.isfinite(steps[keep])):
+        raise IsfError("a phase step is not finite")
+    if len(times) == 0:
+        raise IsfError("no pulse to fit")
+    windows = int(np.count_nonzero(keep))
+
+    def squares(*taus, extra=()):
+        columns = np.column_stack([step_columns(middles, times, *taus), *extra])
+        return least_squares(columns, steps, keep)[1] ** 2 * windows
+
+    single = np.array([squares(tau) for tau in grid])
+    if drift is None:
+        drifted = float(np.min(single))
+    else:
+        drift = np.asarray(drift, dtype=float)
+        if drift.shape != steps.shape or not np.all(np.isfinite(drift[keep])):
+            raise IsfError("the AM to PM drift is not one finite value a window")
+        drifted = min(squares(tau, extra=(drift,)) for tau in grid)
+    return ModeSearch(float(steps[keep] @ steps[keep]), squares(), single,
+                      pair_squares(middles, steps, times, keep, grid), windows, float(record_end - max(times)),
+                      float(drifted))
+
+
+def slow_modes(searches, grid=TAU_GRID):
+    """The slow modes of each record, as time constants faster first: none, one, or two.
+
+    The records are one node's sessions, which share the circuit, so the decision is taken on their
+    residuals pooled. Two modes are taken where the pair that fits all records best leaves less than
+    SLOW_MODE_GAIN of the residual of one mode, less than one mode with a rescaled AM to PM drift leaves,
+    and its time constants lie at least MODE_SEPARATION apart. A best pair closer than that is one mode
+    whose shape is not quite exponential, and a residual that the drift explains as well belongs to the
+    drift rather than to a second mode. Otherwise one mode is
+    taken where it leaves less than SLOW_MODE_GAIN of the residual of plain steps, each record with its
+    own best time constant. A mode at either end of the grid, or a record that runs less than TAIL_FACTOR
+    time constants of its slowest mode past the last pulse, fails the run.
+    """
+    if not searches:
+        raise IsfError("no record to find the slow modes in")
+    steps = sum(search.steps for search in searches)
+    plain = sum(search.plain for search in searches)
+    drifted = sum(search.drifted for search in searches)
+    single = sum(float(np.min(search.single)) for search in searches)
+    joint = sum(search.paired for search in searches)
+    fast, slow = (int(index) for index in np.unravel_index(int(np.argmin(joint)), joint.shape))
+    paired = float(joint[fast, slow])
+    if not all(math.isfinite(value) and value >= 0 for value in (steps, plain, single, paired, drifted)):
+        raise IsfError("a step fit left a residual that is not finite")
+    # residuals this far under the steps themselves are rounding, and no mode is fitted to them
+    floor = (ROUNDING ** 2) * steps
+    gain = SLOW_MODE_GAIN ** 2
+    if plain <= floor:
+        return [()] * len(searches)
+    if (single > floor and paired < gain * single and paired < drifted
+            and grid[slow] / grid[fast] >= MODE_SEPARATION):
+        chosen = [(fast, slow)] * len(searches)
+    elif single < gain * plain:
+        chosen = [(int(np.argmin(search.single)),) for search in searches]
+    else:
+        return [()] * len(searches)
+    found = []
+    for search, indices in zip(searches, chosen):
+        if indices[0] == 0 or indices[-1] == len(grid) - 1:
+            raise IsfError(f"a slow mode's time constant lies at the end of the searched range "
+                           f"({grid[0]:.3g} to {grid[-1]:.3g} s); it is not resolved")
+        taus = tuple(float(grid[index]) for index in indices)
+        if search.tail < TAIL_FACTOR * taus[-1]:
+            raise IsfError(f"the record runs {search.tail * 1e6:.3g} us past the last pulse, shorter than "
+                           f"{TAIL_FACTOR} time constants of the slowest mode ({taus[-1] * 1e6:.3g} us): "
+                           "too short to read the step")
+        found.append(taus)
+    return found
 
 
 @dataclass(frozen=True)
 class NodeResponse:
-    """Per pulse at one node, in rad/C (immediate, bias, amplitude) and rad s/C (short-term)."""
+    """Per pulse at one node, in rad/C (immediate, bias, amplitude) and rad s/C (short-term).
+
+    bias and tau_b belong to the slowest mode. Where a second, faster mode is fitted, second and
+    relative_second hold its parts and tau_second its time constant, which is otherwise zero.
+    """
 
     node: str
     theta: np.ndarray
@@ -303,30 +419,68 @@ class NodeResponse:
     tau_b: float
     residual: float
     amplitude: float
+    second: np.ndarray = None
+    relative_second: np.ndarray = None
+    tau_second: float = 0.0
+
+    @property
+    def taus(self):
+        return (self.tau_second, self.tau_b) if self.tau_second > 0 else (self.tau_b,)
+
+    def slow_parts(self):
+        """Each slow mode's steps with its time constant, faster first."""
+        if self.tau_second > 0:
+            return ((self.second, self.tau_second), (self.bias, self.tau_b))
+        return ((self.bias, self.tau_b),)
 
     def persistent(self, omega, tau_a):
         """Gamma per coulomb at each pulse's phase, for noise at offset omega."""
-        return (self.immediate + self.bias / (1 + 1j * omega * self.tau_b)
-                + self.ampm / (1 + 1j * omega * tau_a))
+        value = (self.immediate + self.bias / (1 + 1j * omega * self.tau_b)
+                 + self.ampm / (1 + 1j * omega * tau_a))
+        if self.tau_second > 0:
+            value = value + self.second / (1 + 1j * omega * self.tau_second)
+        return value
 
     def short_term(self, omega, tau_a):
         """XOUT's phase apart from the crystal's, integrated over time, per coulomb."""
-        return (self.fast + self.relative_bias * self.tau_b / (1 + 1j * omega * self.tau_b)
-                + self.relative_ampm * tau_a / (1 + 1j * omega * tau_a))
+        value = (self.fast + self.relative_bias * self.tau_b / (1 + 1j * omega * self.tau_b)
+                 + self.relative_ampm * tau_a / (1 + 1j * omega * tau_a))
+        if self.tau_second > 0:
+            value = value + self.relative_second * self.tau_second / (1 + 1j * omega * self.tau_second)
+        return value
 
 
-def node_response(node, plus, minus, zero, session_plan, frequency, ampm, tau_a, start):
-    """The fits of one node's +q and -q runs against the zero-charge run.
+@dataclass(frozen=True)
+class NodeRecord:
+    """One node's +q and -q runs against the zero-charge run, per window: the crystal's phase step, its
+    amplitude step and XOUT's phase apart from the crystal's."""
 
-    ampm is (K, kappa): the change of the crystal's angular frequency and of XOUT's phase apart from the
-    crystal's with ln(amplitude), from the AM to PM runs.
-    """
-    ampm_k, kappa = ampm
+    node: str
+    edges: np.ndarray
+    middles: np.ndarray
+    times: np.ndarray
+    keep: np.ndarray
+    steps: np.ndarray
+    swing: np.ndarray
+    relative: np.ndarray
+    drift: np.ndarray
+    theta: np.ndarray
+    stop: float
+    period: float
+    charge: float
+    amplitude: float
+
+    def search(self, grid=TAU_GRID):
+        return mode_search(self.middles, self.steps - self.drift, self.times, self.keep, self.stop, grid, self.drift)
+
+
+def node_record(node, plus, minus, zero, session_plan, frequency, ampm_k, start):
+    """The windows of one node's runs. ampm_k is K, the change of the crystal's angular frequency with
+    ln(amplitude), which gives the AM to PM drift inside the record."""
     period = 1 / frequency
     edges = window_grid(start, session_plan.stop, period)
     middles = (edges[1:] + edges[:-1]) / 2
     times = np.array(session_plan.times)
-    charge = session_plan.charge
 
     arm = [demodulate(run.time, run.arm, frequency, edges) for run in (plus, minus, zero)]
     out = [demodulate(run.time, run.nodes["xout"], frequency, edges) for run in (plus, minus, zero)]
@@ -338,46 +492,62 @@ def node_response(node, plus, minus, zero, session_plan, frequency, ampm, tau_a,
     index = np.clip(np.searchsorted(edges, times) - 1, 0, len(middles) - 1)
     theta = np.mod(2 * math.pi * frequency * times + np.angle(out[2][index]), 2 * math.pi)
 
-    keep = kept_windows(edges, times)
-    # the AM to PM drift inside the record, from the measured amplitude, comes out before the fit
     drift = ampm_k * np.cumsum(swing) * period
-    tau_b = slowest_mode(middles, steps - drift, times, keep, session_plan.stop)
-    if tau_b is None:
-        # no slow mode: immediate steps alone, with a nominal time constant for the empty bias part
-        tau_b = TAU_GRID[0]
-        solution, residual = least_squares(step_columns(middles, times, tau_b)[:, 0::2], steps - drift, keep)
-        immediate, bias = solution, np.zeros_like(solution)
-    else:
-        solution, residual = least_squares(step_columns(middles, times, tau_b), steps - drift, keep)
-        immediate, bias = solution[0::2], solution[1::2]
+    amplitude = float(np.mean(np.abs(demodulate(zero.time, zero.nodes[node], frequency, edges))))
+    return NodeRecord(node, edges, middles, times, kept_windows(edges, times), steps, swing, relative, drift, theta,
+                      session_plan.stop, period, session_plan.charge, amplitude)
+
+
+def node_response(record, taus, ampm, tau_a):
+    """The fits of one node's record with the slow modes given (time constants, faster first).
+
+    ampm is (K, kappa): the change of the crystal's angular frequency and of XOUT's phase apart from the
+    crystal's with ln(amplitude), from the AM to PM runs.
+    """
+    ampm_k, kappa = ampm
+    middles, times, keep, charge = record.middles, record.times, record.keep, record.charge
+    period = record.period
+    count = len(times)
+    # without a slow mode the bias part is empty, and the amplitude's and XOUT's slow parts take a nominal
+    # time constant
+    modes = tuple(taus) or (TAU_GRID[0],)
+
+    # the AM to PM drift inside the record, from the measured amplitude, comes out before the fit
+    solution, residual = least_squares(step_columns(middles, times, *taus), record.steps - record.drift, keep)
+    parts = solution.reshape(count, 1 + len(taus))
+    immediate = parts[:, 0]
+    builds = parts[:, 1:] if taus else np.zeros((count, 1))
 
     # the amplitude's step and its build-up, decaying with the envelope
-    amplitude_columns = step_columns(middles, times, tau_b)
-    for column, time in enumerate(np.repeat(times, 2)):
-        amplitude_columns[:, column] *= np.exp(-np.clip(middles - time, 0, None) / tau_a)
-    swings, _ = least_squares(amplitude_columns, swing, keep)
-    swing_now, swing_built = swings[0::2], swings[1::2]
-    swing_final = swing_now + swing_built
-    ampm_steps = ampm_k * (tau_a * swing_final - tau_b * swing_built)
+    envelope = np.exp(-np.clip(middles[:, None] - np.repeat(times, 1 + len(modes))[None, :], 0, None) / tau_a)
+    swings, _ = least_squares(step_columns(middles, times, *modes) * envelope, record.swing, keep)
+    swings = swings.reshape(count, 1 + len(modes))
+    swing_final = swings.sum(axis=1)
+    ampm_steps = ampm_k * (tau_a * swing_final - swings[:, 1:] @ np.array(modes))
 
-    # XOUT apart from the arm: its amplitude part from kappa, the bias loop's part fitted, and the fast
+    # XOUT apart from the arm: its amplitude part from kappa, the slow modes' part fitted, and the fast
     # part summed over each pulse's own windows
-    shifted = relative - kappa * swing
-    decay = step_columns(middles, times, tau_b)[:, 0::2] * np.exp(
-        -np.clip(middles[:, None] - times[None, :], 0, None) / tau_b)
+    shifted = record.relative - kappa * record.swing
+    since = np.clip(middles[:, None] - times[None, :], 0, None)
+    after = step_columns(middles, times)
+    decay = np.concatenate([after * np.exp(-since / tau) for tau in modes], axis=1)
     slow, _ = least_squares(decay, shifted, keep)
     model = decay @ slow
-    fast = np.empty(len(times))
+    slow = slow.reshape(len(modes), count)
+    fast = np.empty(count)
     for number, time in enumerate(times):
-        own = (edges[1:] > time - WIDTH) & (edges[:-1] < time + FAST)
+        own = (record.edges[1:] > time - WIDTH) & (record.edges[:-1] < time + FAST)
         fast[number] = period * float(np.sum(shifted[own] - model[own]))
 
-    amplitude = float(np.mean(np.abs(demodulate(zero.time, zero.nodes[node], frequency, edges))))
-    return NodeResponse(node, theta, immediate / charge, bias / charge, ampm_steps / charge, fast / charge,
-                        slow / charge, kappa * swing_final / charge, tau_b, residual / charge, amplitude)
+    second = {}
+    if len(taus) == 2:
+        second = {"second": builds[:, 0] / charge, "relative_second": slow[0] / charge, "tau_second": taus[0]}
+    return NodeResponse(record.node, record.theta, immediate / charge, builds[:, -1] / charge, ampm_steps / charge,
+                        fast / charge, slow[-1] / charge, kappa * swing_final / charge, modes[-1], residual / charge,
+                        record.amplitude, **second)
 
 
-def apparent_steps(zero_a, zero_b, session_plan, frequency, tau_b, start):
+def apparent_steps(zero_a, zero_b, session_plan, frequency, taus, start):
     """The step that the fit reads from the zero-charge pair, half their difference, per coulomb."""
     edges = window_grid(start, session_plan.stop, 1 / frequency)
     middles = (edges[1:] + edges[:-1]) / 2
@@ -385,9 +555,10 @@ def apparent_steps(zero_a, zero_b, session_plan, frequency, tau_b, start):
     second = demodulate(zero_b.time, zero_b.arm, frequency, edges)
     half = phase_difference(first, second) / 2
     times = np.array(session_plan.times)
-    solution, _ = least_squares(step_columns(middles, times, tau_b), half, kept_windows(edges, times))
+    solution, _ = least_squares(step_columns(middles, times, *taus), half, kept_windows(edges, times))
     worst_fs = float(np.max(np.abs(2 * half)) / (2 * math.pi * frequency))
-    return (solution[0::2] + solution[1::2]) / session_plan.charge, worst_fs
+    steps = solution.reshape(len(times), 1 + len(taus)).sum(axis=1)
+    return steps / session_plan.charge, worst_fs
 
 
 def zero_agreement(worst_fs):
@@ -458,11 +629,16 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "isf.sp"
 VECTORS = ("i(vpreset)", "v(xin)", "v(xout)", "i(vwitness)")
 
 
-def session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=False):
-    """A session of the block: the six injection runs, or with ampm the two AM to PM runs."""
+def session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=False, hold=None):
+    """A session of the block: the six injection runs, or with ampm the two AM to PM runs. hold is the
+    filtered gate's level, held as the osc bench holds it."""
+    from milcos.osc import hold_lines
     from milcos.spice import fill_bench
 
+    if hold is None:
+        raise IsfError("an ISF session needs the filtered gate's hold level")
     fields = {
+        "hold": hold_lines(hold, vdd),
         "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
         "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
         "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}", "crystal_cm": f"{crystal.cm:.9g}",
@@ -531,17 +707,22 @@ def assemble(sessions, ampm_runs, crystal, tau_a, settle):
         for name, run in ampm_runs.items():
             check_witness(run, crystal, name)
         ampm = ampm_coefficients(ampm_runs["ampm_high"], ampm_runs["ampm_low"], measured)
-    parts = {node: [] for node in NODES}
-    apparent, worst = [], 0.0
+    records = {node: [] for node in NODES}
     for session in sessions:
         for name, run in session.runs.items():
             check_witness(run, crystal, name)
         runs = session.runs
         for node in NODES:
-            parts[node].append(node_response(node, runs[f"{node}_plus"], runs[f"{node}_minus"], runs["zero_a"],
-                                             session.plan, measured, ampm, tau_a, settle))
-        steps, fs = apparent_steps(runs["zero_a"], runs["zero_b"], session.plan, measured,
-                                   parts["xout"][-1].tau_b, settle)
+            records[node].append(node_record(node, runs[f"{node}_plus"], runs[f"{node}_minus"], runs["zero_a"],
+                                             session.plan, measured, ampm[0], settle))
+    parts = {}
+    for node, items in records.items():
+        found = slow_modes([item.search() for item in items])
+        parts[node] = [node_response(item, taus, ampm, tau_a) for item, taus in zip(items, found)]
+    apparent, worst = [], 0.0
+    for session, response in zip(sessions, parts["xout"]):
+        runs = session.runs
+        steps, fs = apparent_steps(runs["zero_a"], runs["zero_b"], session.plan, measured, response.taus, settle)
         apparent.append(float(np.max(np.abs(steps))))
         worst = max(worst, fs)
     zero_agreement(worst)
@@ -563,16 +744,24 @@ def merge(items):
     def joined(name):
         return np.concatenate([getattr(item, name) for item in items])[order]
 
+    counts = {len(item.taus) for item in items}
+    if len(counts) != 1:
+        raise IsfError(f"the sessions at {items[0].node.upper()} differ in their number of slow modes")
+    second = {}
+    if counts == {2}:
+        second = {"second": joined("second"), "relative_second": joined("relative_second"),
+                  "tau_second": float(np.mean([item.tau_second for item in items]))}
     taus = [item.tau_b for item in items]
     return NodeResponse(items[0].node, theta[order], joined("immediate"), joined("bias"), joined("ampm"),
                         joined("fast"), joined("relative_bias"), joined("relative_ampm"),
                         float(np.mean(taus)), float(max(item.residual for item in items)),
-                        float(np.mean([item.amplitude for item in items])))
+                        float(np.mean([item.amplitude for item in items])), **second)
 
 
 # saved results
 
 RESPONSE_ARRAYS = ("theta", "immediate", "bias", "ampm", "fast", "relative_bias", "relative_ampm")
+SECOND_ARRAYS = ("second", "relative_second")
 
 
 def save(measured, path, preset=None):
@@ -582,7 +771,10 @@ def save(measured, path, preset=None):
     for node, response in measured.responses.items():
         for name in RESPONSE_ARRAYS:
             arrays[f"{node}_{name}"] = getattr(response, name)
-        for name in ("tau_b", "residual", "amplitude"):
+        for name in SECOND_ARRAYS:
+            values = getattr(response, name)
+            arrays[f"{node}_{name}"] = np.zeros_like(response.theta) if values is None else values
+        for name in ("tau_b", "residual", "amplitude", "tau_second"):
             arrays[f"{node}_{name}"] = getattr(response, name)
     for node, values in (measured.waveforms or {}).items():
         arrays[f"waveform_{node}"] = values
@@ -607,7 +799,9 @@ def load(path):
         with np.load(path, allow_pickle=False) as data:
             arrays = {name: data[name] for name in data.files}
         responses = {node: NodeResponse(node, *(arrays[f"{node}_{name}"] for name in RESPONSE_ARRAYS),
-                                        *(float(arrays[f"{node}_{name}"]) for name in ("tau_b", "residual", "amplitude")))
+                                        *(float(arrays[f"{node}_{name}"]) for name in ("tau_b", "residual", "amplitude")),
+                                        *(arrays[f"{node}_{name}"] for name in SECOND_ARRAYS),
+                                        float(arrays[f"{node}_tau_second"]))
                      for node in NODES}
         waveforms = {node: arrays[f"waveform_{node}"] for node in NODES if f"waveform_{node}" in arrays}
         return Isf(float(arrays["frequency"]), float(arrays["tau_a"]), float(arrays["ampm_k"]), responses,

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos import isf, phasenoise, sources
-from milcos.osc import STEP, ngspice_pass, settle
+from milcos.osc import STEP, hold_level, ngspice_pass, settle
 from milcos.spice import run
 from milcos.tables import Table
 
@@ -34,12 +34,12 @@ class Result:
         return phasenoise.figures(self.spectra.offsets, self.values)
 
 
-def session_runner(header, netlist, crystal, vdd, preset, folder, step=STEP):
+def session_runner(header, netlist, crystal, vdd, preset, folder, hold, step=STEP):
     counted = []
 
     def runner(session_plan, ampm, name):
         where = Path(folder) / name
-        deck = isf.session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=ampm)
+        deck = isf.session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=ampm, hold=hold)
         run(deck, where, timeout=SESSION_TIMEOUT)
         names = isf.AMPM_RUNS if ampm else isf.RUNS
         runs = isf.read_session(where, names)
@@ -55,9 +55,12 @@ def children_cpu():
 
 
 def measure_steady(header, netlist, crystal, vdd, folder, preset, frequency, tau_a, jobs=1, tail=isf.TAIL,
-                   saved=None):
-    """The ISF sessions from a steady preset, saved with that preset; the ISF and its time points."""
-    runner, counted = session_runner(header, netlist, crystal, vdd, preset, folder)
+                   saved=None, hold=None):
+    """The ISF sessions from a steady preset, saved with that preset; the ISF and its time points. The
+    filtered gate's hold level comes from the operating point unless it is given."""
+    if hold is None:
+        hold = hold_level(header, netlist, crystal, vdd, folder)
+    runner, counted = session_runner(header, netlist, crystal, vdd, preset, folder, hold)
     measured = isf.measure(runner, crystal, frequency, preset, tau_a, jobs=jobs, tail=tail)
     isf.save(measured, saved or Path(folder) / "isf.npz", preset)
     return measured, sum(counted)
@@ -82,12 +85,13 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     steady_preset = final.preset
 
     measured, points = measure_steady(header, netlist, crystal, vdd, folder, steady_preset, frequency, tau_a, jobs,
-                                      tail)
+                                      tail, hold=final.record.hold)
 
     ports, devices = sources.read_block(netlist)
     noise_folder = folder / "noise"
     run(sources.noise_deck(header, netlist, ports, vdd, phasenoise.offsets(), measured.frequency), noise_folder)
     spectra = sources.read_spectra(noise_folder, phasenoise.offsets(), measured.frequency)
+    sources.switch_open(spectra, vdd)
     table = Table.load(process, temp, tables_dir)
     modulation, groups = sources.modulations(devices, spectra, table, measured.waveforms, vdd)
     found = phasenoise.contributions(measured, spectra, modulation)
@@ -120,15 +124,17 @@ def report(result, swings=None):
         rms, mean = isf.summary(gamma)
         scale = swings[node] if swings else None
         unit = "" if scale else " (rad/C)"
-        lines += ["", f"Gamma at {node.upper()}{unit}, slowest mode {response.tau_b * 1e6:.3g} us, "
+        modes = " and ".join(f"{tau * 1e6:.3g}" for tau in response.taus)
+        lines += ["", f"Gamma at {node.upper()}{unit}, slow modes {modes} us, "
                       f"fit residual {response.residual:.3g} rad/C"
                       + (f", q_max {scale * 1e12:.4g} pC" if scale else ""),
                   f"{'phase (deg)':>12} {'Gamma':>11} {'immediate':>11} {'bias loop':>11} {'AM to PM':>11} "
                   f"{'short (rad s/C)':>16}"]
         factor = scale or 1.0
+        built = sum(values for values, _ in response.slow_parts())
         for k in range(len(gamma)):
             lines.append(f"{math.degrees(response.theta[k]):12.2f} {gamma[k] * factor:11.4g} "
-                         f"{response.immediate[k] * factor:11.4g} {response.bias[k] * factor:11.4g} "
+                         f"{response.immediate[k] * factor:11.4g} {built[k] * factor:11.4g} "
                          f"{response.ampm[k] * factor:11.4g} {response.fast[k]:16.4g}")
         lines.append(f"rms {rms * factor:.4g}, mean {mean * factor:+.4g}")
     lines += ["", "L(f) at XOUT", f"{'offset (Hz)':>12} {'dBc/Hz':>9}"]

@@ -39,8 +39,11 @@ def fill(template, fields, header, netlist):
     return fill_bench(template, fields, header, netlist, CheckError)
 
 
-def crystal_fields(crystal, vdd, preset):
-    return {"preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
+def crystal_fields(crystal, vdd, preset, hold):
+    from milcos.osc import hold_lines
+
+    return {"hold": hold_lines(hold, vdd),
+            "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
             "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
             "crystal_cm": f"{crystal.cm:.9g}", "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}"}
 
@@ -191,7 +194,7 @@ class NoiseComparison:
         return self.measured_db - self.predicted_db
 
 
-def noise_session(header, netlist, crystal, vdd, preset, folder, node, density, record, seeds, settle=SETTLE,
+def noise_session(header, netlist, crystal, vdd, preset, folder, node, density, record, seeds, hold, settle=SETTLE,
                   step=STEP):
     """The noisy runs, one for each seed, and the quiet run, each in its own ngspice run side by side."""
     folder = Path(folder)
@@ -204,7 +207,7 @@ def noise_session(header, netlist, crystal, vdd, preset, folder, node, density, 
         seed = int(name.split("_")[1]) if name.startswith("noisy") else 0
         samples = write_samples(where / "samples.txt", *noise_samples(density, step, stop, seed))
         gain = 1.0 if name.startswith("noisy") else 0.0
-        fields = dict(crystal_fields(crystal, vdd, preset), samples=str(samples.resolve()), node=node,
+        fields = dict(crystal_fields(crystal, vdd, preset, hold), samples=str(samples.resolve()), node=node,
                       control=control([(name, {"gain": gain})], stop, step))
         run(fill(NOISE_DECK, fields, header, netlist), where, timeout=24 * 3600)
         try:
@@ -257,9 +260,9 @@ def dc_runs(currents):
     return runs
 
 
-def dc_deck(header, netlist, crystal, vdd, preset, currents, settle=SETTLE, step=STEP):
+def dc_deck(header, netlist, crystal, vdd, preset, currents, hold, settle=SETTLE, step=STEP):
     stop = settle + DC_WAIT + DC_WINDOW
-    fields = dict(crystal_fields(crystal, vdd, preset), start=f"{settle:.9g}", ramp=f"{settle + DC_RAMP:.9g}",
+    fields = dict(crystal_fields(crystal, vdd, preset, hold), start=f"{settle:.9g}", ramp=f"{settle + DC_RAMP:.9g}",
                   control=control(dc_runs(currents), stop, step))
     return fill(DC_DECK, fields, header, netlist)
 
@@ -280,14 +283,17 @@ def predicted_shift(response, tau_a, current, middles, start):
     """The arm's angular frequency shift that the ISF predicts over the window, as a fitted slope.
 
     A current step I from start moves the phase by I times the integral of the mean step response,
-    a + b (1 - exp(-t / tau_b)) + c (1 - exp(-t / tau_a)), so the frequency follows that response.
+    a + b (1 - exp(-t / tau_b)) + c (1 - exp(-t / tau_a)), with a further such term where a second slow
+    mode was fitted, so the frequency follows that response.
     """
-    parts = [float(np.mean(phasenoise.on_grid(response.theta, values)))
-             for values in (response.immediate, response.bias, response.ampm)]
+    def mean(values):
+        return float(np.mean(phasenoise.on_grid(response.theta, values)))
+
     since = middles - start
-    rate = current * (parts[0] + parts[1] * (1 - np.exp(-since / response.tau_b))
-                      + parts[2] * (1 - np.exp(-since / tau_a)))
-    return float(np.mean(rate))
+    rate = mean(response.immediate) + mean(response.ampm) * (1 - np.exp(-since / tau_a))
+    for values, tau in response.slow_parts():
+        rate = rate + mean(values) * (1 - np.exp(-since / tau))
+    return float(np.mean(current * rate))
 
 
 def shift_resolution(apart, frequency):
@@ -344,11 +350,13 @@ def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edge
               currents=None, jobs=1, settle=SETTLE):
     """The transient noise runs and, where currents are given, the DC current session, side by side."""
     from milcos.isfbench import children_cpu
+    from milcos.osc import hold_level
 
     folder = Path(folder)
     start = children_cpu()
+    hold = hold_level(header, netlist, crystal, vdd, folder)
     names, one = noise_session(header, netlist, crystal, vdd, preset, folder / "noise", "xout", density, record,
-                               seeds, settle)
+                               seeds, hold, settle)
     work = [("noise", name) for name in names]
     if currents:
         work.append(("dc", None))
@@ -358,7 +366,7 @@ def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edge
         if kind == "noise":
             return one(name)
         where = folder / "dc"
-        run(dc_deck(header, netlist, crystal, vdd, preset, currents, settle), where, timeout=24 * 3600)
+        run(dc_deck(header, netlist, crystal, vdd, preset, currents, hold, settle), where, timeout=24 * 3600)
         return read_runs(where, [name for name, _ in dc_runs(currents)], crystal)
 
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
@@ -393,7 +401,8 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
         passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
         frequency, preset = arm_frequency(passes[-1].record), passes[-1].preset
     measured, points = measure_steady(header, netlist, crystal, vdd, folder / "isf", preset, frequency, tau_a, jobs,
-                                      saved=folder / "isf.npz")
+                                      saved=folder / "isf.npz", hold=first.hold if arm_time < SETTLE else
+                                      passes[-1].record.hold)
     return measured, preset, children_cpu() - start, points
 
 

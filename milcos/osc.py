@@ -17,6 +17,7 @@ from milcos.negres import load_rated_frequency
 from milcos.spice import SpiceError, run
 
 DECK = ROOT / "benches" / "osc.sp"
+OPERATING_DECK = ROOT / "benches" / "osc_op.sp"
 STEP = 0.2e-9
 SETTLE = 10e-6
 WINDOW = 6e-6
@@ -32,7 +33,16 @@ TAU_GUESS = 250e-6
 LARGEST_STEP = 1.5
 # the corner at which the budget affords the ISF sessions, outside mismatch samples
 ISF_CORNER = "typical"
-COLUMNS = ("time", "i(vpreset)", "v(xout)", "v(xin)", "i(vdd)", "i(vwitness)")
+COLUMNS = ("time", "i(vpreset)", "v(xout)", "v(xin)", "i(vdd)", "i(vwitness)", "v(xdut.ready)",
+           "v(xdut.filtered_gate)", "v(xdut.ibias)")
+# The filtered gate is held at its operating-point level until READY opens the bypass switch and
+# the lag below has passed, so that the pass does not wait out the filter's 2 ms. The hold is a
+# bench source and is off in the window.
+HOLD_CONDUCTANCE = 0.1
+HOLD_LAG = 100e-9
+# the window's mean filtered gate against the mirror diode's: about 0.1 mV of leakage across the
+# filter resistor, so a wrong hold level shows long before it moves the core current by 2 %
+GATE_TOLERANCE = 1e-3
 
 
 class OscError(RuntimeError):
@@ -47,6 +57,10 @@ class Record:
     xin: np.ndarray
     supply: np.ndarray
     witness: np.ndarray
+    ready: np.ndarray = None
+    gate: np.ndarray = None
+    ibias: np.ndarray = None
+    hold: float = None
 
 
 @dataclass(frozen=True)
@@ -58,9 +72,56 @@ class Pass:
     record: Record
 
 
-def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP):
+def hold_lines(level, vdd):
+    """Bench lines that hold the filtered gate at level while READY is low and for HOLD_LAG after it rises."""
+    return "\n".join([
+        "* filtered gate held at its operating-point level until the bypass switch has opened",
+        f"Vhold hold_level 0 {level:.9g}",
+        "Bready hold_ready 0 V = v(xdut.ready)",
+        f"Rhold hold_ready hold_lag {HOLD_LAG / 100e-12:.6g}",
+        "Chold hold_lag 0 100p",
+        f"Bhold xdut.filtered_gate 0 I = {HOLD_CONDUCTANCE:g} * (v(xdut.filtered_gate) - v(hold_level))"
+        f" * max(0, min(1, 1 - v(hold_lag) / {vdd:g}))",
+    ])
+
+
+def hold_level(header, netlist, crystal, vdd, folder):
+    """The filtered gate at the block's operating point with EN high, where READY must be high."""
+    body = OPERATING_DECK.read_text()
+    for name, value in (("vdd", f"{vdd:g}"), ("crystal_cpin", f"{crystal.c_pin:.9g}"),
+                        ("crystal_c0", f"{crystal.c0:.9g}")):
+        body = body.replace("{" + name + "}", value)
+    title, rest = body.split("\n", 1)
+    output = run("\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest]),
+                 Path(folder) / "operating_point")
+    from milcos.spice import figure
+
+    gate, ready = figure(output, "gate_v"), figure(output, "ready_v")
+    if not ready > vdd / 2:
+        raise OscError(f"READY is {ready:.3g} V at the operating point with EN high; the bias has not started there")
+    if not 0 < gate < vdd:
+        raise OscError(f"the filtered gate sits at {gate:.4g} V at the operating point, outside the supply")
+    return gate
+
+
+def switch_check(record, vdd, window=WINDOW):
+    """The bypass switch is open through the window and the filtered gate sits on the mirror diode's level."""
+    inside = record.time >= record.time[-1] - window
+    if not np.all(record.ready[inside] > vdd / 2):
+        raise OscError("READY was low in the measured window; the quiet-bias switch had not opened")
+    offset = float(np.mean(record.gate[inside]) - np.mean(record.ibias[inside]))
+    if not abs(offset) <= GATE_TOLERANCE:
+        raise OscError(f"the filtered gate lies {offset * 1e3:+.3g} mV from the mirror diode in the window, "
+                       f"more than {GATE_TOLERANCE * 1e3:g} mV; the hold level was wrong")
+    return offset
+
+
+def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP, hold=None):
+    if hold is None:
+        raise OscError("the osc deck needs the filtered gate's hold level")
     fields = {
         "vdd": f"{vdd:g}", "preset": f"{preset:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.6g}", "data": data,
+        "hold": hold_lines(hold, vdd),
         "crystal_cpin": f"{crystal.c_pin:.9g}", "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}",
         "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}",
         "crystal_lm": f"{crystal.lm:.9g}", "crystal_cm": f"{crystal.cm:.9g}",
@@ -74,18 +135,22 @@ def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP)
     return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
 
 
-def ngspice_pass(header, netlist, crystal, vdd, folder):
-    """A runner: one pass in its own folder, read back and its data file removed."""
+def ngspice_pass(header, netlist, crystal, vdd, folder, hold=None):
+    """A runner: one pass in its own folder, read back, its switch checked and its data file removed.
+    The hold level comes from the operating point unless it is given."""
+    level = hold_level(header, netlist, crystal, vdd, folder) if hold is None else hold
 
     def runner(preset, index):
         where = Path(folder) / f"pass_{index + 1}"
-        run(deck(header, netlist, crystal, vdd, preset, SETTLE + WINDOW), where, timeout=3600)
+        run(deck(header, netlist, crystal, vdd, preset, SETTLE + WINDOW, hold=level), where, timeout=3600)
         path = where / "osc.txt"
         try:
             columns = read_wrdata(path, COLUMNS)
         finally:
             path.unlink(missing_ok=True)
-        return Record(*columns)
+        record = Record(*columns, hold=level)
+        switch_check(record, vdd)
+        return record
 
     return runner
 
@@ -245,6 +310,8 @@ def main(argv=None):
     print(f"settle_error_pct = {error * 100:.3f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(f"filtered gate held at {passes[-1].record.hold:.6g} V until READY")
+    print(f"gate_offset_mv = {switch_check(passes[-1].record, vdd) * 1e3:.4f}")
     if noise is None:
         print(f"phase noise: not run at {corner_name}{' in a mismatch sample' if os.environ.get('SIGNOFF_SEED') else ''}; "
               f"the budget affords the ISF at {ISF_CORNER} only")

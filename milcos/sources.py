@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos.spice import raw_header
+from milcos.spice import raw_header, spice_number
 from milcos.tables import TableError
 
 SENSE = "* pins held by the noise bench"
@@ -72,11 +72,10 @@ def read_block(path, cell="pierce_xo"):
             nets = [word.lower() for word in words[1:] if "=" not in word]
             if len(nets) < 2:
                 raise SourceError(f"{path}: garbled device line '{line.strip()}'")
-            lengths = [word.split("=", 1)[1] for word in words if word.lower().startswith("l=")]
-            try:
-                length = float(lengths[0]) if lengths else math.nan
-            except ValueError:
-                raise SourceError(f"{path}: garbled length in '{line.strip()}'") from None
+            lengths = [word.split("=", 1)[1].strip("'") for word in words if word.lower().startswith("l=")]
+            length = spice_number(lengths[0]) if lengths else math.nan
+            if length is None:
+                raise SourceError(f"{path}: garbled length in '{line.strip()}'")
             devices[head] = Device(head, nets[-1], tuple(nets[:-1]), length)
     if ports is None:
         raise SourceError(f"{path} holds no subcircuit {cell}")
@@ -137,11 +136,48 @@ def groups(devices):
 
 # the bench
 
+# The kit's res_xhigh_po body is a resistor whose value depends on its own voltage, and ngspice
+# makes such a resistor noiseless, so .noise would see only the heads. The noise bench therefore
+# wraps each one: its body's 4kT/R comes from a plain resistor of the body's value at the corner
+# and temperature (the kit's own equations at zero bias, less the heads), whose conductance a
+# noiseless resistor of the opposite sign takes back out.
+XHIGH = re.compile(r"\bsky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\b")
+XHIGH_NOISE = """.subckt noisy_xhigh_po_{tag} r0 r1 sub l=1 mult=1
+x0 r0 r1 sub sky130_fd_pr__res_xhigh_po_{tag} l={{l}} mult={{mult}}
+rthermal r0 r1 xhigh_body r={{{body}}}
+rcancel r0 r1 xhigh_body r={{-{body}}} noisy=0
+.ends noisy_xhigh_po_{tag}"""
+XHIGH_MODEL = ".model xhigh_body r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25"
+
+
+def xhigh_body(width):
+    """The kit's zero-bias body resistance of res_xhigh_po of this width, as an ngspice expression in l and mult."""
+    return (f"sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(({width:g}-0.056+2*sw_polycd)"
+            f"-0.0672*{max(0.69 - width, 0.0):.6g})/mult")
+
+
+def with_noisy_xhigh(text):
+    """The netlist's text with every res_xhigh_po wrapped so that its body's thermal noise is counted."""
+    tags = sorted(set(XHIGH.findall(text)))
+    if not tags:
+        return text
+    wrappers = [XHIGH_MODEL]
+    for whole, fraction in tags:
+        tag = f"{whole}p{fraction}"
+        wrappers.append(XHIGH_NOISE.format(tag=tag, body=xhigh_body(float(f"{whole}.{fraction}"))))
+    return XHIGH.sub(lambda match: f"noisy_xhigh_po_{match.group(1)}p{match.group(2)}", text) + "\n" + \
+        "\n".join(wrappers) + "\n"
+
+
 def noise_deck(header, netlist, ports, vdd, offsets, carrier):
     """The noise bench's deck: the operating point, then .noise at the offsets and at the carrier for
     each pin and their sum."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SourceError(f"cannot read {netlist}: {error}") from None
     lines = ["* noise: short-circuit noise currents at XIN and XOUT, EN high",
-             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             f".include {Path(header).resolve()}", with_noisy_xhigh(text),
              f"Vdd vdd 0 {vdd:g}", f"Ven en 0 {vdd:g}", f"Xdut {port_map(ports)} pierce_xo",
              SENSE,
              "Rsense_xin xin sense_xin 1 noisy=0", "Chold_xin sense_xin 0 1",
@@ -252,6 +288,17 @@ def read_spectra(folder, offsets, carrier):
     op = parse_raw(folder / "op.raw")
     voltages = {name[2:-1] if name.startswith("v(") else name: float(values[0]) for name, values in op.items()}
     return Spectra(matrices["offsets"][0], matrices["offsets"][1], matrices["carrier"][1], voltages)
+
+
+def switch_open(spectra, vdd, net="xdut.ready"):
+    """The noise bench's operating point has READY high, so that .noise sees the filter with its
+    bypass switch open."""
+    ready = spectra.operating_point.get(net)
+    if ready is None:
+        raise SourceError(f"the noise bench's operating point holds no {net}")
+    if not ready > vdd / 2:
+        raise SourceError(f"{net} is {ready:.3g} V at the noise bench's operating point; the bypass switch is closed")
+    return ready
 
 
 # modulation over the cycle

@@ -181,6 +181,18 @@ def raw_header(text, where, error, fields_per_variable=None):
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+          "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter (5.40627k, 2meg, 1e-6); None when the text is not one."""
+    match = re.fullmatch(NUMBER + r"(meg|[afpnumkgt])?", text.strip(), re.IGNORECASE)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES[match.group(2).lower()] if match.group(2) else float(match.group(1))
+
+
 def figure(output, name):
     """The value printed as 'name = number'; a missing or garbled one is an error."""
     matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)

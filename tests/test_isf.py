@@ -93,12 +93,17 @@ def pulse_record(tail, immediate, bias, tau=2.5e-6):
     return times, stop, edges, middles, synthetic_steps(times, middles, immediate, bias, tau)
 
 
+def modes_of(times, stop, edges, middles, steps, grid=isf.TAU_GRID):
+    search = isf.mode_search(middles, steps, times, isf.kept_windows(edges, times), stop, grid)
+    return isf.slow_modes([search], grid)[0]
+
+
 def test_fit_recovers_steps_and_the_slow_mode():
     immediate = np.linspace(-2e-7, 3e-7, 8)
     bias = np.full(8, 5e-7)
     times, stop, edges, middles, steps = pulse_record(10e-6, immediate, bias)
     keep = isf.kept_windows(edges, times)
-    tau = isf.slowest_mode(middles, steps, times, keep, stop)
+    (tau,) = modes_of(times, stop, edges, middles, steps)
     assert tau == pytest.approx(2.5e-6, rel=0.03)
     solution, _ = isf.least_squares(isf.step_columns(middles, times, tau), steps, keep)
     assert np.allclose(solution[0::2], immediate, atol=2e-8)
@@ -106,19 +111,18 @@ def test_fit_recovers_steps_and_the_slow_mode():
 
 
 def test_a_record_too_short_for_the_slowest_mode_fails():
-    times, stop, edges, middles, steps = pulse_record(5e-6, np.full(8, 1e-7), np.full(8, 5e-7))
+    record = pulse_record(5e-6, np.full(8, 1e-7), np.full(8, 5e-7))
     with pytest.raises(isf.IsfError, match="too short"):
-        isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop)
+        modes_of(*record)
 
 
 def test_a_record_just_long_enough_passes():
-    times, stop, edges, middles, steps = pulse_record(7.8e-6, np.full(8, 1e-7), np.full(8, 5e-7))
-    assert isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop) < 2.6e-6
+    (tau,) = modes_of(*pulse_record(7.8e-6, np.full(8, 1e-7), np.full(8, 5e-7)))
+    assert tau < 2.6e-6
 
 
 def test_steps_without_a_slow_mode_need_no_tail():
-    times, stop, edges, middles, steps = pulse_record(1e-6, np.linspace(-2e-7, 3e-7, 8), np.zeros(8))
-    assert isf.slowest_mode(middles, steps, times, isf.kept_windows(edges, times), stop) is None
+    assert modes_of(*pulse_record(1e-6, np.linspace(-2e-7, 3e-7, 8), np.zeros(8))) == ()
 
 
 def test_zero_gate_just_under_and_just_over():
@@ -236,11 +240,15 @@ def test_smallest_gamma_used_is_the_least_rms_or_mean_over_both_nodes(order):
 def test_session_deck_fills_every_field_and_keeps_the_preset_expression(tmp_path):
     made = isf.plan(F0, range(4), 10e-6)
     deck = isf.session_deck(tmp_path / "header.spice", tmp_path / "cells.spice", load_crystal(), 1.8, 2300.0, made,
-                            0.2e-9)
+                            0.2e-9, hold=0.63)
     assert ".param preset=2300" in deck
+    assert "Vhold hold_level 0 0.63" in deck and "Bhold xdut.filtered_gate 0" in deck
     assert "Vpreset m3 xout pwl(0 {preset} 1p 0)" in deck
     assert "Rw w1 0 50" in deck
     assert deck.count("alterparam q_xout") == 6 and "{2*q_xin/" in deck
     ampm = isf.session_deck(tmp_path / "header.spice", tmp_path / "cells.spice", load_crystal(), 1.8, 2300.0,
-                            isf.Plan((), 10e-6, 16e-6), 0.2e-9, ampm=True)
+                            isf.Plan((), 10e-6, 16e-6), 0.2e-9, ampm=True, hold=0.63)
     assert "alterparam preset=2415" in ampm and "alterparam preset=2185" in ampm
+    with pytest.raises(isf.IsfError, match="hold level"):
+        isf.session_deck(tmp_path / "header.spice", tmp_path / "cells.spice", load_crystal(), 1.8, 2300.0, made,
+                         0.2e-9)

@@ -193,3 +193,66 @@ def test_mismatch_runs_are_held_to_the_summary_of_the_summed_figures(tmp_path, p
     else:
         values = read_runs(*arguments)
         assert values["passes"] == [2.0, 3.0] and values["xout_vpp"] == [0.9, 0.95]
+
+
+# the quiet-bias switch and the filtered gate's hold
+
+def switched(ready_at, gate_offset=0.0, vdd=1.8, length=osc.SETTLE + osc.WINDOW):
+    record = synthetic(1000.0, length=length)
+    time = record.time
+    ibias = 0.63 + 1e-3 * np.sin(2 * math.pi * 25e6 * time)
+    return replace(record, ready=np.where(time >= ready_at, vdd, 0.0), gate=np.full_like(time, 0.63 + gate_offset),
+                   ibias=ibias, hold=0.63)
+
+
+def test_switch_open_before_the_window_passes_and_late_fails():
+    window_start = osc.SETTLE
+    assert osc.switch_check(switched(window_start - 0.1e-6), 1.8) == pytest.approx(0.0, abs=1e-5)
+    with pytest.raises(OscError, match="READY was low"):
+        osc.switch_check(switched(window_start + 0.1e-6), 1.8)
+
+
+@pytest.mark.parametrize("offset, holds", [(0.99e-3, True), (-0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
+def test_filtered_gate_off_the_diode_by_just_past_a_millivolt_fails(offset, holds):
+    record = switched(1e-6, gate_offset=offset)
+    if holds:
+        assert osc.switch_check(record, 1.8) == pytest.approx(offset, abs=2e-5)
+    else:
+        with pytest.raises(OscError, match="hold level"):
+            osc.switch_check(record, 1.8)
+
+
+def test_hold_lines_release_with_ready_and_a_deck_without_a_hold_level_fails(tmp_path):
+    lines = osc.hold_lines(0.6284, 1.8)
+    assert "Vhold hold_level 0 0.6284" in lines
+    assert "Bready hold_ready 0 V = v(xdut.ready)" in lines
+    assert "1 - v(hold_lag) / 1.8" in lines
+    with pytest.raises(OscError, match="hold level"):
+        osc.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6)
+    deck = osc.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6, hold=0.6284)
+    assert "Bhold xdut.filtered_gate 0" in deck and "v(xdut.ready)" in deck.split("wrdata")[1]
+
+
+STAND_IN = """* stand-in block: READY, the filtered gate and IBIAS held by sources
+.subckt pierce_xo VDD VSS XIN XOUT EN
+Vready ready VSS {ready}
+Vgate filtered_gate VSS {gate}
+Vibias ibias VSS 0.63
+R1 XIN VSS 1k
+R2 XOUT VSS 1k
+.ends
+"""
+
+
+@pytest.mark.parametrize("ready, gate, message", [(1.8, 0.63, None), (0.0, 0.63, "READY is 0"),
+                                                  (1.8, 1.9, "outside the supply")])
+def test_hold_level_comes_from_an_operating_point_with_ready_high(tmp_path, ready, gate, message):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(STAND_IN.format(ready=ready, gate=gate))
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    if message is None:
+        assert osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path) == pytest.approx(0.63)
+    else:
+        with pytest.raises(OscError, match=message):
+            osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)

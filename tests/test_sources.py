@@ -153,3 +153,61 @@ def test_noise_files_at_other_frequencies_fail(tmp_path):
     run(sources.noise_deck(header, netlist, ports, 1.8, phasenoise.offsets(), 25e6), tmp_path / "noise")
     with pytest.raises(sources.SourceError, match="noise lies at"):
         sources.read_spectra(tmp_path / "noise", phasenoise.offsets(), 26e6)
+
+
+def test_noise_bench_counts_the_body_of_a_high_sheet_resistor(tmp_path):
+    """The kit's res_xhigh_po body gives no noise in ngspice, so the bench adds 4kT/R of the body: the
+    density at XOUT must be that of the whole resistor, its value read from an operating point."""
+    from milcos import phasenoise
+    from milcos.design import ROOT
+    from milcos.spice import model_lines, run
+
+    netlist = ROOT / "tests" / "cases" / "noise_xhigh.spice"
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(model_lines("tt", 27)) + "\n")
+    ports, _ = sources.read_block(netlist)
+    run(sources.noise_deck(header, netlist, ports, 1.8, phasenoise.offsets(), 25e6), tmp_path / "noise")
+    spectra = sources.read_spectra(tmp_path / "noise", phasenoise.offsets(), 25e6)
+
+    body = "\n".join([f".include {header}", f".include {netlist}", "Vxout xout 0 dc 0.1",
+                      "Xdut 0 0 0 xout 0 pierce_xo", ".control", "op", "let ohms = -0.1 / i(vxout)", "print ohms",
+                      "quit", ".endc", ".end"])
+    from milcos.spice import figure
+    ohms = figure(run("* resistance of the stand-in\n" + body, tmp_path / "op"), "ohms")
+    assert 700e3 < ohms < 780e3
+    four_kt = 4 * 1.380649e-23 * 300.15
+    assert spectra.carrier[("x1", "thermal")][1, 1, 0] == pytest.approx(four_kt / ohms, rel=0.01)
+
+
+def test_only_high_sheet_resistors_are_wrapped():
+    text = "X1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=100\nX2 a b VSS sky130_fd_pr__res_high_po_0p35 l=10\n"
+    wrapped = sources.with_noisy_xhigh(text)
+    assert "X1 a b VSS noisy_xhigh_po_0p35 l=100" in wrapped
+    assert "X2 a b VSS sky130_fd_pr__res_high_po_0p35 l=10" in wrapped
+    assert wrapped.count(".subckt noisy_xhigh_po_0p35") == 1
+    assert sources.with_noisy_xhigh("X2 a b VSS sky130_fd_pr__res_high_po_0p35 l=10\n").count("noisy") == 0
+    assert "0.0672*0.34" in sources.xhigh_body(0.35) and "0.0672*0" in sources.xhigh_body(1.41)
+
+
+@pytest.mark.parametrize("voltages, message", [({"xdut.ready": 1.8}, None), ({"xdut.ready": 0.2}, "switch is closed"),
+                                               ({}, "holds no xdut.ready")])
+def test_noise_runs_only_with_the_quiet_bias_switch_open(voltages, message):
+    spectra = sources.Spectra(np.ones(2), {}, {}, voltages)
+    if message is None:
+        assert sources.switch_open(spectra, 1.8) == 1.8
+    else:
+        with pytest.raises(sources.SourceError, match=message):
+            sources.switch_open(spectra, 1.8)
+
+
+def test_read_block_takes_lengths_with_a_scale_letter(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(".subckt pierce_xo VDD VSS XIN XOUT EN\n"
+                    "X1 filtered_gate ibias VSS sky130_fd_pr__res_xhigh_po_0p35 l=5.40627k\n"
+                    "X2 XOUT XIN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5\n.ends\n")
+    _, devices = sources.read_block(path)
+    assert devices["x1"].length == pytest.approx(5406.27)
+    assert devices["x2"].length == pytest.approx(0.5)
+    path.write_text(path.read_text().replace("l=0.5", "l=0.5q"))
+    with pytest.raises(sources.SourceError, match="garbled length"):
+        sources.read_block(path)

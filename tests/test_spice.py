@@ -58,3 +58,12 @@ def test_model_lines_need_the_kit(monkeypatch):
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(SpiceError, match="not available"):
         run(DECK.replace("print half", "let third = no_such_vector / 3\nprint half"), tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [("5.40627k", 5406.27), ("2meg", 2e6), ("1e-6", 1e-6), ("3.5", 3.5),
+                                         ("10M", 10e-3), ("4.7p", 4.7e-12), ("'135'", None), ("1x", None), ("", None)])
+def test_spice_numbers_take_their_scale_letter(text, value):
+    from milcos.spice import spice_number
+
+    found = spice_number(text)
+    assert found == (pytest.approx(value) if value is not None else None)

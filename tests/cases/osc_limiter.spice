@@ -11,4 +11,8 @@ Rin XIN VSS 10meg
 Rout XOUT VSS 10meg
 Rload VDD VSS 100k
 Ren EN VSS 1meg
+* READY high and the filtered gate on the mirror diode's level, as in the block once its switch is open
+Eready ready VSS VDD VSS 1
+Vibias ibias VSS 0.6
+Rgate ibias filtered_gate 1k
 .ends pierce_xo
