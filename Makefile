@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf isf-check isf-long pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf isf-check isf-long quiet pending clean
 
 all: signoff
 
@@ -95,6 +95,10 @@ mismatch-spread: netlists layouts
 CORNER ?= slow_low_cold
 mc-osc: netlists layouts tables
 	$(MILCOS) mc-osc --corner $(CORNER) --samples $(SAMPLES)
+
+# start-up, shut-down, leakage and switch step of the quiet-bias filter at every corner, for the quiet-bias notes
+quiet: netlists layouts
+	$(MILCOS) quiet $(if $(JOBS),--jobs $(JOBS))
 
 # the ISF at XIN and XOUT and the phase noise at XOUT on the extracted block, for the ISF notes
 isf: netlists layouts tables

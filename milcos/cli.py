@@ -21,6 +21,7 @@ from milcos.envelope import EnvelopeError
 from milcos.spread import SpreadError
 from milcos.tables import TableError
 from milcos.timing import TimingError
+from milcos.quiet import QuietError
 
 
 def netlist(arguments):
@@ -31,13 +32,14 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias
+    from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias, quiet_bias
 
     design = load_design(arguments.design)
     generators = {
         "pierce_core": pierce_core.generate,
         "load_caps": load_caps.generate,
         "ptat_bias": ptat_bias.generate,
+        "quiet_bias": quiet_bias.generate,
         "pierce_xo": pierce_xo.generate,
     }
     for cell in arguments.cells or generators:
@@ -50,7 +52,7 @@ def extract(arguments):
     from milcos.layout.extract import MERGED_DIR, UNMERGED_DIR, extract as extract_cell
 
     folder = UNMERGED_DIR if arguments.unmerged else MERGED_DIR
-    for cell in arguments.cells or ("pierce_core", "load_caps", "ptat_bias", "pierce_xo"):
+    for cell in arguments.cells or ("pierce_core", "load_caps", "ptat_bias", "quiet_bias", "pierce_xo"):
         print(f"wrote {extract_cell(cell, out_dir=folder, merge=not arguments.unmerged)}")
 
 
@@ -175,6 +177,27 @@ def mc_osc(arguments):
     print(f"wrote {table} in {seconds:.0f} s")
     if misses:
         print(f"listed misses: samples {', '.join(map(str, misses))} under the swing limit")
+
+
+def quiet(arguments):
+    from milcos.corners import corner as named_corner, load_corners
+    from milcos.quiet import TABLE, run_corners, table
+
+    corners = [named_corner(name) for name in arguments.corner] if arguments.corner else load_corners()
+    if arguments.table and not arguments.table.parent.is_dir():
+        raise DesignError(f"{arguments.table.parent} is not a folder")
+    results = run_corners(corners, arguments.extracted / "pierce_xo.spice", jobs=arguments.jobs)
+    command = "make quiet" if not arguments.corner else "milcos quiet " + " ".join(
+        f"--corner {name}" for name in arguments.corner)
+    text, misses = table(results, command)
+    print(text, end="")
+    if not arguments.corner or arguments.table:
+        path = arguments.table or TABLE
+        path.write_text(text)
+        print(f"wrote {path}")
+    if misses:
+        print(f"milcos: {len(misses)} quiet-bias limits missed", file=sys.stderr)
+        raise SystemExit(2)
 
 
 def extracted_block(arguments):
@@ -402,6 +425,15 @@ def main(argv=None):
                                        "measuring the ISF again")
     check_isf_parser.set_defaults(run=isf_check)
 
+    quiet_parser = commands.add_parser("quiet", help="start-up, shut-down, leakage and opening step of the quiet-bias "
+                                                     "filter at every corner, on the extracted block")
+    quiet_parser.add_argument("--corner", action="append", default=[], help="a corner by name, more than once; all if none")
+    quiet_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
+    quiet_parser.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side, the cores if not given")
+    quiet_parser.add_argument("--table", type=Path, default=None,
+                              help="the table's file, doc/quiet_bias_corners.rst when every corner is run")
+    quiet_parser.set_defaults(run=quiet)
+
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
     check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
     check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
@@ -412,7 +444,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError, OscError, IsfError,
-            PhaseNoiseError, SourceError, EnvelopeError, CheckError, OSError) as error:
+            PhaseNoiseError, SourceError, EnvelopeError, CheckError, QuietError, OSError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0
