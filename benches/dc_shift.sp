@@ -1,5 +1,7 @@
 * dc shift: a small DC current into XIN or XOUT of the block in steady oscillation
-.options method=trap
+* reltol 1e-4: at ngspice's default 1e-3 the filtered gate, 50 pF on 40 Mohm, drifted 1.4 mV in 9 us
+* at fast_low_hot from integration error alone, against 0.19 mV at 1e-4 for 12 % more CPU
+.options method=trap reltol=1e-4
 .param preset={preset} i_xin=0 i_xout=0
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 10n {vdd})

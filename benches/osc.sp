@@ -1,5 +1,7 @@
 * osc: one settling pass of the block in oscillation, EN rising at t = 0 from its EN-low operating point
-.options method=trap
+* reltol 1e-4: at ngspice's default 1e-3 the filtered gate, 50 pF on 40 Mohm, drifted 1.4 mV in 9 us
+* at fast_low_hot from integration error alone, against 0.19 mV at 1e-4 for 12 % more CPU
+.options method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 10n {vdd})
 Xdut vdd 0 xin xout en pierce_xo

@@ -1,5 +1,7 @@
 * transient noise: sampled white noise current into one pin of the block in steady oscillation
-.options method=trap
+* reltol 1e-4: at ngspice's default 1e-3 the filtered gate, 50 pF on 40 Mohm, drifted 1.4 mV in 9 us
+* at fast_low_hot from integration error alone, against 0.19 mV at 1e-4 for 12 % more CPU
+.options method=trap reltol=1e-4
 .param preset={preset} gain=0
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 10n {vdd})

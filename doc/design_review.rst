@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 Review of the first built block
 -------------------------------
 
-The block as first built (core, load caps and PTAT bias, laid out whole) was reviewed by simulation on the extracted netlist, by running the tool on crystals it had never seen, by bad inputs and by random faults. Findings 20 to 22 belong to parts that are not built yet.
+The block as first built (core, load caps and PTAT bias, laid out whole) was reviewed by simulation on the extracted netlist, by running the tool on crystals it had never seen, by bad inputs and by random faults. Findings 20 and 22 belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - Bias-chain noise gives 92 % of the crystal port's noise at 25 MHz, unfiltered through a current gain of 64.
      - high
      - Filter the core mirror's gate, and carry bias noise to XIN and XOUT in the ISF method.
-     - Partly. The ISF method carries every bias device's noise to XOUT by ``.noise`` and weights it by the core source's gm over the cycle. At the typical corner the bias chain gives 99.4 % of the phase noise at XOUT at 1 kHz and 99.9 % at 1 MHz (-121.8 and -136.4 dBc/Hz against the CLKOUT limits of -125 and -148, the ISF notes), with the PTAT amplifier's input pair and nfet diode first. The mirror gate's filter is not built, so the ``phase_noise`` rows stay pending.
+     - Partly. The ISF method carries every bias device's noise to XOUT by ``.noise`` and weights it by the core source's gm over the cycle. The mirror gate's filter is built (finding 25), and with it the bias chain gives 0.1 % or less of the phase noise at XOUT at 1 MHz and about 20 % at 1 kHz, where the filter resistor leads. The ``phase_noise`` rows hold CLKOUT and stay pending until the buffer.
    * - 22
      - The tool's margin reads 16 to 22 % above the extracted block, because it leaves out the pin wiring and takes a fixed reference instead of the PTAT's current.
      - high
@@ -147,3 +147,28 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - medium
      - Checker rules for every matched PTAT group, in ``ptat_bias`` and in the whole block, and unknown keys refused with the key named.
      - The ``ptat_source_dummy`` fault fails ``make check-layout``. ``tests/test_layout_checker.py`` holds the dummy reach at 1.49 and 1.51 um and picks the nearest device in either order. ``tests/test_design.py`` refuses ``finger_widht`` and an unknown section.
+
+Second review of the built block
+--------------------------------
+
+The block after the bias and tool repairs, the ``osc`` bench and the ISF method was probed again from outside: a noise study on copies of the extracted netlist, crystals it had never seen, bad inputs, random faults and mutations of the checking code. The plan's next parts (quiet bias, regulator, buffer, ``startup``, ``psrr``, phase noise at every corner, budget) were then reviewed once against the requirements, and the plan was fixed. Findings 26, 27 and 29 to 33 belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Phase noise at XOUT at the typical corner, -121.8 dBc/Hz at 1 kHz and -136.4 at 1 MHz, 99 % from the bias chain. Any plain RC on the mirror's gate at 10 kHz or below failed the start-up gate of ``nr``.
+     - high
+     - ``quiet_bias``, a low-pass on the core source's gate: one res_xhigh_po_0p35 of 5400 um (about 40 Mohm) and a pfet MOS capacitor with MiM over it to VDD, about 50 pF, a pole of 67 to 98 Hz over the corners. A switch bypasses the resistor until the PTAT's READY. The noise bench adds the res_xhigh_po body's thermal noise, which the kit's model leaves out in ngspice.
+     - ``milcos isf`` on the extracted block on 2026-12-20: -137.6 and -165.0 dBc/Hz at typical, -139.1 and -164.1 at slow_low_cold, -139.2 and -164.2 at slow_high_cold and -133.7 and -165.8 at fast_high_hot, each under the -131 and -158 dBc/Hz that leave room for the buffer (the ISF notes). ``tests/test_sources.py`` holds the wrapped resistor's noise to 4kT/R. The CLKOUT rows wait for the buffer.
+   * - 28
+     - A bypass opened by the regulator's detector never opens at the slow corners. Opened by a timer from EN, it opens before a slowly ramped VDD has started the bias. With the switch open, the filter keeps the core running about 1 ms after EN falls.
+     - high
+     - The switch is closed while EN is low or the PTAT's start-up detector holds, and opens a fixed delay (3.1 to 7.2 us after EN) once it releases. EN low pulls the filtered gate to VDD. ``.noise`` runs with the switch open, and ``osc`` checks it open in every measured window.
+     - ``make quiet`` at every corner on 2026-12-20: the core current within 10 % at most 3.6 us after EN rises and 2.5 us after a 10 us supply ramp passes 1.62 V with EN tied high, stopped at most 0.52 us after EN falls, leakage at most 0.19 % and the step at opening at most 0.57 % of the core current (the quiet-bias notes). The ``nr`` start-up gate in sign-off. ``tests/test_quiet.py``, ``tests/test_osc.py`` and ``tests/test_sources.py`` hold the checks just past their limits.

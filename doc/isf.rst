@@ -26,14 +26,18 @@ The phase of the crystal's motional current is demodulated over each whole cycle
    * - immediate step
      - the pulse's flux into the arm
      - fitted, one value a pulse
-   * - step that builds up with the slowest mode
+   * - step that builds up with the slow modes
      - the gate's DC level after the pulse, which relaxes through the feedback resistor in about 2.5 us
-     - fitted, one value a pulse, with the time constant chosen by the least residual
+     - fitted, one value a pulse and mode, with one or two time constants chosen by the least residual
    * - drift while the amplitude recovers
      - the frequency's dependence on amplitude (AM to PM), over the envelope's time constant of about 180 us
      - K times the pulse's own amplitude step times the time constant
 
-The pulses overlap in their slow tails, so all 32 are fitted together with windows of the pulse's own first two cycles left out. The fit refuses a slowest mode at the edge of the searched range (0.2 to 20 us), and a record that runs less than three of its time constants past the last pulse. The amplitude's recovery takes far longer than any record, so it is measured apart: two runs preset 5 % above and below the steady amplitude give K, the change of angular frequency with ln(amplitude), and kappa, the same for XOUT's phase against the crystal's. Each part keeps its own low-pass in the noise sum, so the bias loop's part counts fully at 1 kHz and hardly at 1 MHz, and the AM to PM part counts 0.66 of its size at 1 kHz.
+The pulses overlap in their slow tails, so all 32 are fitted together with windows of the pulse's own first two cycles left out. The fit refuses a mode at the edge of the searched range (0.2 to 20 us), and a record that runs less than three time constants of its slowest mode past the last pulse.
+
+The number of slow modes is decided once for each pin, on the residuals of all its sessions pooled. A second mode is taken only where the best pair of time constants (one pair for all of the pin's sessions) leaves under half of the one-mode residual, lies at least 1.5 times apart, and fits better than one mode with the AM to PM drift's scale left free. Otherwise each session keeps its own single mode, as before. Two neighbouring grid points fit one off-grid mode better than either alone, which is what the separation rule is for. ``tests/test_isf_modes.py`` holds a synthetic record with modes of 1 and 4 us, whose steps one mode gets wrong by more than half of the largest step and two modes get within 1 %, and records with one mode at 2.0, 2.5 and 3.1 us, with and without noise, which get no second mode.
+
+At slow_low_cold the old fit refused the unfiltered block with ``--jobs 1`` (one session of 32 pulses). With ``--jobs 3`` the 14 us record passed with either fit, at -121.16 and -135.19 dBc/Hz. Longer records there showed what one mode leaves behind: cut from 30 us to 18 us, the second time constant at XIN grew with the record (7.1 to 11.2 us) and XOUT's single mode from 3.85 to 5.68 us. A time constant that grows with the record is not a mode of the circuit, and the gates refuse such records. With the drift's scale left free in place of a second mode, the one-mode time constants stayed between 2.5 and 3.8 us, and the scale came out about 10 % above K at XIN, at both corners. That points at K, which comes from runs 5 % off the steady amplitude, rather than at the slow-mode fit. Across every fit and record tried at slow_low_cold the figures stayed within -121.16 to -121.23 dBc/Hz at 1 kHz and -135.18 to -135.19 dBc/Hz at 1 MHz (``milcos isf`` on copies of the unfiltered and the study blocks, 2026-12-20). The pair search costs 0.8 s a session and pin with 11 pulses and 5.4 s with 32. The amplitude's recovery takes far longer than any record, so it is measured apart: two runs preset 5 % above and below the steady amplitude give K, the change of angular frequency with ln(amplitude), and kappa, the same for XOUT's phase against the crystal's. Each part keeps its own low-pass in the noise sum, so the bias loop's part counts fully at 1 kHz and hardly at 1 MHz, and the AM to PM part counts 0.66 of its size at 1 kHz.
 
 XOUT's own fundamental moves apart from the crystal's phase for a cycle or so after a pulse and comes back. The integral of that excursion over time (rad s/C) carries the noise at XOUT that the crystal never sees. It sets the far-out phase noise, and it is read from the same runs as the sum over the pulse's own windows, with its slow parts fitted out like the crystal's.
 
@@ -106,84 +110,86 @@ The long comparison inside the design crystal's own 1/f^2 region runs through ``
 
 In that band the ISF's mean at XOUT is the small difference of two larger parts. The immediate step has a mean of +9.9e6 rad/C and the AM to PM part -11.7e6 rad/C, and the envelope's low-pass weights the second by 0.80 to 0.36 across the band. The prediction is therefore sensitive to the AM to PM part. Without that part it reads -126.65 dBc/Hz, and with twice that part -126.24 dBc/Hz (both 2026-12-20, from the same saved ISF). The AM to PM coefficient comes from two runs 5 % off the steady amplitude, which is a large-signal difference, and the DC current check weights that part by only a tenth. Both are the likeliest places for the error, and neither was changed to meet the check.
 
-Results at the typical corner
------------------------------
+Results
+-------
 
-``milcos isf --jobs 4`` on 2026-12-20, on the extracted block:
+``milcos isf --jobs 2`` on 2026-12-20, on the extracted block with the quiet-bias filter (the quiet-bias notes), gave these figures at the typical corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - slowest mode
-     - 2.67 us at XIN, 2.54 us at XOUT
+   * - slow modes
+     - 2.67 us at XIN, 2.84 us at XOUT
    * - envelope time constant
-     - 182.5 us
+     - 183.7 us
    * - K, kappa
-     - -5,220 rad/s and 0.277 rad per ln(amplitude)
+     - -5,639 rad/s and 0.266 rad per ln(amplitude)
    * - Gamma at XIN, rms and mean
-     - 0.00377 and -0.00376 (q_max 8.28 pC)
+     - 0.00423 and -0.00422 (q_max 8.51 pC)
    * - Gamma at XOUT, rms and mean
-     - 1.36e-4 and -3.8e-5 (q_max 8.64 pC)
-   * - short-term part at XOUT, mean and rms
-     - -746 and 1,048 rad s/C
+     - 1.38e-4 and -4.5e-5 (q_max 8.84 pC)
    * - zero-charge runs
-     - 8e-13 fs apart, apparent step 0.00 % of the smallest |Gamma|
+     - 3e-12 fs apart, apparent step 0.00 % of the smallest |Gamma|
    * - ``pn_xout_1k``
-     - -121.9 dBc/Hz
+     - -137.6 dBc/Hz
    * - ``pn_xout_1m``
-     - -136.4 dBc/Hz
+     - -165.0 dBc/Hz
 
-Gamma at XIN is almost constant over the cycle. A charge on the gate shifts its DC level, which the feedback resistor drains in 2.7 us, and while it does the core's gm and with it the frequency are off. The amplitude then changes too, and the AM to PM drift undoes about 0.64 of that step at low offsets. Gamma at XOUT is 28 times smaller and has a mean of 0.28 of its rms. The crystal stores 3,000 times the pins' energy, so these are tiny by the measure of an LC oscillator.
+Gamma at XIN is almost constant over the cycle. A charge on the gate shifts its DC level, which the feedback resistor drains in 2.7 us, and while it does the core's gm and with it the frequency are off. The amplitude then changes too, and the AM to PM drift undoes part of that step at low offsets. Gamma at XOUT is 30 times smaller. The crystal stores 3,000 times the pins' energy, so these are tiny by the measure of an LC oscillator.
 
-The bias chain gives 99.4 % of L(f) at 1 kHz and 99.9 % at 1 MHz. Its largest parts are the PTAT amplifier's input pair (``x47``, ``x51``, about 22 % each) and the PTAT's nfet diode (``x12``, 15 to 21 %). Its noise reaches XOUT through the mirrors' current gain of 64 and is not filtered (design-review finding 21). At 1 MHz it moves XOUT's phase apart from the crystal's through the short-term part's mean, since the phase of XOUT against the arm current depends on the core's drive. At 1 kHz the crystal's own step adds to this. Both figures miss the CLKOUT limits (-125 and -148 dBc/Hz) at XOUT, so the mirror gate's filter of finding 21 is needed before the buffer can meet them.
-
-Other corners
--------------
-
-Sign-off affords the ISF at the typical corner only. ``milcos isf --jobs 1`` on 2026-12-20 gave these figures at three extremes, where the record had to be lengthened for the slower bias loop (``make isf ISF_CORNER=NAME ISF_TAIL=18e-6``).
+The same command at three extremes gave the following. fast_high_hot needed a 20 us record (``--tail 20e-6``), because XIN's fit took a second mode of 5.0 us there.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Record after the last pulse
-     - Slowest mode at XIN and XOUT
+     - Slow modes at XIN and XOUT (us)
      - ``pn_xout_1k`` (dBc/Hz)
      - ``pn_xout_1m`` (dBc/Hz)
-     - Bias chain's share at 1 kHz and 1 MHz
+     - Filter resistor at 1 kHz
+     - Core source and core nfet at 1 MHz
+     - CPU (s)
    * - typical
-     - 14 us
-     - 2.67 and 2.54 us
-     - -121.8
-     - -136.4
-     - 99.4 and 99.9 %
-   * - slow_high_cold
-     - 14 us
-     - 2.99 and 4.23 us
-     - -121.4
-     - -135.2
-     - 99.6 and 99.9 %
-   * - fast_high_hot
-     - 18 us
-     - 2.38 and 5.97 us
-     - -121.5
-     - -138.1
-     - 98.9 and 99.8 %
+     - 2.67 and 2.84
+     - -137.6
+     - -165.0
+     - 59 %
+     - 75 and 24 %
+     - 1,134
    * - slow_low_cold
-     - 14 and 18 us
-     - not resolved
-     - none
-     - none
-     -
+     - 2.99 and 3.26
+     - -139.1
+     - -164.1
+     - 61 %
+     - 83 and 17 %
+     - 1,116
+   * - slow_high_cold
+     - 2.99 and 2.72
+     - -139.2
+     - -164.2
+     - 60 %
+     - 82 and 17 %
+     - 1,145
+   * - fast_high_hot
+     - 2.24 and 5.02, and 2.03
+     - -133.7
+     - -165.8
+     - 63 %
+     - 68 and 31 %
+     - 1,383
 
-At slow_low_cold the fit refused both records. The slowest mode that it found at XOUT grew from 5.3 to 7.1 us as the record went from 14 to 18 us past the last pulse, so no single time constant describes the tail there, and the method gives no figure rather than a wrong one. That stays a weakness of the single-mode fit. Every corner that ran misses the CLKOUT limits at XOUT by the same mechanism.
+Every corner holds the room that the buffer needs, at most -131 dBc/Hz at 1 kHz and -158 dBc/Hz at 1 MHz at XOUT. At 1 kHz the filter resistor's thermal noise leads (the kit models no flicker noise for poly resistors), then the core's pfet source, then the PTAT amplifier's input pair and nfet diode at about 4.5 % each. fast_high_hot is the worst corner at 1 kHz, because the resistor is smallest there (low sheet resistance at 125 C), which raises both its own noise at 1 kHz and the pole. At 1 MHz the bias chain is gone (0.1 % or less) and the core's own pfet source and nfet set the floor.
+
+Before the filter, the same method gave -121.9 and -136.4 dBc/Hz at the typical corner, with the bias chain at 99.4 % and 99.9 %, -121.4 and -135.2 at slow_high_cold, -121.5 and -138.1 at fast_high_hot, and -121.2 and -135.2 at slow_low_cold (``milcos isf`` on the unfiltered block, 2026-12-20).
+
+As a hand check of the filter, the bias chain's share without the resistor at the typical corner is 20.4 % of -137.6 dBc/Hz, or -144.5 dBc/Hz at 1 kHz. The unfiltered chain gave -121.9 dBc/Hz there, and a first-order pole at 80.1 Hz (``make quiet``) passes 21.9 dB less power at 1 kHz, which predicts -143.8 dBc/Hz, 0.7 dB from the ISF's figure.
 
 Hand calculation at 1 MHz
 -------------------------
 
-At 1 MHz the crystal's phase carries noise 1/(w tau_b) and more below its part at low offset, so L(1 MHz) at XOUT is the additive part. We estimate it by hand in two pieces.
+This calculation was made on the block before the quiet-bias filter, where the bias chain set the figure at 1 MHz. At 1 MHz the crystal's phase carries noise 1/(w tau_b) and more below its part at low offset, so L(1 MHz) at XOUT is the additive part. We estimate it by hand in two pieces.
 
 **Bias chain.** In the ideal Pierce the arm current i_m charges C1 and the core's large-signal transconductance G_m draws from C2, so V(XOUT) / i_m = -(1 + G_m / (j w C1)) / (j w C2). XOUT's phase against the arm current is therefore 90 degrees - atan(G_m / (w C1)), and a change of G_m moves it by -dG_m / (w C1) / (1 + (G_m / (w C1))^2). In steady oscillation G_m equals the critical transconductance. With the tool's pins at the typical corner (C1 = 15.8 pF, C2 = 15.6 pF) that is 0.580 mS, against w C1 = 2.48 mS. A current-limited core changes G_m in proportion to its current, faster than the amplitude can follow, so with the core's 269 uA
 
@@ -198,13 +204,14 @@ The hand estimate is -133.7 dBc/Hz against -136.4 dBc/Hz from the ISF method, 2.
 Budget
 ------
 
-The figures of the simulation budget name the run and its time points. At the typical corner, one session of six runs of 40 us and the two AM to PM runs of 16 us took 1.38 million time points and 249 CPU s after ``osc`` had settled (``signoff sim``, 2026-12-20). Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
+The ``osc`` bench runs the ISF at the typical corner in two sessions of 16 pulses. One session of all 32 pulses fitted a slowest mode of 5.6 us on the filtered block, which its 14 us record cannot hold, while two sessions fit 2.7 and 2.8 us. Run as sign-off runs it (``python -m milcos.osc`` with sign-off's header and netlist, 2026-12-20, on 8 cores shared with other runs), the bench settled in three passes and its ISF took 2.1 million time points and 1,403 CPU s, and gave -136.9 and -165.2 dBc/Hz. That run used the relative tolerance of 1e-4 that every oscillating deck now takes (the osc notes). The corner runs in the table above were made before that change, at ngspice's default of 1e-3, and gave -137.6 and -165.0 dBc/Hz at the typical corner. Before the filter the same session took 1.38 million points and 249 CPU s. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
 
 Limits of the method
 --------------------
 
-- The ISF of XIN is read as the mean of its sessions' slowest modes, which differ by a few percent between sessions.
-- The AM to PM coefficients come from runs 5 % off the steady amplitude, a large-signal difference.
+- The ISF of XIN is read as the mean of its sessions' slow modes, which differ by a few percent between sessions.
+- At slow_low_cold the part that one mode leaves in long records grows with the record, which no mode of the circuit does, so the figures there rest on the 14 us record.
+- The AM to PM coefficients come from runs 5 % off the steady amplitude. On the filtered block at the typical corner, runs 1 % and 2 % off gave K within 0.23 % of it (-5,651 and -5,646 against -5,639 rad/s per ln(amplitude), a scratch run of the same session deck on 2026-12-20), so the step's size does not move K.
 - Noise from the harmonics of the carrier is taken at the carrier's own density.
 - The short-term part's slow tails are fitted with the crystal's slowest mode. Their weight at 1 MHz is small.
 - The transient noise check plays stationary white noise into XOUT alone, so it holds the ISF and the sum but not the devices' modulation over the cycle, which rests on the tables.

@@ -13,6 +13,8 @@ The crystal's Q of 25,000 gives the envelope a time constant near 180 us, so wai
 3. Near the steady amplitude the envelope obeys r a = (a_inf - a) / tau. Two passes give a_inf and tau, and the next pass starts where the window should land on a_inf. The first pass starts from the tool's steady amplitude (``milcos predict``), and the second from a 250 us guess of tau.
 4. The run ends when the last pass's remaining error, r tau, is under 0.5 %. After six passes without that, the run fails.
 
+The quiet-bias filter on the core source's gate has a time constant of about 2 ms, which no pass could wait out. Before its passes the bench therefore solves the block's operating point with EN high (``benches/osc_op.sp``), where READY must be high, and takes the filtered gate's level there. Each pass holds ``filtered_gate`` at that level through a testbench source of 0.1 S until READY has risen and 100 ns more, so the gate starts where the filter would settle. The bench then checks, in every pass, that READY is high through the whole measured window and that the window's mean filtered gate lies within 1 mV of the mirror diode's (``ibias``). A wrong level fails the pass rather than biasing the figures. The ISF and transient-noise decks hold the gate the same way. Every oscillating deck runs at a relative tolerance of 1e-4. At ngspice's default of 1e-3 the filtered gate, 50 pF on 40 Mohm with nothing to restore it within the run, drifted 1.4 mV in 9 us at fast_low_hot from integration error alone (0.19 mV at 1e-4, for 12 % more CPU), and the first sign-off run with the filter failed that corner's 1 mV check. The first pass's level comes from the operating point, and each later pass holds the gate at the last window's mean diode level plus the operating point's drop across the filter resistor, because oscillation moves the diode's mean.
+
 A pass also fails when the arm current in its first 0.5 us lies more than 10 % from the preset, or when the witness keeps less than 98 % of the amplitude that its own Rm predicts. The witness is a second motional arm, preset alike and connected to nothing, that shares every time step. A crystal whose own Rm would damp it within 100 us gives its witness a resistance of 2 Lm / 100 us instead, so that it rings through the run; for the design crystal that limit is 162 ohm, so its witness keeps its 50 ohm. Trapezoidal integration slows a 25 MHz oscillation by (omega h)^2 / 12, 82 ppm at 0.2 ns, so the bench scales the measured frequency by the witness's own error.
 
 Figures

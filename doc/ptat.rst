@@ -41,6 +41,8 @@ The cell has a zero-current state. A weak pfet (0.5 x 8 um, gate on VSS) pulls t
 
 In the first version the detector was 2 x 1 um. At 1.98 V and -20 C the pull-up gives about 2.2 uA while the PTAT gives only 3.3 uA, so the detector saturated and ``su`` stood at 0.61 V at slow_high_cold. The kick then conducted 23 nA and joined the loop through the high-impedance ``su`` node, and the loop's phase margin fell to 31 degrees. The detector is now eight times as wide and sinks several times what the pull-up can give at every corner, so it sits deep in triode and ``su`` stays within a few millivolts of VSS. The kick's gate is then at its source, and the kick carries only its off current.
 
+The cell also gives READY, which opens the quiet-bias filter's switch (the quiet-bias notes). While ``su`` is high an nfet holds the node ``delay`` at VSS. Once the detector pulls ``su`` low, a 1 x 8 um pfet on ``pgate`` charges two MiM units to VSS from 1/32 of a branch's current, and an inverter with a keeper snaps ``delay`` high and raises READY. The delay tracks the PTAT current, so it is longest at the slow corners, 4 to 9 us after EN in all (``make quiet``). These devices hang on ``pgate`` and ``su`` as gates only and carry no current once READY is high.
+
 ``make ptat-op`` solves the block's operating point on the schematic at every corner (``milcos ptat-op``). On 2026-12-20 it gave:
 
 .. list-table::

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos import isf, phasenoise, sources
-from milcos.osc import STEP, hold_level, ngspice_pass, settle
+from milcos.osc import STEP, hold_level, ngspice_pass, settle, steady_level
 from milcos.spice import run
 from milcos.tables import Table
 
@@ -59,7 +59,7 @@ def measure_steady(header, netlist, crystal, vdd, folder, preset, frequency, tau
     """The ISF sessions from a steady preset, saved with that preset; the ISF and its time points. The
     filtered gate's hold level comes from the operating point unless it is given."""
     if hold is None:
-        hold = hold_level(header, netlist, crystal, vdd, folder)
+        hold = hold_level(header, netlist, crystal, vdd, folder).gate
     runner, counted = session_runner(header, netlist, crystal, vdd, preset, folder, hold)
     measured = isf.measure(runner, crystal, frequency, preset, tau_a, jobs=jobs, tail=tail)
     isf.save(measured, saved or Path(folder) / "isf.npz", preset)
@@ -85,7 +85,7 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     steady_preset = final.preset
 
     measured, points = measure_steady(header, netlist, crystal, vdd, folder, steady_preset, frequency, tau_a, jobs,
-                                      tail, hold=final.record.hold)
+                                      tail, hold=steady_level(final.record))
 
     ports, devices = sources.read_block(netlist)
     noise_folder = folder / "noise"

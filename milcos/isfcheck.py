@@ -354,7 +354,7 @@ def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edge
 
     folder = Path(folder)
     start = children_cpu()
-    hold = hold_level(header, netlist, crystal, vdd, folder)
+    hold = hold_level(header, netlist, crystal, vdd, folder).gate
     names, one = noise_session(header, netlist, crystal, vdd, preset, folder / "noise", "xout", density, record,
                                seeds, hold, settle)
     work = [("noise", name) for name in names]
@@ -387,7 +387,7 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
     for a crystal whose arm decays within the ISF runs' own settling, from one pass that gives the
     frequency, with 2 Lm / Rm standing for the envelope's time constant."""
     from milcos.isfbench import arm_frequency, children_cpu, measure_steady
-    from milcos.osc import first_preset, ngspice_pass, settle
+    from milcos.osc import first_preset, ngspice_pass, settle, steady_level
 
     folder = Path(folder)
     start = children_cpu()
@@ -401,8 +401,8 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
         passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
         frequency, preset = arm_frequency(passes[-1].record), passes[-1].preset
     measured, points = measure_steady(header, netlist, crystal, vdd, folder / "isf", preset, frequency, tau_a, jobs,
-                                      saved=folder / "isf.npz", hold=first.hold if arm_time < SETTLE else
-                                      passes[-1].record.hold)
+                                      saved=folder / "isf.npz",
+                                      hold=steady_level(first if arm_time < SETTLE else passes[-1].record))
     return measured, preset, children_cpu() - start, points
 
 

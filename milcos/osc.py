@@ -33,11 +33,16 @@ TAU_GUESS = 250e-6
 LARGEST_STEP = 1.5
 # the corner at which the budget affords the ISF sessions, outside mismatch samples
 ISF_CORNER = "typical"
+# One session of 32 pulses fitted a slowest mode of 5.6 us at the typical corner with the quiet bias,
+# which its 14 us record cannot hold; two sessions of 16 fit 2.7 and 2.8 us.
+ISF_SESSIONS = 2
 COLUMNS = ("time", "i(vpreset)", "v(xout)", "v(xin)", "i(vdd)", "i(vwitness)", "v(xdut.ready)",
            "v(xdut.filtered_gate)", "v(xdut.ibias)")
-# The filtered gate is held at its operating-point level until READY opens the bypass switch and
-# the lag below has passed, so that the pass does not wait out the filter's 2 ms. The hold is a
-# bench source and is off in the window.
+# The filtered gate is held until READY opens the bypass switch and the lag below has passed, so
+# that the pass does not wait out the filter's 2 ms. The hold is a bench source and is off in the
+# window. The first pass holds the gate at its operating-point level; oscillation moves the mirror
+# diode's mean by up to about 1.3 mV at the hot corners, so each later pass holds it at the last
+# window's mean diode level plus the operating point's drop across the filter resistor.
 HOLD_CONDUCTANCE = 0.1
 HOLD_LAG = 100e-9
 # the window's mean filtered gate against the mirror diode's: about 0.1 mV of leakage across the
@@ -61,6 +66,19 @@ class Record:
     gate: np.ndarray = None
     ibias: np.ndarray = None
     hold: float = None
+    drop: float = 0.0
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """The filtered gate and the mirror diode at the block's operating point with EN high."""
+
+    gate: float
+    ibias: float
+
+    @property
+    def drop(self):
+        return self.gate - self.ibias
 
 
 @dataclass(frozen=True)
@@ -86,7 +104,8 @@ def hold_lines(level, vdd):
 
 
 def hold_level(header, netlist, crystal, vdd, folder):
-    """The filtered gate at the block's operating point with EN high, where READY must be high."""
+    """The filtered gate and the mirror diode at the block's operating point with EN high, where READY
+    must be high."""
     body = OPERATING_DECK.read_text()
     for name, value in (("vdd", f"{vdd:g}"), ("crystal_cpin", f"{crystal.c_pin:.9g}"),
                         ("crystal_c0", f"{crystal.c0:.9g}")):
@@ -96,19 +115,34 @@ def hold_level(header, netlist, crystal, vdd, folder):
                  Path(folder) / "operating_point")
     from milcos.spice import figure
 
-    gate, ready = figure(output, "gate_v"), figure(output, "ready_v")
+    gate, ibias, ready = figure(output, "gate_v"), figure(output, "ibias_v"), figure(output, "ready_v")
     if not ready > vdd / 2:
         raise OscError(f"READY is {ready:.3g} V at the operating point with EN high; the bias has not started there")
-    if not 0 < gate < vdd:
-        raise OscError(f"the filtered gate sits at {gate:.4g} V at the operating point, outside the supply")
-    return gate
+    for name, value in (("filtered gate", gate), ("mirror diode", ibias)):
+        if not 0 < value < vdd:
+            raise OscError(f"the {name} sits at {value:.4g} V at the operating point, outside the supply")
+    return OperatingPoint(gate, ibias)
 
 
-def switch_check(record, vdd, window=WINDOW):
-    """The bypass switch is open through the window and the filtered gate sits on the mirror diode's level."""
-    inside = record.time >= record.time[-1] - window
-    if not np.all(record.ready[inside] > vdd / 2):
+def window(record, length=WINDOW):
+    return record.time >= record.time[-1] - length
+
+
+def steady_level(record):
+    """Where the filter would settle: the window's mean diode level plus the operating point's drop."""
+    return float(np.mean(record.ibias[window(record)])) + record.drop
+
+
+def ready_check(record, vdd):
+    """READY high through the measured window, so that the bypass switch is open."""
+    if not np.all(record.ready[window(record)] > vdd / 2):
         raise OscError("READY was low in the measured window; the quiet-bias switch had not opened")
+
+
+def switch_check(record, vdd):
+    """The bypass switch is open through the window and the filtered gate sits on the mirror diode's level."""
+    ready_check(record, vdd)
+    inside = window(record)
     offset = float(np.mean(record.gate[inside]) - np.mean(record.ibias[inside]))
     if not abs(offset) <= GATE_TOLERANCE:
         raise OscError(f"the filtered gate lies {offset * 1e3:+.3g} mV from the mirror diode in the window, "
@@ -135,21 +169,24 @@ def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP,
     return "\n".join([title, *(f".include {Path(path).resolve()}" for path in (header, netlist)), rest])
 
 
-def ngspice_pass(header, netlist, crystal, vdd, folder, hold=None):
-    """A runner: one pass in its own folder, read back, its switch checked and its data file removed.
-    The hold level comes from the operating point unless it is given."""
-    level = hold_level(header, netlist, crystal, vdd, folder) if hold is None else hold
+def ngspice_pass(header, netlist, crystal, vdd, folder, operating=None):
+    """A runner: one pass in its own folder, read back, READY checked and its data file removed. The
+    first pass holds the filtered gate at the operating point's level and each later one at the last
+    pass's steady level."""
+    operating = operating or hold_level(header, netlist, crystal, vdd, folder)
+    level = [operating.gate]
 
     def runner(preset, index):
         where = Path(folder) / f"pass_{index + 1}"
-        run(deck(header, netlist, crystal, vdd, preset, SETTLE + WINDOW, hold=level), where, timeout=3600)
+        run(deck(header, netlist, crystal, vdd, preset, SETTLE + WINDOW, hold=level[0]), where, timeout=3600)
         path = where / "osc.txt"
         try:
             columns = read_wrdata(path, COLUMNS)
         finally:
             path.unlink(missing_ok=True)
-        record = Record(*columns, hold=level)
-        switch_check(record, vdd)
+        record = Record(*columns, hold=level[0], drop=operating.drop)
+        ready_check(record, vdd)
+        level[0] = steady_level(record)
         return record
 
     return runner
@@ -276,6 +313,7 @@ def main(argv=None):
         crystal = load_crystal(arguments.crystal) if arguments.crystal else load_crystal()
         preset = arguments.preset if arguments.preset is not None else first_preset(crystal, corner_name)
         passes, tau, error = settle(ngspice_pass(header, netlist, crystal, vdd, folder), preset, crystal)
+        offset = switch_check(passes[-1].record, vdd)
         values = figures(passes[-1], crystal)
     except (OSError, DesignError, SpiceError, EnvelopeError, OscError) as error:
         print(f"osc: {error}", file=sys.stderr)
@@ -296,7 +334,7 @@ def main(argv=None):
             return 2
         try:
             noise = phase_noise(header, netlist, crystal, vdd, process, temp, Path(folder) / "isf", passes[-1].preset,
-                                settled=(passes, tau))
+                                jobs=ISF_SESSIONS, settled=(passes, tau))
         except (OSError, SpiceError, EnvelopeError, IsfError, PhaseNoiseError, SourceError, TableError) as error:
             print(f"osc: phase noise: {error}", file=sys.stderr)
             return 1
@@ -310,8 +348,8 @@ def main(argv=None):
     print(f"settle_error_pct = {error * 100:.3f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    print(f"filtered gate held at {passes[-1].record.hold:.6g} V until READY")
-    print(f"gate_offset_mv = {switch_check(passes[-1].record, vdd) * 1e3:.4f}")
+    print(f"filtered gate held at {passes[-1].record.hold:.6g} V until READY in the last pass")
+    print(f"gate_offset_mv = {offset * 1e3:.4f}")
     if noise is None:
         print(f"phase noise: not run at {corner_name}{' in a mismatch sample' if os.environ.get('SIGNOFF_SEED') else ''}; "
               f"the budget affords the ISF at {ISF_CORNER} only")

@@ -244,7 +244,7 @@ R2 XOUT VSS 1k
 """
 
 
-@pytest.mark.parametrize("ready, gate, message", [(1.8, 0.63, None), (0.0, 0.63, "READY is 0"),
+@pytest.mark.parametrize("ready, gate, message", [(1.8, 0.6302, None), (0.0, 0.63, "READY is 0"),
                                                   (1.8, 1.9, "outside the supply")])
 def test_hold_level_comes_from_an_operating_point_with_ready_high(tmp_path, ready, gate, message):
     netlist = tmp_path / "block.spice"
@@ -252,7 +252,27 @@ def test_hold_level_comes_from_an_operating_point_with_ready_high(tmp_path, read
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     if message is None:
-        assert osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path) == pytest.approx(0.63)
+        operating = osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
+        assert operating.gate == pytest.approx(gate) and operating.ibias == pytest.approx(0.63)
+        assert operating.drop == pytest.approx(gate - 0.63)
     else:
         with pytest.raises(OscError, match=message):
             osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
+
+
+def test_steady_level_is_the_window_mean_of_the_diode_plus_the_drop():
+    record = replace(switched(1e-6), drop=2e-4)
+    time = record.time
+    # the diode sits 1 mV higher in the window than before it
+    ibias = np.where(time >= time[-1] - osc.WINDOW, 0.631, 0.630) + 1e-3 * np.sin(2 * math.pi * 25e6 * time)
+    record = replace(record, ibias=ibias)
+    assert osc.steady_level(record) == pytest.approx(0.631 + 2e-4, abs=2e-6)
+
+
+def test_ready_low_at_the_last_point_of_the_window_fails():
+    record = switched(1e-6)
+    ready = record.ready.copy()
+    ready[-1] = 0.8
+    with pytest.raises(OscError, match="READY was low"):
+        osc.ready_check(replace(record, ready=ready), 1.8)
+    osc.ready_check(record, 1.8)

@@ -1,6 +1,6 @@
 # Milcos
 
-Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. A PTAT bias built on pnp_05v5 devices sets the core current, and EN turns it on. The crystal sits off chip between XIN and XOUT. The amplitude regulator and the clock buffer are not built yet (see `signoff/pending`).
+Milcos designs `pierce_xo`, a 25 MHz Pierce crystal oscillator on sky130 at 1.8 V, and `milcos`, the Python tool that sizes it for a given crystal. The oscillator is the reference clock of a lidar receiver's ring-VCO PLL. An nfet_01v8 core amplifies from XIN to XOUT, a pfet_01v8 mirror feeds it, a res_high_po resistor biases the core's gate from its drain, and two cap_mim_m3_1 arrays load the crystal pins. A PTAT bias built on pnp_05v5 devices sets the core current, and EN turns it on. The mirror's gate reaches the core's pfet source through a quiet-bias filter (res_xhigh_po and a pfet MOS capacitor with MiM over it, a pole near 80 Hz), which a switch bypasses until the PTAT's READY rises a fixed delay after its start-up detector releases. The crystal sits off chip between XIN and XOUT. The amplitude regulator and the clock buffer are not built yet (see `signoff/pending`).
 
 Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/crystal.toml`. Python generators read them and write the schematic netlists (hdl21 with sky130-hdl21) and the layouts (Magic Tcl, run in batch Magic with the PDK's magicrc) into `build/`. The timing deck and the stability bench read the crystal from `design/crystal.toml`. The `nr` and `core_op` decks carry its values as `.param` defaults, because sign-off runs `nr` as it stands, and the tests fail when those defaults differ from the file.
 
@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it, and `ISF_TAIL=18e-6` lengthens the record for the corners whose bias loop is slower) for the ISF notes. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it, and `ISF_TAIL=18e-6` lengthens the record for the corners whose bias loop is slower) for the ISF notes. `make quiet` runs `milcos quiet` at every corner: the core current's settling after EN rises and after a 10 us supply ramp with EN tied high, its stop after EN falls, and the quiet-bias filter's leakage and the step at its switch's opening, written to `doc/quiet_bias_corners.rst` for the quiet-bias notes. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -28,13 +28,14 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos mc-osc [--corner NAME] [--samples N] [--jobs N]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
 | `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--tail S] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
 | `milcos isf-check [--crystal FILE] [--band LOW HIGH] [--record S] [--seeds N] [--dc] [--isf FILE] [--report FILE] [--jobs N]` | the ISF's phase noise at XOUT against transient runs with white noise played into XOUT from a file, over a band of offsets, and with `--dc` the ISF's mean against the frequency shift of DC currents into XIN and XOUT; exits 2 when a comparison misses its limit (2 dB, 20 %) |
-| `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets and the PTAT's input pair, diode and sink |
+| `milcos quiet [--corner NAME]... [--jobs N] [--extracted DIR] [--table FILE]` | the quiet-bias filter's start-up, shut-down, leakage and switch step on the extracted block, each corner's core current read through a sweep of the filtered gate; exits 2 when a corner misses its limit (90 % within 50 us, stopped within 5 us, under 2 %) |
+| `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets, the PTAT's input pair, diode and sink, and the quiet-bias filter's two nfets |
 
-A command that fails prints a line starting with `milcos:` and exits with 2. So do `milcos check-layout` when any check fails, `milcos proof` when a point lies outside its tolerance and `milcos spread` when the two spreads differ by more than theirs. `milcos tables` runs ngspice on the PDK's models once before it replaces anything, so a missing PDK or ngspice leaves the old tables in place.
+A command that fails prints a line starting with `milcos:` and exits with 2. So do `milcos check-layout` when any check fails, `milcos quiet` when a corner misses, `milcos proof` when a point lies outside its tolerance and `milcos spread` when the two spreads differ by more than theirs. `milcos tables` runs ngspice on the PDK's models once before it replaces anything, so a missing PDK or ngspice leaves the old tables in place.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, for the supply current, the swing and the frequency, and at the typical corner the phase noise at XOUT by the ISF method). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, with the filtered gate held at its operating-point level until READY opens the filter's switch, for the supply current, the swing and the frequency, and at the typical corner the phase noise at XOUT by the ISF method). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
 
 ## Requirements
 
