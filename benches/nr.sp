@@ -22,7 +22,13 @@ Iout xout 0 dc 0 ac 1
 .control
 op
 let idd_ua = -i(vdd) * 1e6
-print idd_ua
+* A current of zero or less is left unprinted with the reason, so that its rows fail for want of
+* a value; sign-off would pass a negative one against their lone max.
+if idd_ua > 0
+  print idd_ua
+else
+  echo "no idd_ua: the block draws $&idd_ua uA from VDD at rest, which is no supply current"
+end
 
 * Three passes find the loaded resonance, where w Lm - 1/(w Cm) + Im(Z) = 0.
 * Results are kept in the const plot, because each ac run opens a plot of its own.

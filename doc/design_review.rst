@@ -136,7 +136,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
      - The tool's margin reads 16 to 22 % above the extracted block, because it leaves out the pin wiring and takes a fixed reference instead of the PTAT's current.
      - high
      - Predict from the PTAT's current by corner and the layout's pin capacitance, and use the crystal's load.
-     - ``make proof`` and ``tests/test_proof.py`` hold the tool to the ``nr`` bench on the extracted block at typical, slow_low_cold and fast_high_hot for the design crystal, the second crystal and a 40 MHz crystal with a 6 pF CL. On 2026-12-20 the tool read -Re(Z) 1.5 to 2.8 % high (the negative-resistance notes). ``milcos predict`` prints the load against CL and warns beyond 10 %. Sizing the arrays for CL waits for ``milcos size``.
+     - ``make proof`` and ``tests/test_proof.py`` hold the tool to the ``nr`` bench on the extracted block at typical, slow_low_cold and fast_high_hot for the design crystal, the second crystal and a 40 MHz crystal with a 6 pF CL. On 2026-12-20, with the bench run under the kit's ngspice init as sign-off runs it, the tool read -Re(Z) 0.2 to 0.4 % low (the negative-resistance notes). ``milcos predict`` prints the load against CL and warns beyond 10 %. Sizing the arrays for CL waits for ``milcos size``.
    * - 23
      - The merged extraction wrote ``M=`` on merged devices, so all fingers shared one mismatch draw, and its spread was about 1.35 times that of Magic's own netlist.
      - medium
@@ -151,7 +151,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
 Second review of the built block
 --------------------------------
 
-The block after the bias and tool repairs, the ``osc`` bench and the ISF method was probed again from outside: a noise study on copies of the extracted netlist, crystals it had never seen, bad inputs, random faults and mutations of the checking code. The plan's next parts (quiet bias, regulator, buffer, ``startup``, ``psrr``, phase noise at every corner, budget) were then reviewed once against the requirements, and the plan was fixed. Findings 26, 27 and 29 to 33 belong to parts that are not built yet.
+The block after the bias and tool repairs, the ``osc`` bench and the ISF method was probed again from outside: a noise study on copies of the extracted netlist, crystals it had never seen, bad inputs, random faults and mutations of the checking code. The plan's next parts (quiet bias, regulator, buffer, ``startup``, ``psrr``, phase noise at every corner, budget) were then reviewed once against the requirements, and the plan was fixed. Findings 29 to 33 belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,16 @@ The block after the bias and tool repairs, the ``osc`` bench and the ISF method 
      - high
      - ``quiet_bias``, a low-pass on the core source's gate: one res_xhigh_po_0p35 of 5400 um (about 40 Mohm) and a pfet MOS capacitor with MiM over it to VDD, about 50 pF, a pole of 67 to 98 Hz over the corners. A switch bypasses the resistor until the PTAT's READY. The noise bench adds the res_xhigh_po body's thermal noise, which the kit's model leaves out in ngspice.
      - ``milcos isf`` on the extracted block on 2026-12-20: -137.6 and -165.0 dBc/Hz at typical, -139.1 and -164.1 at slow_low_cold, -139.2 and -164.2 at slow_high_cold and -133.7 and -165.8 at fast_high_hot, each under the -131 and -158 dBc/Hz that leave room for the buffer (the ISF notes). ``tests/test_sources.py`` holds the wrapped resistor's noise to 4kT/R. The CLKOUT rows wait for the buffer.
+   * - 26
+     - Sign-off passes a negative supply current. On a copy whose ``nr`` deck printed ``idd_ua = -300``, ``signoff run`` gave ``supply_current_rest`` as a pass at -300 uA against its max of 600 uA, and the same for both mismatch rows, although its help says that a figure meeting a lone max only by being negative fails.
+     - medium
+     - The ``nr`` deck and the ``osc`` bench print no ``idd_ua`` when the supply current is zero or less, and a line starting ``no idd_ua:`` with the current in its place, so that the rows fail for want of a value. The gap in sign-off stands in ``signoff/pending`` as ``milcos:tool:negative_max``.
+     - ``tests/test_supply_current.py`` runs the ``nr`` deck on a stand-in that drives 300 uA back into VDD, and the ``osc`` bench on a limiting stand-in that oscillates with the same source (-282 uA in all), and neither prints ``idd_ua``. It holds the ``nr`` deck at -1 nA, 0 and +1 nA and the ``osc`` bench's figures at zero, nan and 1e-6 uA. ``tests/test_startup.py`` reads the refused current of its stand-ins from that line. On 2026-12-20 ``signoff sim`` at the typical corner, with the deck's current shifted 600 uA below zero (-298.3 uA), gave ``supply_current_rest`` as met under the old rule and as not measured under the new one.
+   * - 27
+     - A random fault moved the body of one feedback segment from VSS to XIN in the schematic generator. LVS passed, because it does not compare resistor bodies, and no figure moved only because sign-off simulates the extracted netlist.
+     - medium
+     - Every schematic netlist is flattened and each body terminal is held to its rail: res_high_po and res_xhigh_po bodies and the pnp collectors on VSS, nfet bodies on VSS and pfet bodies on VDD. A device without a known rail fails.
+     - ``tests/test_schematic.py``, whose checker is itself held to a body on XIN, on VDD and on an inner net, to an unknown device and to garbled netlists. The mutation ``feedback_body_on_xin`` plants the fault, and ``tests/test_mutations.py`` requires ``test_every_body_sits_on_its_rail`` to fail on it.
    * - 28
      - A bypass opened by the regulator's detector never opens at the slow corners. Opened by a timer from EN, it opens before a slowly ramped VDD has started the bias. With the switch open, the filter keeps the core running about 1 ms after EN falls.
      - high

@@ -204,7 +204,7 @@ The hand estimate is -133.7 dBc/Hz against -136.4 dBc/Hz from the ISF method, 2.
 Budget
 ------
 
-The ``osc`` bench runs the ISF at the typical corner in two sessions of 16 pulses. One session of all 32 pulses fitted a slowest mode of 5.6 us on the filtered block, which its 14 us record cannot hold, while two sessions fit 2.7 and 2.8 us. Run as sign-off runs it (``python -m milcos.osc`` with sign-off's header and netlist, 2026-12-20, on 8 cores shared with other runs), the bench settled in three passes and its ISF took 2.1 million time points and 1,403 CPU s, and gave -136.9 and -165.2 dBc/Hz. That run used the relative tolerance of 1e-4 that every oscillating deck now takes (the osc notes). The corner runs in the table above were made before that change, at ngspice's default of 1e-3, and gave -137.6 and -165.0 dBc/Hz at the typical corner. Before the filter the same session took 1.38 million points and 249 CPU s. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
+The ``osc`` bench runs the ISF at the typical corner in two sessions of 16 pulses. One session of all 32 pulses fitted a slowest mode of 5.6 us on the filtered block, which its 14 us record cannot hold, while two sessions fit 2.7 and 2.8 us. Run as sign-off runs it (``python -m milcos.bench.osc`` with sign-off's header and netlist, 2026-12-20, on 8 cores shared with other runs), the bench settled in three passes and its ISF took 2.1 million time points and 1,403 CPU s, and gave -136.9 and -165.2 dBc/Hz. That run used the relative tolerance of 1e-4 that every oscillating deck now takes (the osc notes). The corner runs in the table above were made before that change, at ngspice's default of 1e-3, and gave -137.6 and -165.0 dBc/Hz at the typical corner. Before the filter the same session took 1.38 million points and 249 CPU s. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
 
 Limits of the method
 --------------------

@@ -24,17 +24,17 @@ On 2026-12-20 the extraction gave 0.760 pF at XIN, 0.830 pF at XOUT and 9.9 fF b
      - 8.67
      - 7.80
      - 7.33
-     - 7.17
+     - 7.35
    * - slow_low_cold
      - 8.30
      - 6.03
      - 5.66
-     - 5.56
+     - 5.68
    * - fast_high_hot
      - 8.44
      - 9.54
      - 9.02
-     - 8.81
+     - 9.05
 
 The loaded resonance is found by solving w Lm - 1/(w Cm) + Im(Z(w)) = 0 a few times over. For the ideal Pierce with C1 = C2 = 16 pF and the design crystal, the model gives gm_crit = 0.597 mS and -Re(Z) of 50, 100, 244, 453 and 704 ohm at 1, 2, 5, 10 and 20 gm_crit, with a largest value of 772 ohm near 18.4 mS, as the hand analysis does (``tests/test_negres.py``).
 
@@ -57,16 +57,18 @@ The ``nr`` bench
    * - ``cload_pf``
      - load capacitance that the arm sees besides C0
    * - ``idd_ua``
-     - DC supply current
+     - DC supply current, left unprinted when it is zero or less (see below)
    * - ``f_loaded_hz``
      - the loaded resonance frequency
 
 Sign-off runs the bench on the extracted block, so the mirror's reference comes from the PTAT bias as it does on chip.
 
+Sign-off passes a negative figure against a lone max, so a block that drives current back into VDD would pass the ``supply_current_rest`` rows. The bench therefore prints ``idd_ua`` only when the current is above zero, and otherwise a line such as ``no idd_ua: the block draws -300 uA from VDD at rest``, which leaves those rows without a value, so they fail. Its ``no_dc_current`` flag and zero margin for such a block are unchanged.
+
 Load against the crystal's CL
 -----------------------------
 
-The crystal file gives the series resonance fs, and a crystal is cut to its rated frequency with its load CL in series, fs sqrt(1 + Cm / (C0 + CL)). ``milcos predict`` prints the load that the block presents against CL and the offset of the loaded resonance from that rated frequency, and warns when the load lies more than 10 % from CL. For the design crystal with equal 17.6 pF pins and no gain, the load is 8.8 pF, 10 % over CL, and the offset is -15.41 ppm by hand and in ``tests/test_block.py``. The design point presents 7.65 pF at typical (-4.4 %, +44 ppm), 8.56 pF at slow_low_cold and 6.72 pF at fast_high_hot, where the MiM corners alone move the load by more than 10 %. Sizing the arrays for another crystal's CL belongs to ``milcos size``, which is not built yet.
+The crystal file gives the series resonance fs, and a crystal is cut to its rated frequency with its load CL in series, fs sqrt(1 + Cm / (C0 + CL)). ``milcos predict`` prints the load that the block presents against CL and the offset of the loaded resonance from that rated frequency, and warns when the load lies more than 10 % from CL. It refuses a crystal whose CL no array could give at its frequency, from no MiM at all to the largest array that the design keys allow: a 100 kHz crystal with the design crystal's other values sees 28.4 to 851 pF over that range, never 8 pF, and a gain margin of -3494, because the feedback resistor shunts the port there. The crystal file itself is refused when Cm is not below C0, or CL not above half of ``c_pin``. For the design crystal with equal 17.6 pF pins and no gain, the load is 8.8 pF, 10 % over CL, and the offset is -15.41 ppm by hand and in ``tests/test_block.py``. The design point presents 7.65 pF at typical (-4.4 %, +44 ppm), 8.56 pF at slow_low_cold and 6.72 pF at fast_high_hot, where the MiM corners alone move the load by more than 10 %. Sizing the arrays for another crystal's CL belongs to ``milcos size``, which is not built yet.
 
 Agreement with ngspice
 ----------------------
@@ -75,6 +77,8 @@ Agreement with ngspice
 
 * On the core's schematic, the tool picks the reference current that puts gm at 0.5, 1, 2, 5 and 10 times gm_crit, and ngspice runs the ``nr`` bench with a testbench source at that current.
 * On the extracted block, the tool predicts the design point as ``milcos predict`` does, and ngspice runs the ``nr`` bench as sign-off does, with the core's gm probed on its merged device. The bench's side of -Re(Z) is its gain margin times Rm, so a block that does not start reads zero.
+
+Both comparisons run ngspice with the kit's own init (``libs.tech/ngspice/spinit``: HSPICE compatibility and no model checks), as sign-off runs its decks. Without it the block's figures sat 0.1 to 0.2 % from ``signoff sim``. With it, the block's gain margin and rest current on 2026-12-20 equalled those of sign-off's ``nr`` runs at the three corners to every printed digit (5.684329 and 223.0304 uA at slow_low_cold).
 
 The tool's gm is held to the core's operating-point gm within 15 %, and its -Re(Z) to the bench's within 20 %. The bench's own ``gm_ratio`` is held to the tool's ratio within 15 %, and its ``cload_pf`` to the tool's load within 5 %, which checks the bench's two-port arithmetic against a second calculation. ``make proof`` fails on any point outside.
 
@@ -135,47 +139,47 @@ In ``make proof`` on 2026-12-20, all 36 points were within the tolerances. The l
    * - design
      - typical
      - block
+     - 0.0 %
+     - 0.3 %
      - 0.1 %
-     - 2.2 %
-     - 1.0 %
-     - 0.6 %
+     - 0.2 %
    * - design
      - slow_low_cold
      - block
      - 0.1 %
-     - 1.9 %
-     - 0.6 %
-     - 0.3 %
+     - 0.4 %
+     - 0.2 %
+     - 0.2 %
    * - design
      - fast_high_hot
      - block
      - 0.2 %
-     - 2.4 %
-     - 1.2 %
-     - 1.0 %
+     - 0.3 %
+     - 0.1 %
+     - 0.1 %
    * - second
      - typical
      - block
-     - 0.1 %
-     - 2.7 %
-     - 1.3 %
-     - 0.8 %
+     - 0.0 %
+     - 0.2 %
+     - 0.3 %
+     - 0.3 %
    * - second
      - slow_low_cold
      - block
      - 0.1 %
-     - 2.3 %
-     - 1.0 %
      - 0.4 %
+     - 0.4 %
+     - 0.3 %
    * - second
      - fast_high_hot
      - block
      - 0.2 %
-     - 2.8 %
-     - 1.8 %
-     - 1.1 %
+     - 0.2 %
+     - 0.1 %
+     - 0.1 %
 
-The tool reads -Re(Z) 2 to 3 % high on the block, so its margin of 5.66 at slow_low_cold stands against the bench's 5.56. Note that both sides use the same BSIM4 models, so the comparison checks the model's topology, the tables, the bias sweep and the wiring sum, not the models themselves. ``tests/test_proof.py`` runs both comparisons in CI, the block one also for a 40 MHz crystal with a 6 pF CL (within 2 % on -Re(Z)); a point outside the tolerance must be listed there as a known miss. ``make proof`` took 35 s of wall time on 8 cores.
+The tool reads -Re(Z) 0.2 to 0.4 % low on the block, so its margin of 5.66 at slow_low_cold stands against the bench's 5.68. Note that both sides use the same BSIM4 models, so the comparison checks the model's topology, the tables, the bias sweep and the wiring sum, not the models themselves. ``tests/test_proof.py`` runs both comparisons in CI, the block one also for a 40 MHz crystal with a 6 pF CL (within 0.4 % on -Re(Z)); a point outside the tolerance must be listed there as a known miss. ``make proof`` took 35 s of wall time on 8 cores, and 53 s with ``--jobs 2`` on 2026-12-20.
 
 Steady amplitude
 ----------------
@@ -223,7 +227,7 @@ A design whose small-signal margin is below 1 has no steady amplitude, and ``ste
 
 For a square-law device with its mean current held at I0 = k Vov^2 / 2, Gm equals gm sqrt(1 - A^2 / (2 Vov^2)) until cut-off begins at A = 0.82 Vov. Note that Gm falls below the rest gm even before cut-off, because VG0 drops to keep the mean current. At A = 2 Vov the device conducts half the cycle and Gm = 4 gm / (3 pi). ``tests/test_amplitude.py`` holds the describing function to both values within 1 %.
 
-On 2026-12-20 we ran the extracted block at three corners in ngspice-45 (``ngspice -b`` with one thread) to check the prediction. The deck is built by ``milcos.spice.corner_deck`` around ``build/extracted_merged/pierce_xo.spice``, with 1 pF on each pin, C0, and the motional arm preset by ``Vpreset m3 xout pwl(0 {cm_voltage} 1p 0)`` in series with Cm. EN rises from 0 V in 10 ns. The transient is trapezoidal, 40 us long with a 0.2 ns maximum step, and the swing is read over the last 20 cycles. Each run took 200,028 time points and 60 to 73 s of CPU. The deck is not kept in the repository, since the ``osc`` testbench will take its place. Where the swing still drifted at the model's preset, a second run was preset at 0.90 (slow_low_cold) or 1.15 (fast_high_hot) times the model's Cm voltage, and the settled swing was taken where the drift crosses zero. At slow_low_cold that point was interpolated between the two runs (-0.74 and +0.31 %), and at fast_high_hot the second run itself drifted only +0.01 %.
+On 2026-12-20 we ran the extracted block at three corners in ngspice-45 (``ngspice -b`` with one thread) to check the prediction. The deck is built by ``milcos.sim.spice.corner_deck`` around ``build/extracted_merged/pierce_xo.spice``, with 1 pF on each pin, C0, and the motional arm preset by ``Vpreset m3 xout pwl(0 {cm_voltage} 1p 0)`` in series with Cm. EN rises from 0 V in 10 ns. The transient is trapezoidal, 40 us long with a 0.2 ns maximum step, and the swing is read over the last 20 cycles. Each run took 200,028 time points and 60 to 73 s of CPU. The deck is not kept in the repository, since the ``osc`` testbench will take its place. Where the swing still drifted at the model's preset, a second run was preset at 0.90 (slow_low_cold) or 1.15 (fast_high_hot) times the model's Cm voltage, and the settled swing was taken where the drift crosses zero. At slow_low_cold that point was interpolated between the two runs (-0.74 and +0.31 %), and at fast_high_hot the second run itself drifted only +0.01 %.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Steady oscillation
 ==================
 
-The ``osc`` bench brings the extracted block to steady oscillation and measures what does not need CLKOUT: the supply current, the swing at XIN and XOUT, the frequency and the drive level. It is a sign-off command bench (``milcos/osc.py``) that writes ``benches/osc.sp`` once for each pass, with sign-off's header and netlist of the corner or sample.
+The ``osc`` bench brings the extracted block to steady oscillation and measures what does not need CLKOUT: the supply current, the swing at XIN and XOUT, the frequency and the drive level. It is a sign-off command bench (``milcos/bench/osc.py``) that writes ``benches/osc.sp`` once for each pass, with sign-off's header and netlist of the corner or sample.
 
 How a run settles
 -----------------

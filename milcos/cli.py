@@ -1,30 +1,108 @@
 """The milcos command."""
 
 import argparse
+import math
+import os
 import sys
+import time
 from pathlib import Path
 
-from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_design
+from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_crystal, load_design
+from milcos.sim.corners import corner as named_corner, load_corners
+from milcos.sim.envelope import EnvelopeError
+from milcos.sim.spice import SpiceError, model_lines
+from milcos.sim.steady import OscError
+from milcos.sim.timing import TimingError, run_timing
+from milcos.model import proof as proof_runs, ptat
+from milcos.model.block import views
+from milcos.model.negres import ModelError
+from milcos.model.predict import block_point, first_preset, operating_point, plot_path, reachable_load, summary
+from milcos.model.predict import plot as plot_curve
+from milcos.model.tables import TABLES, TableError, build_tables
+from milcos.noise import isfbench, isfcheck
+from milcos.noise.isf import TAIL, IsfError, load as load_isf, load_preset
+from milcos.noise.isfcheck import CheckError
+from milcos.noise.phasenoise import PhaseNoiseError
+from milcos.noise.sources import SourceError
+from milcos.bench import osc, quiet as quiet_runs, spread as spread_runs
+from milcos.bench.quiet import QuietError
+from milcos.bench.spread import SpreadError
+from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias, quiet_bias
+from milcos.layout.checker import RULES, run_checks
+from milcos.layout.extract import MERGED_DIR, UNMERGED_DIR, extract as extract_cell
+from milcos.layout.magic import LAYOUT_DIR, LayoutError
 
 NETLIST_FILE = ROOT / "build" / "netlist" / "pierce_xo.spice"
 EXTRACTED_DIR = ROOT / "build" / "extracted_merged"
 SECOND_CRYSTAL = ROOT / "tests" / "cases" / "crystal_second.toml"
-from milcos.layout.magic import LayoutError
-from milcos.negres import ModelError
-from milcos.spice import SpiceError
-from milcos.osc import OscError
-from milcos.isf import IsfError
-from milcos.phasenoise import PhaseNoiseError
-from milcos.sources import SourceError
-from milcos.isfcheck import CheckError
-from milcos.envelope import EnvelopeError
-from milcos.spread import SpreadError
-from milcos.tables import TableError
-from milcos.timing import TimingError
-from milcos.quiet import QuietError
+CELLS = ("pierce_core", "load_caps", "ptat_bias", "quiet_bias", "pierce_xo")
 
+
+class Parser(argparse.ArgumentParser):
+    """argparse that reports a bad argument on one milcos: line, as every other failure is reported."""
+
+    def error(self, message):
+        command = self.prog.removeprefix("milcos").strip()
+        self.exit(2, f"milcos: {command + ': ' if command else ''}{message}\n")
+
+
+# argument types
+
+def jobs(text):
+    """Runs side by side: a whole number, 0 for every core."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of jobs") from None
+    if count < 0:
+        raise argparse.ArgumentTypeError(f"{count} jobs; give 1 or more, or 0 for every core")
+    return count or os.cpu_count() or 1
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}; give at least 1")
+    return value
+
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text}; give a finite number above zero")
+    return value
+
+
+# checks made before any simulation
+
+def output_file(path, what):
+    """A file that a command writes at its end: its folder must exist and it must not be a folder itself."""
+    if path.is_dir():
+        raise DesignError(f"{path} is a folder, not a file for the {what}")
+    if not path.parent.is_dir():
+        raise DesignError(f"{path.parent} is not a folder, so the {what} cannot be written")
+    if not os.access(path.parent, os.W_OK):
+        raise DesignError(f"{path.parent} cannot be written, so the {what} cannot be either")
+    return path
+
+
+def chosen_views(extracted):
+    """The extracted cells given, or the default folder with the schematic as a fallback."""
+    if extracted is None:
+        return views(EXTRACTED_DIR)
+    return views(extracted, required=True)
+
+
+# commands
 
 def netlist(arguments):
+    # hdl21 takes about 1.5 s to import, which no other command should pay
     from milcos.schematic import write_all
 
     for path in write_all(arguments.design):
@@ -32,8 +110,6 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias, quiet_bias
-
     design = load_design(arguments.design)
     generators = {
         "pierce_core": pierce_core.generate,
@@ -49,17 +125,12 @@ def layout(arguments):
 
 
 def extract(arguments):
-    from milcos.layout.extract import MERGED_DIR, UNMERGED_DIR, extract as extract_cell
-
     folder = UNMERGED_DIR if arguments.unmerged else MERGED_DIR
-    for cell in arguments.cells or ("pierce_core", "load_caps", "ptat_bias", "quiet_bias", "pierce_xo"):
+    for cell in arguments.cells or CELLS:
         print(f"wrote {extract_cell(cell, out_dir=folder, merge=not arguments.unmerged)}")
 
 
 def models(arguments):
-    from milcos.corners import load_corners
-    from milcos.spice import model_lines
-
     if arguments.temp is not None:
         lines = model_lines(arguments.name, arguments.temp, arguments.res or "nom", arguments.cap or "nom")
     else:
@@ -75,28 +146,20 @@ def models(arguments):
 
 
 def predict(arguments):
-    from milcos.block import views
-    from milcos.corners import corner
-    from milcos.design import load_crystal
-    from milcos.predict import block_point, operating_point, plot, plot_path, summary
-
     design = load_design(arguments.design)
     crystal = load_crystal(arguments.crystal)
-    where = corner(arguments.corner)
+    where = named_corner(arguments.corner)
     path = plot_path(arguments.plot, f"{arguments.crystal.stem}_{where.name}.png")
     if arguments.reference is None:
-        point = block_point(design, crystal, where, views(arguments.extracted))
+        point = block_point(design, crystal, where, chosen_views(arguments.extracted))
     else:
         point = operating_point(design, crystal, where, arguments.reference)
+    reachable_load(design, crystal, where, point)
     print(summary(design, crystal, where, point))
-    print(f"wrote {plot(crystal, where, point, path)}")
+    print(f"wrote {plot_curve(crystal, where, point, path)}")
 
 
 def proof(arguments):
-    from milcos.block import views
-    from milcos.design import load_crystal
-    from milcos.proof import RUN_DIR, prove, prove_block, report
-
     if arguments.crystal:
         crystals = {}
         for path in arguments.crystal:
@@ -105,12 +168,12 @@ def proof(arguments):
     else:
         crystals = {"design": load_crystal(), "second": load_crystal(SECOND_CRYSTAL)}
     design = load_design(arguments.design)
-    chosen = views(arguments.extracted)
-    points = prove(design, crystals, workers=arguments.jobs)
-    points += prove_block(design, crystals, chosen=chosen, workers=arguments.jobs)
-    text = report(points)
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    (RUN_DIR / "report.txt").write_text(text + "\n")
+    chosen = chosen_views(arguments.extracted)
+    points = proof_runs.prove(design, crystals, workers=arguments.jobs)
+    points += proof_runs.prove_block(design, crystals, chosen=chosen, workers=arguments.jobs)
+    text = proof_runs.report(points)
+    proof_runs.RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (proof_runs.RUN_DIR / "report.txt").write_text(text + "\n")
     print(text)
     misses = [point.key for point in points if point.misses]
     print(f"{len(points) - len(misses)} of {len(points)} points within tolerance")
@@ -120,8 +183,6 @@ def proof(arguments):
 
 
 def tables(arguments):
-    from milcos.tables import TABLES, build_tables
-
     paths = build_tables(workers=arguments.jobs)
     for path in paths:
         print(f"wrote {path}")
@@ -129,31 +190,26 @@ def tables(arguments):
 
 
 def ptat_op(arguments):
-    from milcos.corners import corner
-    from milcos.ptat import RUN_DIR, budget_report, mismatch_budget, operating_points, report
-
-    corners = [corner(name) for name in arguments.corner] or None
+    corners = [named_corner(name) for name in arguments.corner] or None
     if arguments.budget:
-        where = corner(arguments.budget)
-        text = budget_report(where, mismatch_budget(where, arguments.netlist))
+        where = named_corner(arguments.budget)
+        text = ptat.budget_report(where, ptat.mismatch_budget(where, arguments.netlist))
     else:
-        text = report(operating_points(corners, netlist=arguments.netlist, jobs=arguments.jobs,
-                                       samples=arguments.samples))
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    (RUN_DIR / "report.txt").write_text(text + "\n")
+        text = ptat.report(ptat.operating_points(corners, netlist=arguments.netlist, jobs=arguments.jobs,
+                                                 samples=arguments.samples))
+    ptat.RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (ptat.RUN_DIR / "report.txt").write_text(text + "\n")
     print(text)
 
 
 def timing(arguments):
-    from milcos.timing import run_timing
-
     run_timing(arguments.report, arguments.extracted)
 
 
 def spread(arguments):
-    from milcos.spread import compare
-
-    text, agree = compare(arguments.config.resolve(), arguments.bench, arguments.corner, arguments.samples)
+    named_corner(arguments.corner)
+    text, agree = spread_runs.compare(arguments.config, arguments.bench, arguments.corner, arguments.samples,
+                                      jobs=arguments.jobs)
     print(text)
     if not agree:
         print("milcos: the merged netlist's spread differs from Magic's by more than the tolerance", file=sys.stderr)
@@ -161,17 +217,13 @@ def spread(arguments):
 
 
 def mc_osc(arguments):
-    from milcos.osc import MISMATCH_FIGURES, SUMMED, TABLE, mismatch_table, swing_limit
-    from milcos.spread import RUN_DIR, CONFIG, simulate
-
-    if arguments.samples < 1:
-        raise DesignError(f"a count of {arguments.samples} samples")
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    values, seconds = simulate(CONFIG, "osc", arguments.corner, arguments.samples, MISMATCH_FIGURES,
-                               arguments.jobs, "command.log", SUMMED)
+    named_corner(arguments.corner)
+    table = output_file(arguments.table or Path(str(osc.TABLE).format(corner=arguments.corner)), "table")
+    spread_runs.RUN_DIR.mkdir(parents=True, exist_ok=True)
+    values, seconds = spread_runs.simulate(spread_runs.CONFIG, "osc", arguments.corner, arguments.samples,
+                                           osc.MISMATCH_FIGURES, arguments.jobs, "command.log", osc.SUMMED)
     command = f"make mc-osc CORNER={arguments.corner} SAMPLES={arguments.samples}"
-    text, misses = mismatch_table(values, arguments.corner, command, swing_limit())
-    table = arguments.table or Path(str(TABLE).format(corner=arguments.corner))
+    text, misses = osc.mismatch_table(values, arguments.corner, command, osc.swing_limit())
     table.write_text(text)
     print(text, end="")
     print(f"wrote {table} in {seconds:.0f} s")
@@ -180,19 +232,16 @@ def mc_osc(arguments):
 
 
 def quiet(arguments):
-    from milcos.corners import corner as named_corner, load_corners
-    from milcos.quiet import TABLE, run_corners, table
-
     corners = [named_corner(name) for name in arguments.corner] if arguments.corner else load_corners()
-    if arguments.table and not arguments.table.parent.is_dir():
-        raise DesignError(f"{arguments.table.parent} is not a folder")
-    results = run_corners(corners, arguments.extracted / "pierce_xo.spice", jobs=arguments.jobs)
+    if arguments.table:
+        output_file(arguments.table, "table")
+    results = quiet_runs.run_corners(corners, arguments.extracted / "pierce_xo.spice", jobs=arguments.jobs)
     command = "make quiet" if not arguments.corner else "milcos quiet " + " ".join(
         f"--corner {name}" for name in arguments.corner)
-    text, misses = table(results, command)
+    text, misses = quiet_runs.table(results, command)
     print(text, end="")
     if not arguments.corner or arguments.table:
-        path = arguments.table or TABLE
+        path = arguments.table or quiet_runs.TABLE
         path.write_text(text)
         print(f"wrote {path}")
     if misses:
@@ -202,11 +251,8 @@ def quiet(arguments):
 
 def extracted_block(arguments):
     """The crystal, the corner and the extracted block's netlist that an ISF command runs on."""
-    from milcos.corners import corner
-    from milcos.design import load_crystal
-
     crystal = load_crystal(arguments.crystal)
-    where = corner(arguments.corner)
+    where = named_corner(arguments.corner)
     netlist = arguments.extracted / "pierce_xo.spice"
     if not netlist.is_file():
         raise DesignError(f"no extracted block at {netlist}; run 'make layouts'")
@@ -214,78 +260,57 @@ def extracted_block(arguments):
 
 
 def corner_header(folder, where):
-    from milcos.spice import model_lines
-
     header = folder / "header.spice"
     header.write_text("\n".join(model_lines(where.process, where.temp, where.res, where.cap)) + "\n")
     return header
 
 
 def isf(arguments):
-    import os
-
-    from milcos.isf import TAIL
-    from milcos.isfbench import RUN_DIR, charge_swings, phase_noise, plot, report
-    from milcos.osc import first_preset
-    from milcos.predict import plot_path
-
     design = load_design(arguments.design)
     crystal, where, netlist = extracted_block(arguments)
-    folder = RUN_DIR / where.name
+    folder = isfbench.RUN_DIR / where.name
     folder.mkdir(parents=True, exist_ok=True)
     path = plot_path(arguments.plot or folder, f"isf_{where.name}.png")
     header = corner_header(folder, where)
-    preset = first_preset(crystal, where.name)
-    result = phase_noise(header, netlist, crystal, where.vdd, where.process, where.temp, folder, preset,
-                         jobs=arguments.jobs or os.cpu_count() or 1, tail=arguments.tail or TAIL)
-    swings = charge_swings(design, crystal, where, {node: response.amplitude
-                                                    for node, response in result.isf.responses.items()})
-    text = "\n".join(report(result, swings))
+    preset = first_preset(crystal, where.name, design)
+    result = isfbench.phase_noise(header, netlist, crystal, where.vdd, where.process, where.temp, folder, preset,
+                                  jobs=arguments.jobs, tail=arguments.tail)
+    swings = isfbench.charge_swings(design, crystal, where, {node: response.amplitude
+                                                             for node, response in result.isf.responses.items()})
+    text = "\n".join(isfbench.report(result, swings))
     (folder / "report.txt").write_text(text + "\n")
     print(text)
     for name, value in result.figures.items():
         print(f"{name} = {value:.2f}")
     print(f"cpu_s = {result.cpu_s:.1f}")
     print(f"points = {result.points}")
-    print(f"wrote {plot(result, swings, where.name, path)}")
+    print(f"wrote {isfbench.plot(result, swings, where.name, path)}")
 
 
 def isf_check(arguments):
-    import math
-    import os
-    import time
-
-    from milcos.isfcheck import (DEFAULT_CURRENTS, CheckError, judge_dc, judge_noise, report, run_check,
-                                 steady_isf)
-    from milcos.isfbench import RUN_DIR
-
     started = time.monotonic()
     crystal, where, netlist = extracted_block(arguments)
     low, high = arguments.band
-    if not 0 < low < high:
-        raise DesignError(f"a band from {low:g} to {high:g} Hz")
-    if arguments.report and not arguments.report.parent.is_dir():
-        raise DesignError(f"{arguments.report.parent} is not a folder")
-    folder = RUN_DIR / f"check_{arguments.crystal.stem}_{where.name}"
+    isfcheck.planned_band(low, high, arguments.record)
+    if arguments.report:
+        output_file(arguments.report, "report")
+    folder = isfbench.RUN_DIR / f"check_{arguments.crystal.stem}_{where.name}"
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(folder, where)
-    jobs = arguments.jobs or os.cpu_count() or 1
     if arguments.isf:
-        from milcos.isf import load, load_preset
-
-        measured, preset, isf_cpu, isf_points = load(arguments.isf), load_preset(arguments.isf), math.nan, 0
+        measured, preset, isf_cpu, isf_points = load_isf(arguments.isf), load_preset(arguments.isf), math.nan, 0
     else:
-        measured, preset, isf_cpu, isf_points = steady_isf(header, netlist, crystal, where.vdd, where.name, folder,
-                                                           jobs)
+        measured, preset, isf_cpu, isf_points = isfcheck.steady_isf(header, netlist, crystal, where.vdd, where.name,
+                                                                    folder, arguments.jobs)
     seeds = list(range(1, arguments.seeds + 1))
-    comparison, shifts, transient_cpu, points = run_check(
+    comparison, shifts, transient_cpu, points = isfcheck.run_check(
         header, netlist, crystal, where.vdd, folder, preset, measured, (low, high), arguments.record, seeds,
-        arguments.density, currents=DEFAULT_CURRENTS if arguments.dc else None, jobs=jobs)
-    lines = report(comparison, shifts, isf_cpu, isf_points, transient_cpu, points, arguments.density, seeds)
-    lines.append(f"wall time {time.monotonic() - started:.0f} s with {jobs} runs side by side")
+        arguments.density, currents=isfcheck.DEFAULT_CURRENTS if arguments.dc else None, jobs=arguments.jobs)
+    lines = isfcheck.report(comparison, shifts, isf_cpu, isf_points, transient_cpu, points, arguments.density, seeds)
+    lines.append(f"wall time {time.monotonic() - started:.0f} s with {arguments.jobs} runs side by side")
     print("\n".join(lines))
     misses = []
-    for judge, item in [(judge_noise, comparison)] + [(judge_dc, shift) for shift in shifts]:
+    for judge, item in [(isfcheck.judge_noise, comparison)] + [(isfcheck.judge_dc, shift) for shift in shifts]:
         try:
             judge(item)
         except CheckError as error:
@@ -305,28 +330,16 @@ def isf_check(arguments):
 
 
 def check_layout(arguments):
-    from milcos.layout.checker import RULES, run_checks
-    from milcos.layout.magic import LAYOUT_DIR
-
     if not run_checks(arguments.cells, arguments.rules or RULES, arguments.layouts or LAYOUT_DIR):
         print("milcos: the layout check failed, see the FAIL lines above", file=sys.stderr)
         raise SystemExit(2)
 
 
-def jobs(text):
-    try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError("at least one job")
-    return count
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="milcos")
+    parser = Parser(prog="milcos")
     parser.add_argument("--design", type=Path, default=DESIGN_POINT, help="design point (TOML)")
     commands = parser.add_subparsers(dest="command", required=True)
+    cores = "ngspice runs side by side, 0 or not given for every core"
 
     commands.add_parser("netlist", help="write the schematic netlists into build/netlist").set_defaults(run=netlist)
 
@@ -339,16 +352,18 @@ def main(argv=None):
     predict_parser.add_argument("--corner", default="typical")
     predict_parser.add_argument("--reference", type=float, default=None,
                                 help="mirror reference current in A, in place of the PTAT's")
-    predict_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR,
-                                help="folder of the extracted cells; the schematic and no wiring if absent")
+    predict_parser.add_argument("--extracted", type=Path, default=None,
+                                help="folder of the extracted cells; if not given, build/extracted_merged, or the "
+                                     "schematic and no wiring where that is absent")
     predict_parser.add_argument("--plot", type=Path, default=None, help="a .png, .pdf or .svg file, or a folder")
     predict_parser.set_defaults(run=predict)
 
     proof_parser = commands.add_parser("proof", help="the tool's gm and -Re(Z) against ngspice, on the core and the block")
     proof_parser.add_argument("--crystal", type=Path, action="append", default=[],
                               help="a crystal file, more than once; the design and second crystals if none")
-    proof_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
-    proof_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, the cores if not given")
+    proof_parser.add_argument("--extracted", type=Path, default=None,
+                              help="folder of the extracted cells, build/extracted_merged if not given")
+    proof_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
     proof_parser.set_defaults(run=proof)
 
     models_parser = commands.add_parser("models", help="print the model lines of one corner for a deck")
@@ -364,7 +379,7 @@ def main(argv=None):
     extract_parser.set_defaults(run=extract)
 
     ptat_parser = commands.add_parser("ptat-op", help="the PTAT's start-up node and kick current at every corner")
-    ptat_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, the cores if not given")
+    ptat_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
     ptat_parser.add_argument("--corner", action="append", default=[], help="a corner by name, more than once; all if none")
     ptat_parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N")
     ptat_parser.add_argument("--netlist", type=Path, default=NETLIST_FILE, help="pierce_xo schematic netlist")
@@ -373,7 +388,7 @@ def main(argv=None):
     ptat_parser.set_defaults(run=ptat_op)
 
     tables_parser = commands.add_parser("tables", help="write the gm/ID tables into build/tables")
-    tables_parser.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side, the cores if not given")
+    tables_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
     tables_parser.set_defaults(run=tables)
 
     timing_parser = commands.add_parser("timing", help="time the crystal transient on the extracted core")
@@ -382,16 +397,20 @@ def main(argv=None):
     timing_parser.set_defaults(run=timing)
 
     spread_parser = commands.add_parser("spread", help="mismatch spread of the merged extraction against Magic's netlist")
-    spread_parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "pierce_xo.toml")
+    spread_parser.add_argument("--config", type=Path, default=spread_runs.CONFIG,
+                               help="a sign-off configuration inside the repository")
     spread_parser.add_argument("--bench", default="nr")
     spread_parser.add_argument("--corner", default="slow_low_cold")
     spread_parser.add_argument("--samples", type=int, default=30)
+    spread_parser.add_argument("--jobs", type=jobs, default="0", help="sign-off's runs side by side, 0 or not given "
+                                                                      "for every core")
     spread_parser.set_defaults(run=spread)
 
     mc_parser = commands.add_parser("mc-osc", help="the osc bench in mismatch samples at one corner, as a table")
     mc_parser.add_argument("--corner", default="slow_low_cold")
-    mc_parser.add_argument("--samples", type=int, default=30)
-    mc_parser.add_argument("--jobs", type=int, default=None, help="signoff's cores, the machine's if not given")
+    mc_parser.add_argument("--samples", type=count, default=30)
+    mc_parser.add_argument("--jobs", type=jobs, default="0", help="sign-off's runs side by side, 0 or not given for "
+                                                                  "every core")
     mc_parser.add_argument("--table", type=Path, default=None, help="doc/osc_mismatch_CORNER.rst if not given")
     mc_parser.set_defaults(run=mc_osc)
 
@@ -399,11 +418,11 @@ def main(argv=None):
     isf_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
     isf_parser.add_argument("--corner", default="typical")
     isf_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
-    isf_parser.add_argument("--jobs", type=jobs, default=None, help="sessions side by side, the cores if not given")
+    isf_parser.add_argument("--jobs", type=jobs, default="0", help="sessions side by side, 0 or not given for every core")
     isf_parser.add_argument("--plot", type=Path, default=None, help="a .png, .pdf or .svg file, or a folder")
-    isf_parser.add_argument("--tail", type=float, default=None,
+    isf_parser.add_argument("--tail", type=positive, default=TAIL,
                             help="record after the last pulse in s, at least three time constants of the slowest "
-                                 "mode; 14 us if not given")
+                                 f"mode; {TAIL * 1e6:g} us if not given")
     isf_parser.set_defaults(run=isf)
 
     check_isf_parser = commands.add_parser("isf-check", help="the ISF's phase noise against transient noise, and its "
@@ -411,14 +430,15 @@ def main(argv=None):
     check_isf_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
     check_isf_parser.add_argument("--corner", default="typical")
     check_isf_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
-    check_isf_parser.add_argument("--band", type=float, nargs=2, default=(0.5e6, 5e6), metavar=("LOW", "HIGH"),
+    check_isf_parser.add_argument("--band", type=positive, nargs=2, default=(0.5e6, 5e6), metavar=("LOW", "HIGH"),
                                   help="offsets in Hz over which L is compared, 0.5 to 5 MHz if not given")
-    check_isf_parser.add_argument("--record", type=float, default=40e-6, help="record of each noisy run after settling, s")
-    check_isf_parser.add_argument("--seeds", type=jobs, default=1, help="noisy runs, each with its own seed")
-    check_isf_parser.add_argument("--density", type=float, default=1e-19,
+    check_isf_parser.add_argument("--record", type=positive, default=40e-6,
+                                  help="record of each noisy run after settling, s")
+    check_isf_parser.add_argument("--seeds", type=count, default=1, help="noisy runs, each with its own seed")
+    check_isf_parser.add_argument("--density", type=positive, default=1e-19,
                                   help="one-sided density of the white noise current into XOUT, A^2/Hz")
     check_isf_parser.add_argument("--dc", action="store_true", help="also the frequency shift of DC currents")
-    check_isf_parser.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side, the cores if not given")
+    check_isf_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
     check_isf_parser.add_argument("--report", type=Path, default=None, help="a reStructuredText report of the run")
     check_isf_parser.add_argument("--isf", type=Path, default=None,
                                   help="an isf.npz saved by an earlier run for the same crystal and corner, in place of "
@@ -429,7 +449,7 @@ def main(argv=None):
                                                      "filter at every corner, on the extracted block")
     quiet_parser.add_argument("--corner", action="append", default=[], help="a corner by name, more than once; all if none")
     quiet_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
-    quiet_parser.add_argument("--jobs", type=jobs, default=None, help="ngspice runs side by side, the cores if not given")
+    quiet_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
     quiet_parser.add_argument("--table", type=Path, default=None,
                               help="the table's file, doc/quiet_bias_corners.rst when every corner is run")
     quiet_parser.set_defaults(run=quiet)

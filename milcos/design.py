@@ -75,7 +75,7 @@ CRYSTAL_KEYS = {
     "frequency": (float, 1e5, 1e9),
     "rm": (float, 1e-3, 1e6),
     "c0": (float, 1e-15, 1e-9),
-    "cm": (float, 1e-19, 1e-9),
+    "cm": (float, 1e-19, 1e-10),
     "cl": (float, 1e-15, 1e-9),
     "c_pin": (float, 0.0, 1e-9),
 }
@@ -175,4 +175,12 @@ def load_design(path=DESIGN_POINT):
 
 def load_crystal(path=DESIGN_CRYSTAL):
     values = _checked(_read_toml(path), CRYSTAL_KEYS, path)
+
+    # values that no crystal and no block can have together
+    if not values["cm"] < values["c0"]:
+        raise DesignError(f"{path}: cm = {values['cm']:g} is not below c0 = {values['c0']:g}; a crystal's motional "
+                          "capacitance is a small fraction of its shunt capacitance")
+    if not values["cl"] > values["c_pin"] / 2:
+        raise DesignError(f"{path}: cl = {values['cl']:g} is not above c_pin / 2 = {values['c_pin'] / 2:g}, the load "
+                          "that the two pins give in series before the block adds any")
     return Crystal(**values)

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from milcos import cli
-from milcos.amplitude import Device, cycle, devices, fundamental, steady_amplitude
-from milcos.corners import corner
 from milcos.design import DesignError, DesignPoint, load_crystal, load_design
-from milcos.predict import block_point, cached_table, operating_point
-from milcos.tables import TableError
+from milcos.sim.corners import corner
+from milcos.model.amplitude import Device, cycle, devices, fundamental, steady_amplitude
+from milcos.model.predict import block_point, operating_point
+from milcos.model.tables import TableError, cached_table
 
 TYPICAL = corner("typical")
 

@@ -4,14 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from milcos import block
-from milcos.block import output_curve, pin_wiring, reference_current, sweep_levels
-from milcos.corners import corner
 from milcos.design import Crystal, DesignError, load_design
-from milcos.negres import Pierce
-from milcos.predict import LOAD_WARNING, load_offset, summary, OperatingPoint
-from milcos.proof import core_gm_vector
-from milcos.spice import SpiceError
+from milcos.sim.corners import corner
+from milcos.sim.spice import SpiceError
+from milcos.model import block
+from milcos.model.block import output_curve, pin_wiring, reference_current, sweep_levels
+from milcos.model.negres import Pierce
+from milcos.model.predict import LOAD_WARNING, load_offset, summary, OperatingPoint
+from milcos.model.proof import core_gm_vector
 
 CASES = Path(__file__).parent / "cases"
 

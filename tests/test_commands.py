@@ -4,10 +4,12 @@ from pathlib import Path
 import pytest
 
 from conftest import exit_code
-from milcos import cli, tables, timing
+from milcos import cli
 from milcos.design import load_design
+from milcos.sim import timing
+from milcos.sim.spice import model_lines
+from milcos.model import tables
 from milcos.layout import checker, pierce_core
-from milcos.spice import model_lines
 
 
 def fake_ngspice(folder, script):
@@ -94,7 +96,8 @@ def test_tables_with_a_broken_ngspice_keep_the_old_ones(old_tables, tmp_path, mo
     assert untouched(old_tables)
 
 
-@pytest.mark.parametrize("argv, cores, workers", [(["tables", "--jobs", "2"], 8, 2), (["tables"], 3, 3)])
+@pytest.mark.parametrize("argv, cores, workers", [(["tables", "--jobs", "2"], 8, 2), (["tables"], 3, 3),
+                                                   (["tables", "--jobs", "0"], 5, 5)])
 def test_tables_take_jobs_or_the_cores(old_tables, monkeypatch, capsys, argv, cores, workers):
     built = []
 
@@ -109,9 +112,10 @@ def test_tables_take_jobs_or_the_cores(old_tables, monkeypatch, capsys, argv, co
     assert f"workers = {workers}\n" in (old_tables / "timing.txt").read_text()
 
 
-@pytest.mark.parametrize("count", ["0", "-1", "two"])
-def test_tables_refuse_a_bad_job_count(count):
+@pytest.mark.parametrize("count", ["-1", "two"])
+def test_tables_refuse_a_bad_job_count(count, capsys):
     assert exit_code(["tables", "--jobs", count]) == 2
+    assert capsys.readouterr().err.startswith("milcos: tables: argument --jobs: ")
 
 
 # milcos timing

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from milcos.corners import LIMITS, Corner, corner, load_corners
 from milcos.design import DesignError
+from milcos.sim.corners import LIMITS, Corner, corner, load_corners
 
 TYPICAL = '[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
 HOT = '[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = 1.98\ntemp = 125\nres = "low"\ncap = "low"\n'

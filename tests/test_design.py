@@ -97,9 +97,20 @@ BOUNDS = [(key, kind, bound, side) for keys in (DESIGN_KEYS, CRYSTAL_KEYS)
           for key, (kind, low, high) in keys.items() for bound, side in ((low, -1), (high, 1))]
 
 
+# Where a crystal key's bound would break the crystal's own cross-checks (cm under c0, cl over
+# c_pin / 2), the other key is moved out of the way, so that the bound alone is tested.
+PARTNERS = {("c0", -1): ("cm", 1e-17), ("cm", 1): ("c0", 1e-9), ("cl", -1): ("c_pin", 0.0), ("c_pin", 1): ("cl", 1e-9)}
+
+
 @pytest.mark.parametrize("key, kind, bound, side", BOUNDS)
 def test_bound_holds_and_just_past_it_fails(tmp_path, key, kind, bound, side):
     source, load = (DESIGN_POINT, load_design) if key in DESIGN_KEYS else (DESIGN_CRYSTAL, load_crystal)
+    if (key, side) in PARTNERS:
+        other, value = PARTNERS[(key, side)]
+        moved = tmp_path / "partner" / source.name
+        moved.parent.mkdir()
+        moved.write_text(with_value(source.read_text(), other, repr(value)))
+        source = moved
     low, high = {**DESIGN_KEYS, **CRYSTAL_KEYS}[key][1:]
     value = past(bound, kind, side)
     path = written(tmp_path, key, repr(value), source)
@@ -210,7 +221,7 @@ def test_unknown_crystal_key_is_named(tmp_path):
     [
         ("crystal_missing_rm.toml", "missing key rm"),
         ("crystal_text_c0.toml", "c0 must be a number, not '3 pF'"),
-        ("crystal_negative_cm.toml", "cm = -5e-15 lies outside 1e-19 to 1e-09"),
+        ("crystal_negative_cm.toml", "cm = -5e-15 lies outside 1e-19 to 1e-10"),
         ("crystal_zero_c0.toml", "c0 = 0.0 lies outside 1e-15 to 1e-09"),
         ("crystal_zero_cl.toml", "cl = 0.0 lies outside 1e-15 to 1e-09"),
     ],

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from milcos.envelope import (MIN_CYCLES, Cycle, EnvelopeError, cycles, frequency, growth, read_wrdata,
+from milcos.sim.envelope import (MIN_CYCLES, Cycle, EnvelopeError, cycles, frequency, growth, read_wrdata,
                              remaining_error, settled, steady, warp_ppm, witness_holds, witness_loss)
 
 FREQUENCY = 25e6
@@ -336,7 +336,7 @@ def test_read_wrdata_missing_file(tmp_path):
 
 
 def test_witness_resistance_is_rm_unless_the_arm_would_die_within_its_ring():
-    from milcos.envelope import WITNESS_RING, witness_resistance
+    from milcos.sim.envelope import WITNESS_RING, witness_resistance
 
     lm = 8.1057e-3
     limit = 2 * lm / WITNESS_RING

@@ -5,11 +5,11 @@ from pathlib import Path
 import pytest
 
 from milcos.design import load_design
+from milcos.bench.spread import Spread, SpreadError, magic_config, read_runs
 from milcos.layout import extract as extraction
 from milcos.layout import pierce_xo
 from milcos.layout.extract import carry_fingers, extract, scaled_models
 from milcos.layout.magic import LayoutError
-from milcos.spread import Spread, SpreadError, magic_config, read_runs
 
 CASES = Path(__file__).parent / "cases"
 CONFIG = Path(__file__).parents[1] / "signoff" / "pierce_xo.toml"

@@ -6,8 +6,10 @@ from pathlib import Path
 import pytest
 
 from conftest import exit_code
-from milcos import cli, stability, timing
+from milcos import cli
 from milcos.design import DESIGN_CRYSTAL, DESIGN_POINT, ROOT, DesignError, load_crystal, load_design
+from milcos.sim import timing
+from milcos.bench import stability
 
 BENCHES = ROOT / "benches"
 SECOND_CRYSTAL = ROOT / "tests" / "cases" / "crystal_second.toml"

@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from conftest import exit_code
-from milcos import isf
 from milcos.design import ROOT, load_crystal
-from milcos.spice import run
+from milcos.sim.spice import run
+from milcos.noise import isf
 
 F0 = 25e6
 CASE = ROOT / "tests" / "cases" / "isf_lc.spice"
@@ -224,7 +224,7 @@ def test_isf_command_refuses_a_missing_block_and_a_bad_plot(tmp_path):
     assert exit_code(["isf", "--extracted", str(tmp_path)]) == 2
     assert exit_code(["isf", "--plot", str(tmp_path / "curve.txt")]) == 2
     assert exit_code(["isf", "--corner", "nokit_corner"]) == 2
-    assert exit_code(["isf", "--jobs", "0"]) == 2
+    assert exit_code(["isf", "--jobs", "-1"]) == 2
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from milcos import isfcheck
-from milcos.corners import corner
 from milcos.design import ROOT, load_crystal
-from milcos.spice import model_lines
+from milcos.sim.corners import corner
+from milcos.sim.spice import model_lines
+from milcos.noise import isfcheck
 
 NETLIST = ROOT / "build" / "extracted_merged" / "pierce_xo.spice"
 LOW_Q = ROOT / "tests" / "cases" / "crystal_lowq.toml"

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from milcos import isf
+from milcos.noise import isf
 
 F0 = 25e6
 IMMEDIATE = np.linspace(-2e-7, 3e-7, 8)
@@ -300,7 +300,7 @@ def test_sessions_that_differ_in_their_modes_fail_to_merge(order):
 
 
 def test_the_dc_check_counts_both_modes():
-    from milcos import isfcheck, phasenoise
+    from milcos.noise import isfcheck, phasenoise
 
     response = two_mode_response()
     middles = 10e-6 + np.linspace(0, 8e-6, 201)

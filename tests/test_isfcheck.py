@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from milcos import isf, isfcheck
+from milcos.noise import isf, isfcheck
 
 F0 = 25e6
 STEP = 0.2e-9

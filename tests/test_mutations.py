@@ -19,6 +19,7 @@ CATCHERS = {
     "design_no_finite_check": ["tests/test_design.py::test_value_that_is_not_finite_fails"],
     "design_no_upper_bound": ["tests/test_design.py::test_bound_holds_and_just_past_it_fails"],
     "vgs_first_crossing": ["tests/test_tables.py::test_vgs_for_current_takes_the_last_crossing"],
+    "feedback_body_on_xin": ["tests/test_schematic.py::test_every_body_sits_on_its_rail"],
 }
 
 # prints the root of the milcos that a run in the copy imports, and the file of each module named

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from milcos.design import Crystal, load_crystal
-from milcos.negres import Pierce, gm_crit, negative_resistance, port_impedance
+from milcos.model.negres import Pierce, gm_crit, negative_resistance, port_impedance
 
 IDEAL_C = 16e-12
 

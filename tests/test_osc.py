@@ -4,18 +4,18 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from milcos import osc
 from milcos.design import Crystal
-from milcos.envelope import EnvelopeError
-from milcos.osc import OscError, Record, arm_amplitude, figures, load_rated, measure_pass, mismatch_table, settle, \
-    swing_limit
+from milcos.sim import steady as settling
+from milcos.sim.envelope import EnvelopeError
+from milcos.sim.steady import OscError, Record, arm_amplitude, measure_pass, settle
+from milcos.bench.osc import figures, load_rated, mismatch_table, swing_limit
 
 CRYSTAL = Crystal(frequency=25e6, rm=50.0, c0=3e-12, cm=5e-15, cl=8e-12, c_pin=1e-12)
 STEADY = 2.0e-3
 TAU = 250e-6
 
 
-def synthetic(preset, crystal=CRYSTAL, steady=STEADY, tau=TAU, length=osc.SETTLE + osc.WINDOW, step=osc.STEP,
+def synthetic(preset, crystal=CRYSTAL, steady=STEADY, tau=TAU, length=settling.SETTLE + settling.WINDOW, step=settling.STEP,
               offset_ppm=240.0):
     """A pass of a first-order envelope from the preset's arm current towards steady."""
     time = np.arange(0.0, length, step)
@@ -47,8 +47,8 @@ def test_settles_from_below_and_above(start):
     preset = start * STEADY / arm_amplitude(1.0, CRYSTAL)
     runner = runner_of()
     passes, tau, error = settle(runner, preset, CRYSTAL)
-    assert error < osc.LIMIT
-    assert passes[-1].amplitude == pytest.approx(STEADY, rel=osc.LIMIT)
+    assert error < settling.LIMIT
+    assert passes[-1].amplitude == pytest.approx(STEADY, rel=settling.LIMIT)
     assert tau == pytest.approx(TAU, rel=0.05)
     assert 2 <= len(passes) <= 4
 
@@ -180,7 +180,7 @@ def sample_logs(folder, swings):
 
 @pytest.mark.parametrize("printed, fails", [("0.9..0.95(sigma 0.0354)", False), ("0.9..0.96(sigma 0.0354)", True)])
 def test_mismatch_runs_are_held_to_the_summary_of_the_summed_figures(tmp_path, printed, fails):
-    from milcos.spread import SpreadError, read_runs
+    from milcos.bench.spread import SpreadError, read_runs
 
     sample_logs(tmp_path, [0.9, 0.95])
     output = (f"osc slow_low_cold mismatch: xout_vpp={printed}, idd_ua=230..230(sigma 0)\n"
@@ -197,7 +197,7 @@ def test_mismatch_runs_are_held_to_the_summary_of_the_summed_figures(tmp_path, p
 
 # the quiet-bias switch and the filtered gate's hold
 
-def switched(ready_at, gate_offset=0.0, vdd=1.8, length=osc.SETTLE + osc.WINDOW):
+def switched(ready_at, gate_offset=0.0, vdd=1.8, length=settling.SETTLE + settling.WINDOW):
     record = synthetic(1000.0, length=length)
     time = record.time
     ibias = 0.63 + 1e-3 * np.sin(2 * math.pi * 25e6 * time)
@@ -206,30 +206,30 @@ def switched(ready_at, gate_offset=0.0, vdd=1.8, length=osc.SETTLE + osc.WINDOW)
 
 
 def test_switch_open_before_the_window_passes_and_late_fails():
-    window_start = osc.SETTLE
-    assert osc.switch_check(switched(window_start - 0.1e-6), 1.8) == pytest.approx(0.0, abs=1e-5)
+    window_start = settling.SETTLE
+    assert settling.switch_check(switched(window_start - 0.1e-6), 1.8) == pytest.approx(0.0, abs=1e-5)
     with pytest.raises(OscError, match="READY was low"):
-        osc.switch_check(switched(window_start + 0.1e-6), 1.8)
+        settling.switch_check(switched(window_start + 0.1e-6), 1.8)
 
 
 @pytest.mark.parametrize("offset, holds", [(0.99e-3, True), (-0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
 def test_filtered_gate_off_the_diode_by_just_past_a_millivolt_fails(offset, holds):
     record = switched(1e-6, gate_offset=offset)
     if holds:
-        assert osc.switch_check(record, 1.8) == pytest.approx(offset, abs=2e-5)
+        assert settling.switch_check(record, 1.8) == pytest.approx(offset, abs=2e-5)
     else:
         with pytest.raises(OscError, match="hold level"):
-            osc.switch_check(record, 1.8)
+            settling.switch_check(record, 1.8)
 
 
 def test_hold_lines_release_with_ready_and_a_deck_without_a_hold_level_fails(tmp_path):
-    lines = osc.hold_lines(0.6284, 1.8)
+    lines = settling.hold_lines(0.6284, 1.8)
     assert "Vhold hold_level 0 0.6284" in lines
     assert "Bready hold_ready 0 V = v(xdut.ready)" in lines
     assert "1 - v(hold_lag) / 1.8" in lines
     with pytest.raises(OscError, match="hold level"):
-        osc.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6)
-    deck = osc.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6, hold=0.6284)
+        settling.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6)
+    deck = settling.deck(tmp_path / "header.spice", tmp_path / "cells.spice", CRYSTAL, 1.8, 1000.0, 16e-6, hold=0.6284)
     assert "Bhold xdut.filtered_gate 0" in deck and "v(xdut.ready)" in deck.split("wrdata")[1]
 
 
@@ -252,21 +252,21 @@ def test_hold_level_comes_from_an_operating_point_with_ready_high(tmp_path, read
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     if message is None:
-        operating = osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
+        operating = settling.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
         assert operating.gate == pytest.approx(gate) and operating.ibias == pytest.approx(0.63)
         assert operating.drop == pytest.approx(gate - 0.63)
     else:
         with pytest.raises(OscError, match=message):
-            osc.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
+            settling.hold_level(header, netlist, CRYSTAL, 1.8, tmp_path)
 
 
 def test_steady_level_is_the_window_mean_of_the_diode_plus_the_drop():
     record = replace(switched(1e-6), drop=2e-4)
     time = record.time
     # the diode sits 1 mV higher in the window than before it
-    ibias = np.where(time >= time[-1] - osc.WINDOW, 0.631, 0.630) + 1e-3 * np.sin(2 * math.pi * 25e6 * time)
+    ibias = np.where(time >= time[-1] - settling.WINDOW, 0.631, 0.630) + 1e-3 * np.sin(2 * math.pi * 25e6 * time)
     record = replace(record, ibias=ibias)
-    assert osc.steady_level(record) == pytest.approx(0.631 + 2e-4, abs=2e-6)
+    assert settling.steady_level(record) == pytest.approx(0.631 + 2e-4, abs=2e-6)
 
 
 def test_ready_low_at_the_last_point_of_the_window_fails():
@@ -274,5 +274,5 @@ def test_ready_low_at_the_last_point_of_the_window_fails():
     ready = record.ready.copy()
     ready[-1] = 0.8
     with pytest.raises(OscError, match="READY was low"):
-        osc.ready_check(replace(record, ready=ready), 1.8)
-    osc.ready_check(record, 1.8)
+        settling.ready_check(replace(record, ready=ready), 1.8)
+    settling.ready_check(record, 1.8)

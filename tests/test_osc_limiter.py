@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from milcos import osc
-from milcos.corners import corner
 from milcos.design import load_crystal
-from milcos.spice import model_lines
+from milcos.sim import steady
+from milcos.sim.corners import corner
+from milcos.sim.spice import model_lines
+from milcos.bench import osc
 
 CASES = Path(__file__).parent / "cases"
 CURRENT = 6e-6
@@ -66,7 +67,7 @@ def limiter_bench(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", CASES / "osc_limiter.spice"),
                         ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "typical")):
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(osc, "SETTLE", 2e-6)
+    monkeypatch.setattr(steady, "SETTLE", 2e-6)
     return 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
 
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from milcos import isf, phasenoise, sources
+from milcos.noise import isf, phasenoise, sources
 
 TAU_A = 180e-6
 

@@ -4,11 +4,11 @@ from dataclasses import replace
 import pytest
 
 from milcos.design import load_design
+from milcos.sim.timing import TimingError, parse
 from milcos.layout import checker, pierce_core
 from milcos.layout.extract import extract
 from milcos.layout.magic import LayoutError, Script, um
 from milcos.layout.route import STRIP_HALF
-from milcos.timing import TimingError, parse
 
 
 @pytest.fixture(scope="module")

@@ -54,13 +54,13 @@ def test_unwritable_plot_path_exits_2(tmp_path, capsys):
 
 
 def test_predict_without_tables_fails(tmp_path, capsys, monkeypatch):
-    from milcos import predict, tables
+    from milcos.model import tables
 
     monkeypatch.setattr(tables, "TABLES", tmp_path)
-    predict.cached_table.cache_clear()
+    tables.cached_table.cache_clear()
     assert cli.main(["predict", "--plot", str(tmp_path / "curve.png")]) == 2
     assert "no table" in capsys.readouterr().err
-    predict.cached_table.cache_clear()
+    tables.cached_table.cache_clear()
 
 
 def test_amplitude_follows_the_design_given(tmp_path, capsys):

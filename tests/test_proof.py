@@ -1,12 +1,14 @@
+import os
 from pathlib import Path
 
 import pytest
 
-from milcos import cli, proof
-from milcos.corners import corner
+from milcos import cli
 from milcos.design import load_crystal, load_design
-from milcos.proof import CORNERS, RATIOS, ProofPoint, nr_deck, prove, prove_block, report, with_param
-from milcos.spice import SpiceError
+from milcos.sim.corners import corner
+from milcos.sim.spice import SpiceError
+from milcos.model import proof
+from milcos.model.proof import CORNERS, RATIOS, ProofPoint, nr_deck, prove, prove_block, report, with_param
 
 CASES = Path(__file__).parent / "cases"
 
@@ -88,8 +90,9 @@ def test_proof_takes_each_crystal_given_and_fails_on_a_miss(monkeypatch, capsys,
     assert stop.value.code == 2
     assert "crystal_40mhz:typical:block" in capsys.readouterr().err
 
+    monkeypatch.setattr(os, "cpu_count", lambda: 5)
     assert cli.main(["proof"]) == 0
-    assert seen[-1] == (["design", "second"], None)
+    assert seen[-1] == (["design", "second"], 5)
 
 
 def test_proof_of_an_unknown_crystal_file_exits_2(capsys):

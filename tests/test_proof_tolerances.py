@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from milcos.proof import ProofPoint
+from milcos.model.proof import ProofPoint
 
 # tool and ngspice in exact agreement
 AGREED = ProofPoint(crystal="design", corner="typical", ratio=2.0, reference=10e-6,

@@ -3,11 +3,11 @@ import re
 
 import pytest
 
-from milcos import ptat
-from milcos.corners import corner
 from milcos.design import DesignError, load_design
 from milcos.schematic import write_netlist
-from milcos.spice import SpiceError, figure, run
+from milcos.sim.corners import corner
+from milcos.sim.spice import SpiceError, figure, run
+from milcos.model import ptat
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 

@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from milcos import quiet
-from milcos.corners import corner
 from milcos.design import ROOT, load_crystal
-from milcos.spice import corner_deck, figure, run
+from milcos.sim.corners import corner
+from milcos.sim.spice import corner_deck, figure, run
+from milcos.bench import quiet
 
 VDD = 1.8
 TIME = np.linspace(0, quiet.ENABLE_STOP, 8101)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from milcos import sources
+from milcos.noise import sources
 
 BLOCK = """* a small block
 .subckt pierce_xo VDD VSS XIN XOUT EN
@@ -121,9 +121,9 @@ def test_a_noise_vector_of_no_device_fails():
 def test_noise_bench_reads_resistor_noise_and_its_sign_across_the_pins(tmp_path):
     """4kT/R at XOUT from a resistor to ground, and 4kT/R at both pins with a negative cross-spectrum
     from a resistor between them: catches a factor of 2 in the sense or the sum."""
-    from milcos import phasenoise
+    from milcos.noise import phasenoise
     from milcos.design import ROOT
-    from milcos.spice import run
+    from milcos.sim.spice import run
 
     netlist = ROOT / "tests" / "cases" / "noise_resistors.spice"
     header = tmp_path / "header.spice"
@@ -142,9 +142,9 @@ def test_noise_bench_reads_resistor_noise_and_its_sign_across_the_pins(tmp_path)
 
 
 def test_noise_files_at_other_frequencies_fail(tmp_path):
-    from milcos import phasenoise
+    from milcos.noise import phasenoise
     from milcos.design import ROOT
-    from milcos.spice import run
+    from milcos.sim.spice import run
 
     netlist = ROOT / "tests" / "cases" / "noise_resistors.spice"
     header = tmp_path / "header.spice"
@@ -158,9 +158,9 @@ def test_noise_files_at_other_frequencies_fail(tmp_path):
 def test_noise_bench_counts_the_body_of_a_high_sheet_resistor(tmp_path):
     """The kit's res_xhigh_po body gives no noise in ngspice, so the bench adds 4kT/R of the body: the
     density at XOUT must be that of the whole resistor, its value read from an operating point."""
-    from milcos import phasenoise
+    from milcos.noise import phasenoise
     from milcos.design import ROOT
-    from milcos.spice import model_lines, run
+    from milcos.sim.spice import model_lines, run
 
     netlist = ROOT / "tests" / "cases" / "noise_xhigh.spice"
     header = tmp_path / "header.spice"
@@ -172,7 +172,7 @@ def test_noise_bench_counts_the_body_of_a_high_sheet_resistor(tmp_path):
     body = "\n".join([f".include {header}", f".include {netlist}", "Vxout xout 0 dc 0.1",
                       "Xdut 0 0 0 xout 0 pierce_xo", ".control", "op", "let ohms = -0.1 / i(vxout)", "print ohms",
                       "quit", ".endc", ".end"])
-    from milcos.spice import figure
+    from milcos.sim.spice import figure
     ohms = figure(run("* resistance of the stand-in\n" + body, tmp_path / "op"), "ohms")
     assert 700e3 < ohms < 780e3
     four_kt = 4 * 1.380649e-23 * 300.15

@@ -1,7 +1,7 @@
 import pytest
 
-from milcos import spice
-from milcos.spice import SpiceError, figure, model_lines, run
+from milcos.sim import spice
+from milcos.sim.spice import SpiceError, figure, model_lines, run
 
 DECK = """* divider
 V1 a 0 1
@@ -63,7 +63,7 @@ def test_missing_vector_fails(tmp_path):
 @pytest.mark.parametrize("text, value", [("5.40627k", 5406.27), ("2meg", 2e6), ("1e-6", 1e-6), ("3.5", 3.5),
                                          ("10M", 10e-3), ("4.7p", 4.7e-12), ("'135'", None), ("1x", None), ("", None)])
 def test_spice_numbers_take_their_scale_letter(text, value):
-    from milcos.spice import spice_number
+    from milcos.sim.spice import spice_number
 
     found = spice_number(text)
     assert found == (pytest.approx(value) if value is not None else None)

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from milcos import stability
 from milcos.design import ROOT
-from milcos.stability import StabilityError, loop_gain, measure, phase_margin, read_wrdata, split_net
+from milcos.bench import stability
+from milcos.bench.stability import StabilityError, loop_gain, measure, phase_margin, read_wrdata, split_net
 
 LOOP = (ROOT / "tests" / "cases" / "loop_three_pole.spice").read_text()
 R = 100e3

@@ -3,11 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from milcos.corners import corner
 from milcos.design import load_design
-from milcos.proof import NR_DECK, block_nr_deck
 from milcos.schematic import write_netlist
-from milcos.spice import figure, run
+from milcos.sim.corners import corner
+from milcos.sim.spice import figure, run
+from milcos.model.proof import NR_DECK, block_nr_deck
 
 CASES = Path(__file__).parent / "cases"
 CRYSTAL_RM = float(re.search(r"\bcrystal_rm=(\S+)", NR_DECK.read_text()).group(1))
@@ -28,10 +28,14 @@ def netlist(tmp_path_factory):
 
 
 def nr_bench(netlist, folder):
-    """The nr figures at the typical corner, with each transient's ratio to the DC current."""
+    """The nr figures at the typical corner, with each transient's ratio to the DC current. A current
+    of zero or less is read from the line that explains why idd_ua is not printed."""
     output = run(block_nr_deck(corner("typical"), netlist), folder)
-    names = ("gain_margin", "started", "rneg_ohm", "idd_ua", "idd_after_ramp", "idd_after_enable")
+    names = ("gain_margin", "started", "rneg_ohm", "idd_after_ramp", "idd_after_enable")
     figures = {name: figure(output, name) for name in names}
+    refused = re.findall(r"^no idd_ua: the block draws (\S+) uA from VDD at rest", output, re.MULTILINE)
+    figures["refused"] = bool(refused)
+    figures["idd_ua"] = float(refused[0]) if refused else figure(output, "idd_ua")
     if figures["idd_ua"] > 0:
         figures["ramp_ratio"] = -figures["idd_after_ramp"] * 1e6 / figures["idd_ua"]
         figures["enable_ratio"] = -figures["idd_after_enable"] * 1e6 / figures["idd_ua"]
@@ -94,7 +98,7 @@ def test_started_ratio_limit(share, tmp_path):
 def test_block_without_dc_current_fails(case, current_ua, tmp_path):
     figures = nr_bench(CASES / f"{case}.spice", tmp_path)
     assert figures["idd_ua"] == pytest.approx(current_ua, abs=1e-6)
-    assert figures["flagged"]
+    assert figures["refused"] and figures["flagged"]
     assert figures["started"] == 0
     assert figures["rneg_ohm"] / CRYSTAL_RM >= HEALTHY_MARGIN
     assert figures["gain_margin"] == 0

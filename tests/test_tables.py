@@ -4,8 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
-from milcos import spice, tables
-from milcos.tables import (
+from milcos.sim import spice
+from milcos.model import tables
+from milcos.model.tables import (
     DEVICES,
     NOISE_TAG,
     QUANTITIES,

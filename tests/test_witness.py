@@ -3,8 +3,8 @@ import math
 import pytest
 
 from milcos.design import ROOT
-from milcos.envelope import cycles, frequency, read_wrdata, warp_ppm, witness_holds, witness_loss
-from milcos.spice import run
+from milcos.sim.envelope import cycles, frequency, read_wrdata, warp_ppm, witness_holds, witness_loss
+from milcos.sim.spice import run
 
 DECK = (ROOT / "tests" / "cases" / "witness_lone_arm.sp").read_text()
 PLACEHOLDER = "{max_step}"

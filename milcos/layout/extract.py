@@ -7,8 +7,8 @@ import subprocess
 from pathlib import Path
 
 from milcos.design import ROOT
+from milcos.sim.spice import combined_models
 from milcos.layout.magic import LAYOUT_DIR, LayoutError, magicrc
-from milcos.spice import combined_models
 
 MERGED_DIR = ROOT / "build" / "extracted_merged"
 UNMERGED_DIR = ROOT / "build" / "extracted_unmerged"

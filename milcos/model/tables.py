@@ -1,6 +1,7 @@
 """gm/ID tables of the sky130 1.8 V devices at the specification's corners."""
 
 import bisect
+import functools
 import math
 import os
 import re
@@ -13,9 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos import spice
-from milcos.corners import LIMITS, load_corners
 from milcos.design import ROOT, DesignError
+from milcos.sim import spice
+from milcos.sim.corners import LIMITS, load_corners
 
 TABLES = ROOT / "build" / "tables"
 
@@ -481,3 +482,8 @@ class Table:
             raise TableError(f"{device} L={length:g} um: {id_per_um:.4g} A/um lies outside the table's "
                              f"{currents.min():.4g} to {currents.max():.4g} A/um")
         return float(rising_root(excess, knots[brackets[-1]], knots[brackets[-1] + 1]))
+
+
+@functools.lru_cache(maxsize=16)
+def cached_table(process, temp, directory):
+    return Table.load(process, temp, directory)

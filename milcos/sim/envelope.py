@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos.spice import wrdata_rows, wrdata_values
+from milcos.sim.spice import wrdata_rows, wrdata_values
 
 MIN_CYCLES = 50
 

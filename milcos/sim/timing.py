@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from milcos.design import ROOT, load_crystal
-from milcos.spice import NUMBER, SpiceError, model_lines, run
+from milcos.sim.spice import NUMBER, SpiceError, model_lines, run
 
 DECK = ROOT / "benches" / "timing_core.sp"
 EXTRACTED = ROOT / "build" / "extracted_merged"

@@ -7,13 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from milcos.block import views
-from milcos.corners import corner as find_corner
 from milcos.design import ROOT, DesignError
-from milcos.negres import effective_load, gm_crit, negative_resistance
-from milcos.predict import block_point, operating_point
-from milcos.spice import SpiceError, corner_deck, figure, run
-from milcos.tables import rising_root
+from milcos.sim.corners import corner as find_corner
+from milcos.sim.spice import SpiceError, corner_deck, figure, run
+from milcos.model.block import views
+from milcos.model.negres import effective_load, gm_crit, negative_resistance
+from milcos.model.predict import block_point, operating_point
+from milcos.model.tables import rising_root
 
 NR_DECK = ROOT / "benches" / "nr.sp"
 NETLIST_DIR = ROOT / "build" / "netlist"
@@ -58,9 +58,13 @@ def with_crystal(body, crystal):
 
 
 def with_gm_probe(body, vector):
-    if "print idd_ua" not in body:
-        raise SpiceError("the nr deck does not print idd_ua after its operating point")
-    return body.replace("print idd_ua", f"print idd_ua\nlet gm_op = {vector}\nprint gm_op", 1)
+    anchor = "let idd_ua = "
+    lines = body.split("\n")
+    found = [number for number, line in enumerate(lines) if line.startswith(anchor)]
+    if len(found) != 1:
+        raise SpiceError("the nr deck does not take idd_ua once after its operating point")
+    lines[found[0] + 1:found[0] + 1] = [f"let gm_op = {vector}", "print gm_op"]
+    return "\n".join(lines)
 
 
 def nr_deck(corner, crystal, reference, netlist_dir=NETLIST_DIR):
@@ -85,7 +89,7 @@ NR_FIGURES = ("gm_op", "rneg_ohm", "gm_ratio", "gain_margin", "idd_ua", "cload_p
 
 
 def run_nr(corner, crystal, reference, folder):
-    output = run(nr_deck(corner, crystal, reference), folder)
+    output = run(nr_deck(corner, crystal, reference), folder, as_signoff=True)
     return {name: figure(output, name) for name in NR_FIGURES}
 
 
@@ -102,7 +106,8 @@ def core_gm_vector(netlist):
 
 
 def run_block_nr(corner, crystal, netlist, folder):
-    output = run(block_nr_deck(corner, netlist, crystal, core_gm_vector(netlist)), folder)
+    output = run(block_nr_deck(corner, netlist, crystal, core_gm_vector(netlist)), folder,
+                 as_signoff=True)
     return {name: figure(output, name) for name in NR_FIGURES}
 
 

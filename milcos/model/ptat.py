@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from milcos.corners import load_corners
 from milcos.design import ROOT, DesignError
-from milcos.spice import SpiceError, corner_deck, figure, pdk_root, run
+from milcos.sim.corners import load_corners
+from milcos.sim.spice import SpiceError, corner_deck, figure, pdk_root, run
 
 DECK = ROOT / "benches" / "ptat_op.sp"
 NETLIST = ROOT / "build" / "netlist" / "pierce_xo.spice"

@@ -7,6 +7,7 @@ import subprocess
 import time
 import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from milcos.design import ROOT
 
@@ -47,9 +48,30 @@ def without_extracted(settings):
     return kept, count
 
 
+def read_config(config):
+    """A sign-off configuration's path inside the repository and its text, which must parse as TOML.
+    sign-off takes the path relative to the repository's root, where it runs."""
+    path = Path(config).resolve()
+    if not path.is_relative_to(ROOT):
+        raise SpreadError(f"{config} lies outside the repository at {ROOT}, where sign-off runs")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except IsADirectoryError:
+        raise SpreadError(f"{config} is a folder, not a sign-off configuration") from None
+    except OSError as error:
+        raise SpreadError(f"{config} cannot be read ({error.strerror or error})") from None
+    except UnicodeDecodeError as error:
+        raise SpreadError(f"{config} is not UTF-8 text (byte at offset {error.start})") from None
+    try:
+        tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpreadError(f"{config} is not valid TOML ({error})") from None
+    return path, text
+
+
 def magic_config(config, folder):
     """A copy of the configuration without the extracted key, so that sign-off simulates Magic's own netlist."""
-    text = config.read_text()
+    config, text = read_config(config)
     kept = [line for line in text.splitlines() if not EXTRACTED_KEY.match(line)]
     expected, count = without_extracted(tomllib.loads(text))
     if count == 0:
@@ -105,6 +127,9 @@ def read_runs(output, bench, corner, samples, figures, log_name="run.log", check
 
 
 def simulate(config, bench, corner, samples, figures, jobs=None, log_name="run.log", checked=None):
+    config, _ = read_config(config)
+    if jobs is not None and jobs < 1:
+        raise SpreadError(f"{jobs} jobs for sign-off; give at least one")
     if shutil.which("signoff") is None:
         raise SpreadError("signoff is not on PATH")
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(samples)]
@@ -122,14 +147,15 @@ def simulate(config, bench, corner, samples, figures, jobs=None, log_name="run.l
     return read_runs(result.stdout, bench, corner, samples, figures, log_name, checked), seconds
 
 
-def compare(config=CONFIG, bench="nr", corner="slow_low_cold", samples=30, figures=FIGURES):
+def compare(config=CONFIG, bench="nr", corner="slow_low_cold", samples=30, figures=FIGURES, jobs=None):
     """Runs both netlists and returns the report and whether every sigma agrees within the tolerance."""
     if samples < 2:
         raise SpreadError("a spread needs at least two samples")
+    config, _ = read_config(config)
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     spreads = []
     for netlist, path in (("merged", config), ("Magic", magic_config(config, RUN_DIR))):
-        values, seconds = simulate(path, bench, corner, samples, figures)
+        values, seconds = simulate(path, bench, corner, samples, figures, jobs)
         spreads.append(Spread(netlist, values, seconds))
     merged, magic = spreads
 

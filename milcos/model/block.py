@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from milcos.design import ROOT, DesignError
-from milcos.spice import SpiceError, corner_deck, run
-from milcos.tables import rising_root
+from milcos.sim.spice import SpiceError, corner_deck, run
+from milcos.model.tables import rising_root
 
 DECK = ROOT / "benches" / "ptat_out.sp"
 SCHEMATIC = ROOT / "build" / "netlist" / "pierce_xo.spice"
@@ -139,12 +139,15 @@ class Views:
         return f"PTAT and pin wiring from the extracted layout ({self.bias.parent})"
 
 
-def views(extracted=EXTRACTED, schematic=SCHEMATIC):
-    """The extracted PTAT and block where both exist, else the schematic and no wiring."""
+def views(extracted=EXTRACTED, schematic=SCHEMATIC, required=False):
+    """The extracted PTAT and block where both exist, else the schematic and no wiring. A folder that is
+    required (given by name) must exist."""
     extracted = Path(extracted)
     bias, block = extracted / "ptat_bias.spice", extracted / "pierce_xo.spice"
     if bias.is_file() and block.is_file():
         return Views(bias, block)
+    if required and not extracted.is_dir():
+        raise DesignError(f"{extracted}: no such folder of extracted cells")
     if not Path(schematic).is_file():
         raise DesignError(f"no schematic netlist at {schematic} and no extracted layout in {extracted}; "
                           "run milcos netlist")

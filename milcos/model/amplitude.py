@@ -6,9 +6,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from milcos.design import DesignError
-from milcos.negres import ModelError, loaded_resonance, negative_resistance, node_voltages
-from milcos.predict import cached_table
-from milcos.tables import rising_root
+from milcos.model.negres import ModelError, loaded_resonance, negative_resistance, node_voltages
+from milcos.model.tables import cached_table, rising_root
 
 # Points per cycle for the midpoint rule. The cycle is even about theta = 0, so only half are evaluated.
 SAMPLES = 128

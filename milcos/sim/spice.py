@@ -28,6 +28,9 @@ def combined_models():
 
 
 MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+# Temperatures accepted for the kit's models, in C: from the coldest corner of the kit's libraries
+# to 25 C above the specification's hottest corner. A deck outside them is refused, not run.
+KIT_TEMPERATURES = (-40.0, 150.0)
 
 
 def model_lines(process, temp, res="nom", cap="nom"):
@@ -38,6 +41,9 @@ def model_lines(process, temp, res="nom", cap="nom"):
     """
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise SpiceError(f"unknown process {process!r}")
+    low, high = KIT_TEMPERATURES
+    if not low <= temp <= high:
+        raise SpiceError(f"a temperature of {temp:g} C lies outside the kit's {low:g} to {high:g} C")
     for name, value in (("res", res), ("cap", cap)):
         if value not in ("nom", "high", "low"):
             raise SpiceError(f"unknown {name} corner {value!r}")
@@ -82,23 +88,44 @@ def corner_deck(title, corner, netlists, body, seed=None):
     return "\n".join([f"* {title} at {corner.name}", *header, f".param vdd={corner.vdd}", *includes, body])
 
 
-def run(deck, folder, timeout=600):
-    """Runs one deck in its own folder and returns what ngspice printed."""
+def kit_init():
+    """The kit's own ngspice init lines (HSPICE compatibility, model checks off), as sign-off runs its decks."""
+    path = pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"cannot read the kit's ngspice init {path} ({error})") from None
+    lines = [line for line in lines if line and not line.startswith("*")]
+    if not any(line.startswith("set ngbehavior=") for line in lines):
+        raise SpiceError(f"{path} sets no ngbehavior")
+    return lines
+
+
+def run(deck, folder, timeout=600, as_signoff=False):
+    """Runs one deck in its own folder and returns what ngspice printed; as_signoff runs it with the kit's
+    ngspice init, as sign-off does."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    init = ["set num_threads=1"] + (kit_init() if as_signoff else [])
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 timeout=timeout, env=environment, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
+    raw = result.stdout + result.stderr
+    (folder / "ngspice.out").write_bytes(raw)
+    try:
+        output = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw.count(b"\n", 0, error.start) + 1
+        raise SpiceError(f"ngspice printed a byte that is not UTF-8 (0x{raw[error.start]:02x} on line {line} of "
+                         f"{folder / 'ngspice.out'}), most likely echoed from a netlist that is not UTF-8 text") from None
     if result.returncode != 0:
         raise SpiceError(f"ngspice failed in {folder}")
     for line in output.splitlines():

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos.spice import raw_header, spice_number
-from milcos.tables import TableError
+from milcos.sim.spice import raw_header, spice_number
+from milcos.model.tables import TableError
 
 SENSE = "* pins held by the noise bench"
 NODES = ("xin", "xout")

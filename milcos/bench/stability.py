@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos.design import DesignError, load_crystal
-from milcos.spice import SpiceError, run, wrdata_rows, wrdata_values
+from milcos.sim.spice import SpiceError, run, wrdata_rows, wrdata_values
 
 NET = "pgate"
 DRIVER_SUFFIX = "_driver"
@@ -401,7 +401,7 @@ def measure(netlist, top, fixture, instance, folder, includes=(), net=NET, sweep
 # sign-off command bench
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m milcos.stability",
+    parser = argparse.ArgumentParser(prog="python -m milcos.bench.stability",
                                      description="phase margin of the PTAT bias loop, for sign-off")
     parser.add_argument("--net", default=NET)
     parser.add_argument("--cell", default="pierce_xo")

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos.corners import load_corners
 from milcos.design import ROOT, DesignError, load_crystal
-from milcos.spice import SpiceError, corner_deck, figure, run, wrdata_rows, wrdata_values
+from milcos.sim.corners import load_corners
+from milcos.sim.spice import SpiceError, corner_deck, figure, run, wrdata_rows, wrdata_values
 
 START_DECK = ROOT / "benches" / "quiet_start.sp"
 MAP_DECK = ROOT / "benches" / "quiet_map.sp"

@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos import isf, phasenoise, sources
-from milcos.osc import STEP, hold_level, ngspice_pass, settle, steady_level
-from milcos.spice import run
-from milcos.tables import Table
+from milcos.design import ROOT
+from milcos.sim.spice import run
+from milcos.sim.steady import STEP, hold_level, ngspice_pass, settle, steady_level
+from milcos.model.predict import block_point
+from milcos.model.tables import Table
+from milcos.noise import isf, phasenoise, sources
 
 # ngspice's time limit for one session, a guard against a hung run rather than a measure
 SESSION_TIMEOUT = 7200
@@ -103,8 +105,6 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
 
 def charge_swings(design, crystal, corner, response_amplitudes):
     """q_max at XIN and XOUT: the tool's pin capacitance times each pin's amplitude."""
-    from milcos.predict import block_point
-
     circuit = block_point(design, crystal, corner).circuit
     return {"xin": circuit.c1 * response_amplitudes["xin"], "xout": circuit.c2 * response_amplitudes["xout"]}
 
@@ -152,7 +152,7 @@ def report(result, swings=None):
     return lines
 
 
-RUN_DIR = Path(__file__).resolve().parent.parent / "build" / "isf"
+RUN_DIR = ROOT / "build" / "isf"
 
 
 def plot(result, swings, corner_name, path):

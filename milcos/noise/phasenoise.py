@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from milcos.isf import GRID, NODES, grid
+from milcos.noise.isf import GRID, NODES, grid
 
 OFFSETS_PER_DECADE = 4
 LOWEST, HIGHEST = 100.0, 10e6

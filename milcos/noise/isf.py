@@ -1,12 +1,16 @@
 """The ISF of the block from charge injected at XIN and XOUT in steady oscillation (see the ISF notes)."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from milcos.envelope import EnvelopeError, cycles, read_wrdata, witness_holds, witness_loss, witness_resistance
+from milcos.design import ROOT
+from milcos.sim import steady
+from milcos.sim.envelope import EnvelopeError, cycles, read_wrdata, witness_holds, witness_loss, witness_resistance
+from milcos.sim.spice import fill_bench
 
 PHASES = 32
 # charge of one pulse, about 1.2 % of either pin's charge swing at the typical corner
@@ -625,20 +629,17 @@ def summary(values):
 
 # the block's sessions
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "isf.sp"
+DECK = ROOT / "benches" / "isf.sp"
 VECTORS = ("i(vpreset)", "v(xin)", "v(xout)", "i(vwitness)")
 
 
 def session_deck(header, netlist, crystal, vdd, preset, session_plan, step, ampm=False, hold=None):
     """A session of the block: the six injection runs, or with ampm the two AM to PM runs. hold is the
     filtered gate's level, held as the osc bench holds it."""
-    from milcos.osc import hold_lines
-    from milcos.spice import fill_bench
-
     if hold is None:
         raise IsfError("an ISF session needs the filtered gate's hold level")
     fields = {
-        "hold": hold_lines(hold, vdd),
+        "hold": steady.hold_lines(hold, vdd),
         "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
         "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
         "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}", "crystal_cm": f"{crystal.cm:.9g}",
@@ -680,11 +681,8 @@ def measure(runner, crystal, frequency, preset, tau_a, jobs=1, settle=None, spac
     the amplitude's recovery, one more session holds the two AM to PM runs; otherwise the recovery is
     read in the record itself, as part of the slow fit, and K and kappa are zero.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
-    from milcos.osc import SETTLE
-
-    settle = SETTLE if settle is None else settle
+    # read at the call, so that a shortened settling (tests) reaches the sessions too
+    settle = steady.SETTLE if settle is None else settle
     plans = [plan(frequency, phases, settle, spacing=spacing, tail=tail) for phases in split_phases(jobs)]
     work = [(f"session_{number + 1}", item, False) for number, item in enumerate(plans)]
     outside = TAIL_FACTOR * tau_a > tail

@@ -1,16 +1,19 @@
 """Operating point of the core from the gm/ID tables, and the negative-resistance curve."""
 
-import functools
 import math
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from milcos.block import NO_WIRING, RUN_DIR, output_curve, pin_wiring, reference_current, views
-from milcos.design import DesignError
-from milcos.negres import Pierce, effective_load, gm_crit, load_rated_frequency, loaded_resonance, negative_resistance
-from milcos.spice import combined_models
-from milcos.tables import Table
+import numpy as np
+
+from milcos.design import DESIGN_KEYS, ROOT, DesignError, load_design
+from milcos.sim.corners import corner as named_corner
+from milcos.sim.spice import combined_models
+from milcos.model.amplitude import steady_amplitude
+from milcos.model.block import NO_WIRING, RUN_DIR, output_curve, pin_wiring, reference_current, views
+from milcos.model.negres import Pierce, effective_load, gm_crit, load_rated_frequency, loaded_resonance, negative_resistance
+from milcos.model.tables import cached_table
 
 # res_high_po as Magic's sky130 procedure draws it: sheet resistance and each contacted end
 RHO_HIGH_PO = 319.8
@@ -21,6 +24,9 @@ MIRROR_PASSES = 30
 CURVE_RATIOS = (0.5, 1, 2, 3, 5, 7, 10, 15, 20)
 # a load further than this from the crystal's CL is warned of
 LOAD_WARNING = 0.10
+# array sizes tried for the load's reach, from 1 fF to the largest array
+REACH_STEPS = 200
+REACH_SMALLEST = 1e-15
 
 
 def mim_coefficients(cap):
@@ -64,11 +70,6 @@ class OperatingPoint:
     circuit: Pierce
     wiring: object = NO_WIRING
     bias_source: str = "a given reference current"
-
-
-@functools.lru_cache(maxsize=16)
-def cached_table(process, temp, directory):
-    return Table.load(process, temp, directory)
 
 
 def operating_point(design, crystal, corner, reference, tables_dir=None, wiring=NO_WIRING):
@@ -122,6 +123,15 @@ def block_point(design, crystal, corner, chosen=None, tables_dir=None, run_dir=R
     return replace(point, bias_source=chosen.label)
 
 
+def first_preset(crystal, corner_name, design=None):
+    """The tool's steady Cm voltage for the design point at the corner, where the osc bench's first
+    pass starts."""
+    design = design or load_design()
+    where = named_corner(corner_name)
+    point = block_point(design, crystal, where)
+    return steady_amplitude(design, crystal, where, point).cm_voltage
+
+
 def curve(crystal, circuit, ratios=CURVE_RATIOS):
     critical = gm_crit(crystal, circuit.c1, circuit.c2)
     return [(ratio, ratio * critical, negative_resistance(crystal, circuit.with_gm(ratio * critical)))
@@ -134,6 +144,34 @@ def load_offset(crystal, circuit):
     omega, _ = loaded_resonance(crystal, circuit)
     load = effective_load(crystal, circuit)
     return load / crystal.cl - 1, (omega / (2 * math.pi) / load_rated_frequency(crystal) - 1) * 1e6
+
+
+def largest_array(cap):
+    """One load array at the upper bound of every load_caps key of the design point."""
+    return load_cap_array({key: DESIGN_KEYS[key][2] for key in DESIGN_KEYS if key.startswith("load_caps.")}, cap)
+
+
+def load_reach(design, crystal, corner, point, steps=REACH_STEPS):
+    """The least and greatest load that the block presents to the crystal with each array anywhere from
+    no MiM at all to the largest that the design keys allow, the rest of the operating point kept."""
+    array = load_cap_array(design, corner.cap)
+    loads = []
+    for size in np.concatenate([[0.0], np.geomspace(REACH_SMALLEST, largest_array(corner.cap), steps)]):
+        circuit = replace(point.circuit, c1=point.circuit.c1 - array + size, c2=point.circuit.c2 - array + size)
+        loads.append(effective_load(crystal, circuit))
+    return min(loads), max(loads)
+
+
+def reachable_load(design, crystal, corner, point):
+    """Refuses a crystal whose CL no load array could give, since the tool then has nothing to size."""
+    least, greatest = load_reach(design, crystal, corner, point)
+    if not least <= crystal.cl <= greatest:
+        margin = negative_resistance(crystal, point.circuit) / crystal.rm
+        raise DesignError(f"at {crystal.frequency / 1e6:g} MHz and {corner.name} the load runs only from "
+                          f"{least * 1e12:.3g} to {greatest * 1e12:.3g} pF for load arrays from none to the largest "
+                          f"the design keys allow, so no array reaches the crystal's CL of {crystal.cl * 1e12:.3g} pF "
+                          f"(the design point's gain margin there is {margin:.4g})")
+    return least, greatest
 
 
 def summary(design, crystal, corner, point):
@@ -164,8 +202,6 @@ def summary(design, crystal, corner, point):
     if abs(mismatch) > LOAD_WARNING:
         lines.append(f"warning      the load is {mismatch:+.1%} off the crystal's CL (more than {LOAD_WARNING:.0%})")
 
-    from milcos.amplitude import steady_amplitude
-
     try:
         steady = steady_amplitude(design, crystal, corner, point)
     except DesignError as error:
@@ -189,7 +225,7 @@ def summary(design, crystal, corner, point):
 
 
 PLOT_FORMATS = (".png", ".pdf", ".svg")
-PLOT_DIR = Path(__file__).resolve().parent.parent / "build" / "predict"
+PLOT_DIR = ROOT / "build" / "predict"
 
 
 def plot_path(path, name):
@@ -211,7 +247,6 @@ def plot(crystal, corner, point, path):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import numpy as np
 
     circuit = point.circuit
     critical = gm_crit(crystal, circuit.c1, circuit.c2)

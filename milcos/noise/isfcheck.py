@@ -7,12 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from milcos import isf, phasenoise, sources
-from milcos.envelope import witness_resistance
-from milcos.osc import SETTLE, STEP
-from milcos.spice import fill_bench, raw_header, run
+from milcos.design import ROOT
+from milcos.sim import steady
+from milcos.sim.envelope import witness_resistance
+from milcos.sim.spice import fill_bench, raw_header, run
+from milcos.sim.steady import SETTLE, STEP, hold_level, hold_lines, ngspice_pass, steady_level
+from milcos.model.predict import first_preset
+from milcos.noise import isf, phasenoise, sources
+from milcos.noise.isfbench import arm_frequency, children_cpu, measure_steady
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+BENCHES = ROOT / "benches"
 NOISE_DECK = BENCHES / "transient_noise.sp"
 DC_DECK = BENCHES / "dc_shift.sp"
 VECTORS = ("i(vpreset)", "v(xin)", "v(xout)", "i(vwitness)")
@@ -40,8 +44,6 @@ def fill(template, fields, header, netlist):
 
 
 def crystal_fields(crystal, vdd, preset, hold):
-    from milcos.osc import hold_lines
-
     return {"hold": hold_lines(hold, vdd),
             "preset": f"{preset:.9g}", "vdd": f"{vdd:g}", "crystal_cpin": f"{crystal.c_pin:.9g}",
             "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}", "crystal_lm": f"{crystal.lm:.9g}",
@@ -164,6 +166,12 @@ def band(offsets, values, low, high, record):
     if np.count_nonzero(chosen) < LEAST_BINS:
         raise CheckError(f"{np.count_nonzero(chosen)} bins from {low:g} to {high:g} Hz, fewer than {LEAST_BINS}")
     return float(np.mean(values[chosen])), chosen
+
+
+def planned_band(low, high, record):
+    """The band against the bins of a record of that length, checked before any run."""
+    offsets = np.arange(math.floor(high * record) + 2) / record
+    band(offsets, np.zeros_like(offsets), low, high, record)
 
 
 def predicted_white(measured, node, density, offsets):
@@ -349,9 +357,6 @@ DEFAULT_CURRENTS = {"xin": 25e-9, "xout": 1e-6}
 def run_check(header, netlist, crystal, vdd, folder, preset, measured, band_edges, record, seeds, density,
               currents=None, jobs=1, settle=SETTLE):
     """The transient noise runs and, where currents are given, the DC current session, side by side."""
-    from milcos.isfbench import children_cpu
-    from milcos.osc import hold_level
-
     folder = Path(folder)
     start = children_cpu()
     hold = hold_level(header, netlist, crystal, vdd, folder).gate
@@ -386,9 +391,6 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
     """The ISF of the block for a crystal, from its steady state: settled by the osc bench's passes, or,
     for a crystal whose arm decays within the ISF runs' own settling, from one pass that gives the
     frequency, with 2 Lm / Rm standing for the envelope's time constant."""
-    from milcos.isfbench import arm_frequency, children_cpu, measure_steady
-    from milcos.osc import first_preset, ngspice_pass, settle, steady_level
-
     folder = Path(folder)
     start = children_cpu()
     preset = first_preset(crystal, corner_name)
@@ -398,7 +400,7 @@ def steady_isf(header, netlist, crystal, vdd, corner_name, folder, jobs=1):
         frequency = isf.record_frequency(first.time, first.arm, first.time[-1] - 6e-6)
         tau_a = arm_time
     else:
-        passes, tau_a, _ = settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
+        passes, tau_a, _ = steady.settle(ngspice_pass(header, netlist, crystal, vdd, folder / "settle"), preset, crystal)
         frequency, preset = arm_frequency(passes[-1].record), passes[-1].preset
     measured, points = measure_steady(header, netlist, crystal, vdd, folder / "isf", preset, frequency, tau_a, jobs,
                                       saved=folder / "isf.npz",

@@ -1,0 +1,1 @@
+"""Benches that sign-off runs as commands, and the studies run through make."""

@@ -1,0 +1,1 @@
+"""The tool's models of the core and its bias, and their proof against ngspice."""

@@ -1,0 +1,1 @@
+"""Phase noise by the ISF method, and its checks."""

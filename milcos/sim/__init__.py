@@ -1,0 +1,1 @@
+"""Simulation: ngspice runs, corners, envelopes and the pass-by-pass settling of the block."""

@@ -18,14 +18,14 @@ The tool itself is the `milcos` command in the virtual environment:
 | Command | What it does |
 |---|---|
 | `milcos netlist`, `milcos layout`, `milcos extract` | schematic netlists, Magic layouts and our own extraction with merged fingers, all into `build/` |
-| `milcos tables [--jobs N]` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners, N ngspice runs at a time (the machine's cores if not given) |
-| `milcos predict [--crystal FILE] [--corner NAME] [--plot FILE]` | the core as the block biases it (the PTAT's current at the corner, the extracted pin wiring), its gm_crit, gm and negative-resistance curve, and the load against the crystal's CL, as a table and a plot |
-| `milcos proof [--crystal FILE]... [--jobs N]` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, on the core's schematic and on the extracted block, for the crystals given or the design and a second one |
-| `milcos spread [--samples N]` | the mismatch spread of `nr.gain_margin` and `nr.idd_ua` on the merged extraction and on Magic's own netlist, through `signoff sim` |
+| `milcos tables [--jobs N]` | gm/ID tables of nfet_01v8 and pfet_01v8 at every process and temperature of the specification's corners, N ngspice runs at a time |
+| `milcos predict [--crystal FILE] [--corner NAME] [--extracted DIR] [--plot FILE]` | the core as the block biases it (the PTAT's current at the corner, the extracted pin wiring), its gm_crit, gm and negative-resistance curve, and the load against the crystal's CL, as a table and a plot |
+| `milcos proof [--crystal FILE]... [--extracted DIR] [--jobs N]` | the tool's gm and -Re(Z) against the `nr` bench in ngspice, run with the kit's ngspice init as sign-off runs it, on the core's schematic and on the extracted block, for the crystals given or the design and a second one |
+| `milcos spread [--config FILE] [--samples N] [--jobs N]` | the mismatch spread of `nr.gain_margin` and `nr.idd_ua` on the merged extraction and on Magic's own netlist, through `signoff sim` on a configuration inside the repository |
 | `milcos ptat-op [--corner NAME] [--samples N] [--budget CORNER]` | the PTAT's start-up node, kick current and branch current at every corner or in mismatch samples, or each device's share of the supply current's mismatch |
-| `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and temperature, for a deck |
+| `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and a temperature from -40 to 150 C, for a deck |
 | `milcos timing [--extracted DIR] [--report FILE]` | the time-point rate of a crystal transient on the extracted core |
-| `milcos mc-osc [--corner NAME] [--samples N] [--jobs N]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
+| `milcos mc-osc [--corner NAME] [--samples N] [--jobs N] [--table FILE]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
 | `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--tail S] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
 | `milcos isf-check [--crystal FILE] [--band LOW HIGH] [--record S] [--seeds N] [--dc] [--isf FILE] [--report FILE] [--jobs N]` | the ISF's phase noise at XOUT against transient runs with white noise played into XOUT from a file, over a band of offsets, and with `--dc` the ISF's mean against the frequency shift of DC currents into XIN and XOUT; exits 2 when a comparison misses its limit (2 dB, 20 %) |
 | `milcos quiet [--corner NAME]... [--jobs N] [--extracted DIR] [--table FILE]` | the quiet-bias filter's start-up, shut-down, leakage and switch step on the extracted block, each corner's core current read through a sweep of the filtered gate; exits 2 when a corner misses its limit (90 % within 50 us, stopped within 5 us, under 2 %) |
@@ -33,9 +33,15 @@ The tool itself is the `milcos` command in the virtual environment:
 
 A command that fails prints a line starting with `milcos:` and exits with 2. So do `milcos check-layout` when any check fails, `milcos quiet` when a corner misses, `milcos proof` when a point lies outside its tolerance and `milcos spread` when the two spreads differ by more than theirs. `milcos tables` runs ngspice on the PDK's models once before it replaces anything, so a missing PDK or ngspice leaves the old tables in place.
 
+Arguments are checked before the first simulation starts: counts and jobs must be whole numbers, records, tails and densities finite and above zero, and a file that a command writes at its end must have a folder to go in. `--jobs` takes the number of runs side by side, and 0 (the default) means every core. A folder named with `--extracted` must exist. Where none is named, `milcos predict` and `milcos proof` read `build/extracted_merged`, and `milcos predict` falls back to the schematic without pin wiring when that holds no extraction, which its `bias` line says.
+
+A crystal file is refused when its values contradict each other: Cm must lie below C0, and CL above half of `c_pin`, the load of the two pins in series before the block adds its own. `milcos predict` also refuses a crystal whose CL no load array could give at its frequency, from none to the largest that the design keys allow (a 100 kHz crystal on the design point is one). Where an array could give it but the design point's does not, the prediction is printed with a warning once the load is more than 10 % off CL, because resizing the arrays is the designer's answer there.
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, with the filtered gate held at its operating-point level until READY opens the filter's switch, for the supply current, the swing and the frequency, and at the typical corner the phase noise at XOUT by the ISF method). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+
+Sign-off passes a negative `idd_ua` against the lone max of the supply-current rows, although its own help says such a figure fails (`milcos:tool:negative_max` in `signoff/pending`). Both benches therefore print no `idd_ua` when the supply current is zero or less, and print a line starting `no idd_ua:` with the current instead, so that the rows fail for want of a value. `tests/test_supply_current.py` runs both on stand-in blocks that drive current back into VDD.
 
 ## Requirements
 
@@ -52,9 +58,25 @@ The project needs the machine's sign-off command, `signoff`. `make` and `make te
 
 | Path | Holds |
 |---|---|
-| `milcos/` | the tool and the schematic and layout generators |
+| `milcos/` | the tool and the schematic and layout generators, in the sub-packages below |
 | `design/` | the design point and the design crystal |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `doc/` | design notes, the design-review table and the budget |
 | `tests/` | pytest tests, with their input files in `cases/`, the planted faults of sign-off in `faults/`, and in `mutations/` one-line bugs of the tool that `test_mutations.py` plants in a copy, where each must fail the tests named for it |
+
+### The `milcos` package
+
+The modules are grouped by role into floors. A module imports only from its own floor or the ones below it, and no two modules import each other, even round a longer circle. `tests/test_floors.py` reads every module's imports, those inside functions too, and fails on an import from a higher floor, on a circle and on a module that stands on no floor. A module added later (the regulator's, the buffer's, `startup`, `psrr`, `size`, `lidar`) takes the floor of its role.
+
+| Floor | Modules | Role |
+|---|---|---|
+| 0 | `design`, `schematic` | the design point and crystal files, and the schematic generators |
+| 1 | `sim/`: `spice`, `corners`, `envelope`, `timing`, `steady` | ngspice runs and the kit's models, the specification's corners, cycles and envelopes of a record, the simulation budget, and the osc bench's pass-by-pass settling with the filtered gate's hold |
+| 2 | `model/`: `tables`, `negres`, `predict`, `amplitude`, `block`, `ptat`, `proof` | the tool: gm/ID tables, the negative-resistance model, the operating point and steady amplitude, the PTAT's current and the pin wiring, and the proof against ngspice |
+| 2 | `layout/` | the layout generators, our extraction and the layout checker |
+| 3 | `noise/`: `isf`, `isfbench`, `phasenoise`, `sources`, `isfcheck` | the ISF sessions, the noise sources and L(f), and the checks of the ISF |
+| 4 | `bench/`: `osc`, `stability`, `spread`, `quiet` | the benches that sign-off runs as commands (`python -m milcos.bench.osc`, `python -m milcos.bench.stability`) and the studies run through make |
+| 5 | `cli` | the `milcos` command |
+
+Imports stay at the top of a module. Two are kept inside functions: `schematic` in `milcos netlist`, because hdl21 takes about 1.5 s to import, and matplotlib in the plots, whose backend must be chosen before pyplot is imported.
