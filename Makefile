@@ -5,7 +5,7 @@ VENV := .venv
 MILCOS := $(VENV)/bin/python -m milcos.cli
 CONFIG := signoff/pierce_xo.toml
 
-.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf isf-check isf-long quiet pending clean
+.PHONY: all setup netlists layouts tables build check-layout signoff test timing core-op ptat-op proof review-flicker headroom mismatch-spread mc-osc isf isf-check isf-long isf-shared isf-shared-check quiet osc-long pending clean
 
 all: signoff
 
@@ -36,12 +36,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: build pending
+signoff: build pending isf-shared
 	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
-test: build pending
-	$(VENV)/bin/pytest -q
+test: build pending isf-shared
+	$(VENV)/bin/pytest -q --durations=15
 	$(MILCOS) check-layout
 	signoff run $(CONFIG)
 
@@ -93,12 +93,25 @@ mismatch-spread: netlists layouts
 
 # the osc bench in mismatch samples at one corner, for the osc notes
 CORNER ?= slow_low_cold
-mc-osc: netlists layouts tables
+mc-osc: netlists layouts tables isf-shared
 	$(MILCOS) mc-osc --corner $(CORNER) --samples $(SAMPLES)
+
+# the osc bench against its last pass run for 1 ms from presets 20 % either side, for the osc notes
+osc-long: netlists layouts tables
+	$(MILCOS) osc-long --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 # start-up, shut-down, leakage and switch step of the quiet-bias filter at every corner, for the quiet-bias notes
 quiet: netlists layouts
 	$(MILCOS) quiet $(if $(JOBS),--jobs $(JOBS))
+
+# the typical corner's ISF, in two sessions as the osc bench fits it, which every osc run scales to its own
+# amplitude, carrier and time constant; sign-off's osc bench refuses it when the extraction has changed since
+isf-shared: netlists layouts tables
+	$(MILCOS) isf --corner typical --jobs 2 --shared
+
+# the shared ISF against full ISFs at the three extreme corners and in 5 samples, for the ISF notes
+isf-shared-check: isf-shared
+	$(MILCOS) isf-shared-check $(if $(JOBS),--jobs $(JOBS))
 
 # the ISF at XIN and XOUT and the phase noise at XOUT on the extracted block, for the ISF notes
 isf: netlists layouts tables

@@ -1,7 +1,10 @@
 * isf: charge injected at XIN and XOUT of the block in steady oscillation, EN rising at t = 0
-* reltol 1e-4: at ngspice's default 1e-3 the filtered gate, 50 pF on 40 Mohm, drifted 1.4 mV in 9 us
-* at fast_low_hot from integration error alone, against 0.19 mV at 1e-4 for 12 % more CPU
-.options method=trap reltol=1e-4
+* ngspice's default reltol: the runs of a session must take the same time steps, so that their
+* integration errors cancel in each step. At reltol 1e-4 the step control parted them after the pulses:
+* the fit residual at the typical corner rose from 7.0e6 to 1.3e8 rad/C at XIN and from 1.3e5 to 1.2e8
+* at XOUT, and 1 kHz moved from -137.16 to -133.47 dBc/Hz (milcos isf --jobs 2, 2026-12-21). The filtered
+* gate's drift at this tolerance is the same in every run of a session and cancels with the rest.
+.options method=trap
 .param preset={preset}
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 10n {vdd})

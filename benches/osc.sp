@@ -28,7 +28,7 @@ Vwitness w3 0 pwl(0 {preset} 1p 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step} {stop} 0 {step}
+tran {step} {stop} {start} {step}
 wrdata {data} i(vpreset) v(xout) v(xin) i(vdd) i(vwitness) v(xdut.ready) v(xdut.filtered_gate) v(xdut.ibias)
 quit
 .endc

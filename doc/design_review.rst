@@ -151,7 +151,7 @@ The block as first built (core, load caps and PTAT bias, laid out whole) was rev
 Second review of the built block
 --------------------------------
 
-The block after the bias and tool repairs, the ``osc`` bench and the ISF method was probed again from outside: a noise study on copies of the extracted netlist, crystals it had never seen, bad inputs, random faults and mutations of the checking code. The plan's next parts (quiet bias, regulator, buffer, ``startup``, ``psrr``, phase noise at every corner, budget) were then reviewed once against the requirements, and the plan was fixed. Findings 29 to 33 belong to parts that are not built yet.
+The block after the bias and tool repairs, the ``osc`` bench and the ISF method was probed again from outside: a noise study on copies of the extracted netlist, crystals it had never seen, bad inputs, random faults and mutations of the checking code. The plan's next parts (quiet bias, regulator, buffer, ``startup``, ``psrr``, phase noise at every corner, budget) were then reviewed once against the requirements, and the plan was fixed. Findings 29 to 32 belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ The block after the bias and tool repairs, the ``osc`` bench and the ISF method 
      - high
      - The switch is closed while EN is low or the PTAT's start-up detector holds, and opens a fixed delay (3.1 to 7.2 us after EN) once it releases. EN low pulls the filtered gate to VDD. ``.noise`` runs with the switch open, and ``osc`` checks it open in every measured window.
      - ``make quiet`` at every corner on 2026-12-20: the core current within 10 % at most 3.6 us after EN rises and 2.5 us after a 10 us supply ramp passes 1.62 V with EN tied high, stopped at most 0.52 us after EN falls, leakage at most 0.19 % and the step at opening at most 0.57 % of the core current (the quiet-bias notes). The ``nr`` start-up gate in sign-off. ``tests/test_quiet.py``, ``tests/test_osc.py`` and ``tests/test_sources.py`` hold the checks just past their limits.
+   * - 33
+     - The ``osc`` bench against two 1 ms runs at the typical corner read the arm current 0.66 % high and the swing 0.45 % high, while its remaining-error estimate said about 0.1 %. The growth rate came from the last 6 us alone, where the feedback resistor's bias mode (about 2.6 us) still held the amplitude up.
+     - medium
+     - The growth rate is fitted from READY's rise to the pass's end with the bias's own mode and the envelope's curvature taken out (the osc notes). ``make osc-long`` runs the bench's last pass for 1 ms from presets 20 % either side.
+     - ``make osc-long`` on 2026-12-21 at the typical corner and at slow_low_cold: every figure within 0.27 % of both long runs against the 0.5 % limit (``doc/osc_long_typical.rst``, ``doc/osc_long_slow_low_cold.rst``). ``tests/test_osc.py`` holds a synthetic pass whose bias mode hides a 1 % excess, which the last window alone reads as settled and the fit does not, and ``tests/test_osc_long.py`` the comparison just past its limit and in both orders.

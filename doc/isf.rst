@@ -10,7 +10,7 @@ Injections
 
 The block is first settled exactly as the ``osc`` bench settles it (the osc notes). The ISF runs then start from the settled preset. Each run raises EN at t = 0, lets the bias settle for 10 us and then takes 32 triangular current pulses of 0.4 ns base (1 % of a period) and 0.1 pC. That charge is about 1.2 % of the pins' charge swing C V at the typical corner. The pulses are spaced by a whole number of cycles near 0.5 us plus a thirty-second of a period, so together they visit 32 phases of the cycle. The record goes on for 14 us after the last pulse.
 
-One ngspice session holds six runs that share every breakpoint, because the pulse sources stay in the deck and ``alterparam`` only changes their charge: +q and -q at XIN, +q and -q at XOUT, and two runs with no charge. Each step is half the difference of the +q and -q runs, so the part that grows with q squared drops out. The two zero-charge runs must agree within 1 fs at every window, and the apparent step of that pair must stay under 10 % of the smallest |Gamma| that the result uses. Gamma at a single phase crosses zero, so the smallest used is the lesser of the ISF's rms and the magnitude of its mean. Every run also carries a witness arm and fails on more than 2 % extra loss, as ``osc`` does. ``milcos isf --jobs N`` splits the 32 phases over N sessions that run side by side, one thread each. The ``osc`` bench runs one session.
+One ngspice session holds six runs that share every breakpoint, because the pulse sources stay in the deck and ``alterparam`` only changes their charge: +q and -q at XIN, +q and -q at XOUT, and two runs with no charge. Each step is half the difference of the +q and -q runs, so the part that grows with q squared drops out. The two zero-charge runs must agree within 1 fs at every window, and the apparent step of that pair must stay under 10 % of the smallest |Gamma| that the result uses. Gamma at a single phase crosses zero, so the smallest used is the lesser of the ISF's rms and the magnitude of its mean. Every run also carries a witness arm and fails on more than 2 % extra loss, as ``osc`` does. ``milcos isf --jobs N`` splits the 32 phases over N sessions that run side by side, one thread each. The shared ISF that every ``osc`` run scales (below) is measured in two sessions, and so is each run's own ISF under ``--full-isf``.
 
 Reading the step
 ----------------
@@ -201,16 +201,78 @@ The ISF runs gave a mean short-term part at XOUT of -746 rad s/C (the same unit)
 
 The hand estimate is -133.7 dBc/Hz against -136.4 dBc/Hz from the ISF method, 2.7 dB apart, inside the 3 dB allowed. The hand estimate leaves out how the core source's gm, through which the bias noise arrives, changes over the cycle.
 
+Every corner and sample
+-----------------------
+
+A full ISF costs about 1,400 CPU s on the filtered block (``milcos isf --jobs 2``, 2026-12-21), so 43 of them would take about 17 CPU hours, far past CI's budget. ``make isf-shared`` therefore measures it once, at the typical corner in two sessions, and saves it with the SHA-256 digest of the extracted block it was measured on (``build/isf/shared/isf.npz``). ``make``, ``make test`` and ``make mc-osc`` build it before sign-off. Every run of the ``osc`` bench, at each corner and in each sample, then takes:
+
+- its own steady state: XIN's and XOUT's fundamental amplitudes over the last 20 cycles of the settled pass, the waveforms there on the grid of XOUT's phase, the carrier from the arm current, and the envelope's time constant from its passes;
+- the shared ISF scaled to it: every part per coulomb (immediate, slow modes, AM to PM and the short-term parts) times the shared run's pin amplitude over this run's, and the AM to PM part also times this run's envelope time constant over the shared one's, since it is the frequency's shift integrated over the amplitude's recovery;
+- its own noise bench at its corner or sample, with the switch open, and its own modulation of each source over the cycle from the tables.
+
+``milcos isf --corner typical --jobs 2`` on 2026-12-21, the command that ``make isf-shared`` runs, run in a copy of the project with this ISF deck and saved as the shared ISF for the check below, gave -137.16 and -164.97 dBc/Hz at the typical corner from a preset of 2362.79 V, with the filter resistor at 59 % of 1 kHz and the core's pfet source and nfet at 75 and 24 % of 1 MHz (1,396 CPU s, 2.1 million time points). The bench refuses a shared ISF that is missing, was saved at another corner, or was measured on an extraction whose digest differs from ``build/extracted_merged/pierce_xo.spice``, and the run then fails. ``tests/test_shared_isf.py`` holds the scaling part by part, a white source's 6.02 dB for half the swing, and the file's refusals.
+
+``make isf-shared-check`` holds the shared form to full ISFs: it runs the ``osc`` bench through ``signoff sim`` with ``--full-isf`` at slow_low_cold, slow_high_cold and fast_high_hot and in 5 samples at the typical corner, and writes its report, ``doc/isf_shared.rst``. It exits 2 where the two figures lie more than 0.5 dB apart at 1 kHz or 1 MHz.
+
+Before the check was built, the same scaling was tried on the full ISFs that ``milcos isf`` had saved at the four corners of the results above (2026-12-20, default relative tolerance), each combined with that corner's own noise bench (a scratch script on the saved files, 2026-12-21). The typical ISF scaled by amplitude and carrier read as follows against each corner's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz shared / full (dBc/Hz)
+     - 1 MHz shared / full (dBc/Hz)
+   * - slow_low_cold
+     - -138.37 / -139.07
+     - -165.39 / -164.08
+   * - slow_high_cold
+     - -138.39 / -139.15
+     - -165.34 / -164.17
+   * - fast_high_hot
+     - -135.01 / -133.74
+     - -163.99 / -165.83
+
+Three forms were tried on those files, as attempts at a shared form within 0.5 dB:
+
+1. Amplitude and carrier alone (the table): 0.7 to 1.3 dB off at 1 kHz and 1.2 to 1.8 dB at 1 MHz, in opposite senses at the slow and the fast corners.
+2. The corner's own short-term parts in place of the scaled ones moved 1 MHz to within 0.13 dB (-163.97 against -164.08, -165.96 against -165.83), so the floor rests on XOUT's own response after a pulse, which does not scale with the swing. 1 kHz did not move.
+3. The corner's own AM to PM coefficients K and kappa (K is -2,809 rad/s per ln(amplitude) at slow_low_cold, -6,798 at fast_high_hot and -5,639 at typical) made 1 kHz worse (-136.42 against -139.07 at slow_low_cold), and the corner's own immediate part alone overshot (-140.47). The close-in figure is the small difference of the immediate and the AM to PM parts (see the independent checks), so no simple scaling of one of them holds it.
+
+The shared form therefore stays scaled by amplitude and carrier, and its error at each corner is what ``make isf-shared-check`` reports; where it misses, the miss stands in ``signoff/pending`` with its figures.
+
+``make isf-shared-check`` on 2026-12-21, with the shared ISF above, gave the following at the extreme corners. Each full ISF took about 1,300 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz shared / full (dBc/Hz)
+     - 1 MHz shared / full (dBc/Hz)
+   * - slow_high_cold
+     - -138.36 / -139.26
+     - -165.37 / -164.16
+   * - fast_high_hot
+     - -134.70 / -133.81
+     - -164.19 / -165.86
+   * - slow_low_cold
+     - the full ISF refused its 14 us record, whose slowest mode was 4.74 us
+     - none
+
+Both corners that gave figures miss the 0.5 dB by as much as the saved files foretold, so the shared form's figures away from the typical corner are listed as ``milcos:check:isf_shared``. They are printed for what they are, and the rows that read them wait for CLKOUT anyway. A first run of the check, with the ISF deck still at a tolerance of 1e-4, lost every run to sign-off's 30-minute limit on a machine shared with other runs, so the check's copy of the configuration now multiplies sign-off's time-outs by 4. A second run at that tolerance was stopped after its corners, once the deck's tolerance was found to spoil the fit (below). The five samples at the typical corner were still running when this stop's CI began, and their figures are not written here. The typical corner's own run scales the ISF by ratios near 1, so there the shared form is the full ISF.
+
 Budget
 ------
 
-The ``osc`` bench runs the ISF at the typical corner in two sessions of 16 pulses. One session of all 32 pulses fitted a slowest mode of 5.6 us on the filtered block, which its 14 us record cannot hold, while two sessions fit 2.7 and 2.8 us. Run as sign-off runs it (``python -m milcos.bench.osc`` with sign-off's header and netlist, 2026-12-20, on 8 cores shared with other runs), the bench settled in three passes and its ISF took 2.1 million time points and 1,403 CPU s, and gave -136.9 and -165.2 dBc/Hz. That run used the relative tolerance of 1e-4 that every oscillating deck now takes (the osc notes). The corner runs in the table above were made before that change, at ngspice's default of 1e-3, and gave -137.6 and -165.0 dBc/Hz at the typical corner. Before the filter the same session took 1.38 million points and 249 CPU s. Only the typical corner is afforded in CI. The other twelve corners and the 30 mismatch samples print no phase noise, and ``make isf ISF_CORNER=NAME`` runs any of them.
+The shared ISF costs one ``milcos isf --jobs 2`` at the typical corner in ``make test``, in place of the ISF sessions that the ``osc`` bench ran at that corner before. Each run's noise bench takes about 1 CPU s of ngspice (``noise_cpu_s``) and its combination about 3 CPU s of Python. One session of all 32 pulses fitted a slowest mode of 5.6 us on the filtered block, which its 14 us record cannot hold, while two sessions fit 2.7 and 2.8 us.
+
+The ISF sessions run at ngspice's default relative tolerance, while the ``osc`` passes run at 1e-4 (the osc notes). The runs of a session must take the same time steps, so that their integration errors cancel in each step. With the sessions at 1e-4 (from 2026-12-20 to 2026-12-21) the step control parted the runs after the pulses: at the typical corner, from the same settled preset of 2362.79 V, the fit residual rose from 7.0e6 to 1.3e8 rad/C at XIN and from 1.3e5 to 1.2e8 rad/C at XOUT, XOUT lost its slow mode, K moved from -5,642 to -5,404 rad/s per ln(amplitude), and ``pn_xout_1k`` from -137.16 to -133.47 dBc/Hz (``milcos isf --corner typical --jobs 2``, 2026-12-21, once with each deck). 1 MHz moved by 0.13 dB. The ``osc`` bench's typical figures of 2026-12-20 at 1e-4 (-136.9 and -165.2 dBc/Hz, 1,403 CPU s) came from such sessions. The filtered gate drifts at the default tolerance (the osc notes), but it drifts alike in every run of a session, and the zero-charge pair still agreed within 1e-11 fs.
 
 Limits of the method
 --------------------
 
 - The ISF of XIN is read as the mean of its sessions' slow modes, which differ by a few percent between sessions.
 - At slow_low_cold the part that one mode leaves in long records grows with the record, which no mode of the circuit does, so the figures there rest on the 14 us record.
+- Away from the typical corner the figures in sign-off come from the shared ISF, whose error there is what ``make isf-shared-check`` reports.
 - The AM to PM coefficients come from runs 5 % off the steady amplitude. On the filtered block at the typical corner, runs 1 % and 2 % off gave K within 0.23 % of it (-5,651 and -5,646 against -5,639 rad/s per ln(amplitude), a scratch run of the same session deck on 2026-12-20), so the step's size does not move K.
 - Noise from the harmonics of the carrier is taken at the carrier's own density.
 - The short-term part's slow tails are fitted with the crystal's slowest mode. Their weight at 1 MHz is small.

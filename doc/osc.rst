@@ -9,11 +9,11 @@ How a run settles
 The crystal's Q of 25,000 gives the envelope a time constant near 180 us, so waiting for the steady swing would take a millisecond a run. The bench instead estimates where the envelope is heading and starts the crystal there.
 
 1. Each pass solves the operating point with EN low and raises EN in 10 ns at t = 0. The crystal starts from a PWL source in series with Cm, which holds the preset Cm voltage at DC and drops to 0 V at the first time point. We never use ``.ic`` on the arm's inner nodes, because the arm is a DC short and would drag XIN and XOUT towards the kilovolt Cm voltage.
-2. A pass runs 16 us with trapezoidal integration at a 0.2 ns maximum step. The first 10 us let the bias and the gate's DC settle after EN rises. Over the last 6 us (150 cycles) the bench fits the growth rate r of the arm current's envelope and its amplitude a.
+2. A pass runs 16 us with trapezoidal integration at a 0.2 ns maximum step. The bench fits the growth rate r of the arm current's envelope from 3 us, or from 0.6 us after READY rises where that is later, to the pass's end, with the bias's own settling fitted out as one mode: ln a = c + r t + s t^2 + b exp(-t / tau_b), with tau_b searched from 0.4 to 8 us and taken where it leaves half or less of the residual without it and lies inside that range. The square term takes the envelope's own curvature. The amplitude a is the fit's at the middle of the last 6 us (150 cycles).
 3. Near the steady amplitude the envelope obeys r a = (a_inf - a) / tau. Two passes give a_inf and tau, and the next pass starts where the window should land on a_inf. The first pass starts from the tool's steady amplitude (``milcos predict``), and the second from a 250 us guess of tau.
 4. The run ends when the last pass's remaining error, r tau, is under 0.5 %. After six passes without that, the run fails.
 
-The quiet-bias filter on the core source's gate has a time constant of about 2 ms, which no pass could wait out. Before its passes the bench therefore solves the block's operating point with EN high (``benches/osc_op.sp``), where READY must be high, and takes the filtered gate's level there. Each pass holds ``filtered_gate`` at that level through a testbench source of 0.1 S until READY has risen and 100 ns more, so the gate starts where the filter would settle. The bench then checks, in every pass, that READY is high through the whole measured window and that the window's mean filtered gate lies within 1 mV of the mirror diode's (``ibias``). A wrong level fails the pass rather than biasing the figures. The ISF and transient-noise decks hold the gate the same way. Every oscillating deck runs at a relative tolerance of 1e-4. At ngspice's default of 1e-3 the filtered gate, 50 pF on 40 Mohm with nothing to restore it within the run, drifted 1.4 mV in 9 us at fast_low_hot from integration error alone (0.19 mV at 1e-4, for 12 % more CPU), and the first sign-off run with the filter failed that corner's 1 mV check. The first pass's level comes from the operating point, and each later pass holds the gate at the last window's mean diode level plus the operating point's drop across the filter resistor, because oscillation moves the diode's mean.
+The quiet-bias filter on the core source's gate has a time constant of about 2 ms, which no pass could wait out. Before its passes the bench therefore solves the block's operating point with EN high (``benches/osc_op.sp``), where READY must be high, and takes the filtered gate's level there. Each pass holds ``filtered_gate`` at that level through a testbench source of 0.1 S until READY has risen and 100 ns more, so the gate starts where the filter would settle. The bench then checks, in every pass, that READY is high through the whole measured window and that the window's mean filtered gate lies within 1 mV of the mirror diode's (``ibias``). A wrong level fails the pass rather than biasing the figures. The ISF and transient-noise decks hold the gate the same way. The passes and the transient-noise decks run at a relative tolerance of 1e-4; the ISF sessions keep ngspice's default, so that their runs share their time steps (the ISF notes). At ngspice's default of 1e-3 the filtered gate, 50 pF on 40 Mohm with nothing to restore it within the run, drifted 1.4 mV in 9 us at fast_low_hot from integration error alone (0.19 mV at 1e-4, for 12 % more CPU), and the first sign-off run with the filter failed that corner's 1 mV check. The first pass's level comes from the operating point, and each later pass holds the gate at the last window's mean diode level plus the operating point's drop across the filter resistor, because oscillation moves the diode's mean.
 
 A pass also fails when the arm current in its first 0.5 us lies more than 10 % from the preset, or when the witness keeps less than 98 % of the amplitude that its own Rm predicts. The witness is a second motional arm, preset alike and connected to nothing, that shares every time step. A crystal whose own Rm would damp it within 100 us gives its witness a resistance of 2 Lm / 100 us instead, so that it rings through the run; for the design crystal that limit is 162 ohm, so its witness keeps its 50 ohm. Trapezoidal integration slows a 25 MHz oscillation by (omega h)^2 / 12, 82 ppm at 0.2 ns, so the bench scales the measured frequency by the witness's own error.
 
@@ -40,11 +40,13 @@ All figures come from the last 20 cycles of the settled pass.
    * - ``arm_ma``
      - peak arm current
    * - ``settle_error_pct``, ``passes``
-     - remaining error of the amplitude and the passes it took
+     - remaining error of the amplitude and the passes it took; each pass's line also names the bias mode fitted out
    * - ``pn_xout_1k``, ``pn_xout_1m``
-     - phase noise at XOUT at 1 kHz and 1 MHz by the ISF method, at the typical corner only (the ISF notes)
-   * - ``isf_cpu_s``, ``isf_points``
-     - CPU time and time points of the ISF runs and the noise bench
+     - phase noise at XOUT at 1 kHz and 1 MHz by the ISF method, from the shared ISF scaled to the run (the ISF notes)
+   * - ``noise_cpu_s``
+     - CPU time of the run's noise bench
+   * - ``full_pn_xout_1k``, ``full_pn_xout_1m``, ``isf_cpu_s``, ``isf_points``
+     - with ``--full-isf`` only (``make isf-shared-check``): the same figures from the run's own ISF, and that ISF's CPU time and time points
    * - ``cpu_s``
      - CPU time of the run's ngspice passes, and of the ISF runs where they ran
 
@@ -201,6 +203,22 @@ The tool's steady amplitude
 
 The arm current is within 0.2 % at typical, 8.5 % high at slow_low_cold and 13.5 % low at fast_high_hot. The bench needs the tool only to start near the answer, and its first correction removes the error.
 
+Held to brute force
+-------------------
+
+``make osc-long CORNER=NAME`` (``milcos osc-long``, ``milcos/bench/osclong.py``) runs the bench as sign-off runs it, and then its last pass's deck for 1 ms, at the same step and tolerance, from presets 20 % below and 20 % above the bench's final one, both side by side. Each long run writes out only its last 2 us and is measured over its last 20 cycles, as the bench measures its window. Its witness is held to the preset's arm current decayed by its Rm, and READY must be high. The long runs hold the filtered gate at the bench's last hold level throughout: released, the gate drifted -8.7 uV/us at the typical corner at a relative tolerance of 1e-4 (-18.7 at 1e-3 and -0.5 at 1e-5, 30 us runs of the bench's last pass, 2026-12-21), an integration error on the 50 pF, 40 Mohm node that over a millisecond would move the core current by several percent, while a filter of 2 ms would hardly move in a real one. The command writes ``doc/osc_long_NAME.rst`` and exits 2 where the bench differs from either long run by more than the 0.5 % settling limit in arm current, swing or supply current, or in frequency as a fraction of the frequency.
+
+The design review found the bench 0.66 % high in arm current and 0.45 % high in swing against such runs at the typical corner, while its remaining-error estimate said about 0.1 % (shared design-review finding 33). A 60 us run of the bench's last pass at the typical corner (2026-12-21) showed why. XIN's mean was still rising through the window, 0.5218 V at 10 us and 0.5306 V at 16 us, and settled at 0.5316 V from 22 us on, with the feedback resistor's mode of about 2.6 us. That held the arm current flat in the window (a fit of the window alone read -2.2 /s), while it fell at -18 /s once the mode had gone. The growth fit now takes that mode out over the whole pass after READY (step 2 above), and read -20.4 to -24.0 /s from the first 16 us of the same run, depending on where the fit starts. On a pass at slow_low_cold it read -15.8 /s where the window alone read +3.1 /s and the pass went on at -11 to -8 /s from 16 to 40 us.
+
+On 2026-12-21 both corners agreed within the limit (the reports below, ``doc/osc_long_typical.rst`` and ``doc/osc_long_slow_low_cold.rst``). The bench's arm current lay 0.16 % under the farther long run at the typical corner and 0.27 % under it at slow_low_cold, its swing 0.14 and 0.08 % over, its supply current 0.12 and 0.09 % over, and its frequency 0.6 and 0.1 ppm from them. The long runs bracket the bench's arm current at typical (1.8622 and 1.8661 mA against 1.8631) and lie within 0.21 % of each other at slow_low_cold. Each corner's two long runs took 5,891 and 5,607 CPU s, 47 to 49 CPU minutes a run, and 98 and 94 minutes of wall time on a machine shared with other runs.
+
+Both the bench and its long runs use a relative tolerance of 1e-4, so this comparison holds the settling and not the integration. Runs of the bench's last pass at the typical corner at other tolerances (2026-12-21, 30 to 60 us each) point at a steady arm current of about 1.845 mA at 1e-3, 1.864 mA at 1e-4 and 1.887 mA at 1e-5, each the fitted amplitude carried forward by its growth rate over 183 us, and XIN's mean settled at 0.540, 0.532 and 0.544 V. The steady swing therefore moves by about 1 % for each decade of tolerance, more than the 0.5 % settling limit; the supply current 10 us after EN lay within 0.1 % at all three. The witness arm cannot see this, because it is linear. It stands in ``signoff/pending`` as ``milcos:check:osc_tolerance`` until a run at 1e-5 or with a finer step shows where the figures converge. The least swing, 0.935 Vpp at slow_low_cold, lies 17 % above the 0.8 Vpp of the ``xout_swing`` row.
+
+.. include:: osc_long_typical.rst
+
+.. include:: osc_long_slow_low_cold.rst
+
+
 Checks of the bench
 -------------------
 
@@ -212,4 +230,4 @@ Checks of the bench
 Run time
 --------
 
-The whole extracted block computes about 3,400 time points a CPU second, against 12,600 for the core alone (the simulation budget). A pass is 80,000 points, so a run of two or three passes took 49 to 100 CPU seconds. The 43 runs of sign-off took 3,052 CPU seconds of ngspice in ``make test`` on 2026-12-20, 51 CPU minutes, and CI prints this sum after each run. At the typical corner the ISF runs add about 250 CPU seconds. The other corners and the mismatch samples print a line saying that the phase noise was not run there.
+The whole extracted block computes about 3,400 time points a CPU second, against 12,600 for the core alone (the simulation budget). A pass is 80,000 points, so a run of two or three passes took 49 to 100 CPU seconds. The 43 runs of sign-off took 3,052 CPU seconds of ngspice in ``make test`` on 2026-12-20, 51 CPU minutes, and CI prints this sum after each run. Every run now adds its noise bench, about 1 CPU s of ngspice and 3 of Python, to scale the shared ISF (the ISF notes); the ISF itself is measured once, by ``make isf-shared`` before sign-off.

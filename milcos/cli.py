@@ -19,12 +19,13 @@ from milcos.model.negres import ModelError
 from milcos.model.predict import block_point, first_preset, operating_point, plot_path, reachable_load, summary
 from milcos.model.predict import plot as plot_curve
 from milcos.model.tables import TABLES, TableError, build_tables
-from milcos.noise import isfbench, isfcheck
+from milcos.noise import isfbench, isfcheck, shared as shared_isf
 from milcos.noise.isf import TAIL, IsfError, load as load_isf, load_preset
 from milcos.noise.isfcheck import CheckError
 from milcos.noise.phasenoise import PhaseNoiseError
 from milcos.noise.sources import SourceError
-from milcos.bench import osc, quiet as quiet_runs, spread as spread_runs
+from milcos.bench import isfshared, osc, osclong, quiet as quiet_runs, spread as spread_runs
+from milcos.bench.isfshared import SharedError
 from milcos.bench.quiet import QuietError
 from milcos.bench.spread import SpreadError
 from milcos.layout import load_caps, pierce_core, pierce_xo, ptat_bias, quiet_bias
@@ -268,6 +269,8 @@ def corner_header(folder, where):
 def isf(arguments):
     design = load_design(arguments.design)
     crystal, where, netlist = extracted_block(arguments)
+    if arguments.shared and where.name != shared_isf.SHARED_CORNER:
+        raise DesignError(f"the shared ISF is measured at {shared_isf.SHARED_CORNER}, not at {where.name}")
     folder = isfbench.RUN_DIR / where.name
     folder.mkdir(parents=True, exist_ok=True)
     path = plot_path(arguments.plot or folder, f"isf_{where.name}.png")
@@ -279,6 +282,8 @@ def isf(arguments):
                                                              for node, response in result.isf.responses.items()})
     text = "\n".join(isfbench.report(result, swings))
     (folder / "report.txt").write_text(text + "\n")
+    if arguments.shared:
+        print(f"wrote {shared_isf.save_shared(result.isf, shared_isf.SHARED, result.preset, where.name, netlist)}")
     print(text)
     for name, value in result.figures.items():
         print(f"{name} = {value:.2f}")
@@ -326,6 +331,44 @@ def isf_check(arguments):
     if misses:
         for miss in misses:
             print(f"milcos: {miss}", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def isf_shared_check(arguments):
+    named_corner(isfshared.SAMPLE_CORNER)
+    for name in arguments.corner:
+        named_corner(name)
+    output_file(arguments.report, "report")
+    rows, seconds = isfshared.run_check(corners=arguments.corner or isfshared.CORNERS, samples=arguments.samples,
+                                        jobs=arguments.jobs)
+    text, missed = isfshared.report(rows, seconds, "make isf-shared-check")
+    arguments.report.write_text(text)
+    print(text, end="")
+    print(f"wrote {arguments.report}")
+    if missed:
+        print(f"milcos: the shared ISF lies beyond {shared_isf.AGREEMENT_DB:g} dB of a full ISF in {len(missed)} "
+              f"figure(s)", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def osc_long(arguments):
+    design = load_design(arguments.design)
+    crystal, where, netlist = extracted_block(arguments)
+    report = output_file(arguments.report or Path(str(osclong.REPORT).format(corner=where.name)), "report")
+    folder = osclong.RUN_DIR / where.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corner_header(folder, where)
+    preset = first_preset(crystal, where.name, design)
+    result = osclong.run_corner(header, netlist, crystal, where.vdd, where.name, preset, folder, jobs=arguments.jobs)
+    command = f"make osc-long CORNER={where.name}"
+    text, missed = osclong.report(result, command)
+    report.write_text(text)
+    print(text, end="")
+    print(f"wrote {report}")
+    if missed:
+        for row in missed:
+            print(f"milcos: the osc bench's {row.name} lies {row.worst * 100:+.3f} % from a long run, beyond its "
+                  f"{osclong.LIMIT * 100:g} % settling limit", file=sys.stderr)
         raise SystemExit(2)
 
 
@@ -423,7 +466,20 @@ def main(argv=None):
     isf_parser.add_argument("--tail", type=positive, default=TAIL,
                             help="record after the last pulse in s, at least three time constants of the slowest "
                                  f"mode; {TAIL * 1e6:g} us if not given")
+    isf_parser.add_argument("--shared", action="store_true",
+                            help="also save the ISF as the shared one that every osc run scales (typical corner only)")
     isf_parser.set_defaults(run=isf)
+
+    shared_parser = commands.add_parser("isf-shared-check", help="the shared ISF's phase noise against full ISFs at "
+                                                                 "the extreme corners and in samples")
+    shared_parser.add_argument("--corner", action="append", default=[],
+                               help="a corner by name, more than once; slow_low_cold, slow_high_cold and "
+                                    "fast_high_hot if none")
+    shared_parser.add_argument("--samples", type=count, default=isfshared.SAMPLES,
+                               help=f"mismatch samples at the typical corner, {isfshared.SAMPLES} if not given")
+    shared_parser.add_argument("--jobs", type=jobs, default="0", help=cores)
+    shared_parser.add_argument("--report", type=Path, default=isfshared.REPORT)
+    shared_parser.set_defaults(run=isf_shared_check)
 
     check_isf_parser = commands.add_parser("isf-check", help="the ISF's phase noise against transient noise, and its "
                                                            "mean against a DC current's frequency shift")
@@ -454,6 +510,16 @@ def main(argv=None):
                               help="the table's file, doc/quiet_bias_corners.rst when every corner is run")
     quiet_parser.set_defaults(run=quiet)
 
+    long_parser = commands.add_parser("osc-long", help="the osc bench against its last pass run for a millisecond from "
+                                                       "presets either side, on the extracted block")
+    long_parser.add_argument("--crystal", type=Path, default=DESIGN_CRYSTAL)
+    long_parser.add_argument("--corner", default="typical")
+    long_parser.add_argument("--extracted", type=Path, default=EXTRACTED_DIR, help="folder of the extracted cells")
+    long_parser.add_argument("--jobs", type=jobs, default="0", help="long runs side by side (two at most), 0 or not "
+                                                                   "given for every core")
+    long_parser.add_argument("--report", type=Path, default=None, help="doc/osc_long_CORNER.rst if not given")
+    long_parser.set_defaults(run=osc_long)
+
     check_parser = commands.add_parser("check-layout", help="check centroids, end dummies and p+ rings of the layouts")
     check_parser.add_argument("cells", nargs="*", help="cells of the rules file, all of them if none")
     check_parser.add_argument("--rules", type=Path, default=None, help="signoff/layout_checks.toml if not given")
@@ -464,7 +530,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (DesignError, LayoutError, SpiceError, SpreadError, TableError, TimingError, ModelError, OscError, IsfError,
-            PhaseNoiseError, SourceError, EnvelopeError, CheckError, QuietError, OSError) as error:
+            PhaseNoiseError, SourceError, EnvelopeError, CheckError, QuietError, SharedError, OSError) as error:
         print(f"milcos: {error}", file=sys.stderr)
         return 2
     return 0

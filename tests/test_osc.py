@@ -6,7 +6,7 @@ import pytest
 
 from milcos.design import Crystal
 from milcos.sim import steady as settling
-from milcos.sim.envelope import EnvelopeError
+from milcos.sim.envelope import EnvelopeError, cycles, growth, settled
 from milcos.sim.steady import OscError, Record, arm_amplitude, measure_pass, settle
 from milcos.bench.osc import figures, load_rated, mismatch_table, swing_limit
 
@@ -276,3 +276,69 @@ def test_ready_low_at_the_last_point_of_the_window_fails():
     with pytest.raises(OscError, match="READY was low"):
         settling.ready_check(replace(record, ready=ready), 1.8)
     settling.ready_check(record, 1.8)
+
+
+# the bias's own settling under the envelope
+
+BIAS_TAU = 2.6e-6
+
+
+def drifting(preset, excess=0.01, bias_tau=BIAS_TAU, cancel_at=13e-6, envelope_tau=183e-6):
+    """A pass 1 % above steady, so its envelope falls at -excess / tau, with a bias mode whose slope cancels
+    that fall in the middle of the last window, as the feedback resistor's loop did at the typical corner."""
+    record = synthetic(preset)
+    rate = -excess / envelope_tau
+    mode = rate * bias_tau * math.exp(cancel_at / bias_tau)
+    time = record.time
+    start = arm_amplitude(preset, CRYSTAL)
+    logs = np.log(start) + rate * time + mode * np.exp(-time / bias_tau)
+    phase = 2 * math.pi * CRYSTAL.frequency * (1 + 240e-6) * time
+    return replace(record, arm=np.exp(logs) * np.cos(phase)), rate
+
+
+def test_a_bias_mode_under_the_envelope_is_fitted_out():
+    record, rate = drifting(2400.0)
+    window = record.time >= record.time[-1] - settling.WINDOW
+    alone = growth(cycles(record.time[window], record.arm[window])).rate
+    found = measure_pass(record, 2400.0, CRYSTAL)
+    # the last window alone reads under a fifth of the fall; the fit with the mode reads it within 15 %, since
+    # its square term, there for the envelope's own curvature, takes a little of the mode
+    assert abs(alone) < 0.2 * abs(rate)
+    assert found.rate == pytest.approx(rate, rel=0.15)
+    assert found.bias_tau == pytest.approx(BIAS_TAU, rel=0.1)
+
+
+def test_a_pass_whose_bias_hides_the_envelope_is_not_read_as_settled():
+    record, rate = drifting(2400.0)
+    window = record.time >= record.time[-1] - settling.WINDOW
+    alone = growth(cycles(record.time[window], record.arm[window])).rate
+    found = measure_pass(record, 2400.0, CRYSTAL)
+    # 1 % from steady against the 0.5 % limit: the window alone would call it settled
+    assert settled(alone, 183e-6, settling.LIMIT)
+    assert not settled(found.rate, 183e-6, settling.LIMIT)
+
+
+def test_a_clean_envelope_takes_no_bias_mode():
+    found = measure_pass(synthetic(0.6 * STEADY / arm_amplitude(1.0, CRYSTAL)), 0.6 * STEADY / arm_amplitude(1.0, CRYSTAL),
+                         CRYSTAL)
+    assert found.bias_tau == 0.0
+
+
+@pytest.mark.parametrize("bias_tau", [0.3e-6, 12e-6])
+def test_a_mode_outside_the_searched_range_is_not_fitted(bias_tau):
+    # a mode faster than 0.4 us has gone before the fit starts, and one slower than 8 us is not fitted
+    # out: this is a limit of the estimate, and the osc notes name it
+    record, _ = drifting(2400.0, bias_tau=bias_tau, cancel_at=1e-6 if bias_tau < 1e-6 else 13e-6)
+    assert measure_pass(record, 2400.0, CRYSTAL).bias_tau == 0.0
+
+
+def test_the_fit_starts_after_ready_and_the_hold():
+    record = switched(7.0e-6)
+    assert settling.fit_start(record) == pytest.approx(7.0e-6 + settling.HOLD_LAG + settling.BIAS_FIT_MARGIN,
+                                                       abs=0.3e-9)
+    assert settling.fit_start(switched(1.0e-6)) == settling.BIAS_FIT_START
+    # with the lag and margin, READY at 12.3 us leaves the fit 3.1 us of the 16 us pass and at 12.5 us 2.9 us,
+    # under the 3 us that it needs
+    assert settling.fit_start(switched(12.3e-6)) == pytest.approx(12.9e-6, abs=0.3e-9)
+    with pytest.raises(OscError, match="too late"):
+        settling.fit_start(switched(12.5e-6))

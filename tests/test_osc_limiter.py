@@ -45,8 +45,7 @@ def test_bench_settles_to_the_limiter_amplitude(tmp_path, monkeypatch, capsys):
     amplitude, arm, frequency = expected(crystal)
     preset = limiter_bench(tmp_path, monkeypatch)
     # the limiter stands in for the core alone; it has no devices whose noise the ISF could weigh
-    monkeypatch.setenv("SIGNOFF_SEED", "1")
-    assert osc.main(["--preset", f"{preset:.6g}"]) == 0
+    assert osc.main(["--preset", f"{preset:.6g}", "--no-phase-noise"]) == 0
     output = capsys.readouterr().out
     print(output)
     printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
@@ -71,24 +70,26 @@ def limiter_bench(tmp_path, monkeypatch):
     return 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
 
 
-def test_phase_noise_that_cannot_run_fails_the_bench(tmp_path, monkeypatch, capsys):
-    """At the typical corner the bench must give the phase noise or fail: without the corner's process
-    it exits 2, and on a netlist without the block's devices it exits 1."""
+@pytest.mark.parametrize("seed", [None, "7"])
+def test_phase_noise_that_cannot_run_fails_the_bench(tmp_path, monkeypatch, capsys, seed):
+    """Every run, at a corner or in a sample, must give the phase noise or fail: without the corner's
+    process it exits 2, without a shared ISF it exits 1."""
     preset = limiter_bench(tmp_path, monkeypatch)
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if seed:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     assert osc.main(["--preset", f"{preset:.6g}"]) == 2
     assert "SIGNOFF_PROCESS" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert osc.main(["--preset", f"{preset:.6g}"]) == 1
-    assert "phase noise" in capsys.readouterr().err
+    assert osc.main(["--preset", f"{preset:.6g}", "--isf", str(tmp_path / "none.npz")]) == 1
+    error = capsys.readouterr().err
+    assert "phase noise: no shared ISF at" in error and "make isf-shared" in error
 
 
-def test_phase_noise_is_named_as_not_run_in_a_sample(tmp_path, monkeypatch, capsys):
+def test_phase_noise_left_out_on_request_is_named(tmp_path, monkeypatch, capsys):
     preset = limiter_bench(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_SEED", "7")
-    assert osc.main(["--preset", f"{preset:.6g}"]) == 0
+    assert osc.main(["--preset", f"{preset:.6g}", "--no-phase-noise"]) == 0
     output = capsys.readouterr().out
-    assert "phase noise: not run at typical in a mismatch sample" in output
+    assert "phase noise: not run, as --no-phase-noise asked" in output
     assert "pn_xout_1k" not in output

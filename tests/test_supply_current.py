@@ -82,7 +82,7 @@ def test_osc_refuses_current_driven_back_into_vdd(tmp_path, monkeypatch, capsys)
 
     _, arm, _ = expected(crystal)
     preset = 0.8 * arm / (2 * math.pi * crystal.frequency * crystal.cm)
-    assert osc.main(["--preset", f"{preset:.6g}"]) == 0
+    assert osc.main(["--preset", f"{preset:.6g}", "--no-phase-noise"]) == 0
     output = capsys.readouterr().out
     assert not PRINTED.search(output)
     assert float(REFUSED.search(output).group(1)) == pytest.approx(18.0 - 300.0, rel=1e-3)

@@ -19,14 +19,13 @@ from milcos.model.negres import load_rated_frequency
 from milcos.model.predict import first_preset
 from milcos.model.tables import TableError
 from milcos.noise.isf import IsfError
-from milcos.noise.isfbench import phase_noise
+from milcos.noise.isfbench import arm_frequency, children_cpu, phase_noise, with_noise
 from milcos.noise.phasenoise import PhaseNoiseError
+from milcos.noise.shared import SHARED, load_shared, run_state, scaled
 from milcos.noise.sources import SourceError
 
 FIGURE_CYCLES = 20
 REFERENCE_LOAD = 8e-12
-# the corner at which the budget affords the ISF sessions, outside mismatch samples
-ISF_CORNER = "typical"
 # One session of 32 pulses fitted a slowest mode of 5.6 us at the typical corner with the quiet bias,
 # which its 14 us record cannot hold; two sessions of 16 fit 2.7 and 2.8 us.
 ISF_SESSIONS = 2
@@ -79,6 +78,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m milcos.bench.osc", description="the block in steady oscillation")
     parser.add_argument("--preset", type=float, default=None, help="first pass's Cm voltage; the tool's if not given")
     parser.add_argument("--crystal", type=Path, default=None)
+    parser.add_argument("--isf", type=Path, default=SHARED, help="the shared ISF, from make isf-shared")
+    parser.add_argument("--full-isf", action="store_true",
+                        help="also measure this run's own ISF and print its phase noise beside the shared form's")
+    parser.add_argument("--no-phase-noise", action="store_true",
+                        help="leave the phase noise out, for studies of the steady figures alone")
     arguments = parser.parse_args(argv)
 
     try:
@@ -102,16 +106,24 @@ def main(argv=None):
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
-    noise = None
-    if corner_name == ISF_CORNER and not os.environ.get("SIGNOFF_SEED"):
+    noise = full = None
+    if not arguments.no_phase_noise:
         try:
             process, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError) as error:
             print(f"osc: SIGNOFF_PROCESS or SIGNOFF_TEMP is not usable ({error})", file=sys.stderr)
             return 2
+        final = passes[-1]
         try:
-            noise = phase_noise(header, netlist, crystal, vdd, process, temp, Path(folder) / "isf", passes[-1].preset,
-                                jobs=ISF_SESSIONS, settled=(passes, tau))
+            start = children_cpu()
+            frequency = arm_frequency(final.record)
+            amplitudes, waveforms = run_state(final.record.time, final.record.xin, final.record.xout, frequency)
+            own = scaled(load_shared(arguments.isf), amplitudes, frequency, tau, waveforms)
+            noise = with_noise(header, netlist, vdd, process, temp, Path(folder) / "shared", own, len(passes),
+                               final.preset, start)
+            if arguments.full_isf:
+                full = phase_noise(header, netlist, crystal, vdd, process, temp, Path(folder) / "isf", final.preset,
+                                   jobs=ISF_SESSIONS, settled=(passes, tau))
         except (OSError, SpiceError, EnvelopeError, IsfError, PhaseNoiseError, SourceError, TableError) as error:
             print(f"osc: phase noise: {error}", file=sys.stderr)
             return 1
@@ -119,7 +131,8 @@ def main(argv=None):
 
     for number, item in enumerate(passes, 1):
         print(f"pass {number}: preset {item.preset:.5g} V, first window {item.first * 1e3:.5g} mA, "
-              f"arm {item.amplitude * 1e3:.5g} mA, growth {item.rate:.4g} /s")
+              f"arm {item.amplitude * 1e3:.5g} mA, growth {item.rate:.4g} /s, "
+              + (f"bias mode {item.bias_tau * 1e6:.3g} us fitted out" if item.bias_tau else "no bias mode fitted"))
     print(f"envelope time constant {tau * 1e6:.4g} us")
     print(f"passes = {len(passes)}")
     print(f"settle_error_pct = {error * 100:.3f}")
@@ -127,13 +140,18 @@ def main(argv=None):
     print(f"filtered gate held at {passes[-1].record.hold:.6g} V until READY in the last pass")
     print(f"gate_offset_mv = {offset * 1e3:.4f}")
     if noise is None:
-        print(f"phase noise: not run at {corner_name}{' in a mismatch sample' if os.environ.get('SIGNOFF_SEED') else ''}; "
-              f"the budget affords the ISF at {ISF_CORNER} only")
+        print("phase noise: not run, as --no-phase-noise asked")
     else:
+        print(f"phase noise from the shared ISF, scaled to XIN {amplitudes['xin']:.5g} V and XOUT "
+              f"{amplitudes['xout']:.5g} V at {frequency:.9g} Hz with a time constant of {tau * 1e6:.4g} us")
         for name, value in noise.figures.items():
             print(f"{name} = {value:.2f}")
-        print(f"isf_cpu_s = {noise.cpu_s:.1f}")
-        print(f"isf_points = {noise.points}")
+        print(f"noise_cpu_s = {noise.cpu_s:.1f}")
+    if full is not None:
+        for name, value in full.figures.items():
+            print(f"full_{name} = {value:.2f}")
+        print(f"isf_cpu_s = {full.cpu_s:.1f}")
+        print(f"isf_points = {full.points}")
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     return 0
 

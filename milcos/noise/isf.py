@@ -762,8 +762,9 @@ RESPONSE_ARRAYS = ("theta", "immediate", "bias", "ampm", "fast", "relative_bias"
 SECOND_ARRAYS = ("second", "relative_second")
 
 
-def save(measured, path, preset=None):
-    """The ISF and what it was measured with, and the preset of its runs, as an .npz beside the run."""
+def save(measured, path, preset=None, extra=None):
+    """The ISF and what it was measured with, and the preset of its runs, as an .npz beside the run; extra
+    holds more named values to keep with it."""
     arrays = {"preset": np.nan if preset is None else preset, "frequency": measured.frequency, "tau_a": measured.tau_a, "ampm_k": measured.ampm_k,
               "kappa": measured.kappa, "zero_fs": measured.zero_fs, "zero_ratio": measured.zero_ratio}
     for node, response in measured.responses.items():
@@ -776,6 +777,7 @@ def save(measured, path, preset=None):
             arrays[f"{node}_{name}"] = getattr(response, name)
     for node, values in (measured.waveforms or {}).items():
         arrays[f"waveform_{node}"] = values
+    arrays.update(extra or {})
     np.savez(path, **arrays)
     return Path(path)
 

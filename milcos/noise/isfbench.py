@@ -88,9 +88,15 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
 
     measured, points = measure_steady(header, netlist, crystal, vdd, folder, steady_preset, frequency, tau_a, jobs,
                                       tail, hold=steady_level(final.record))
+    return with_noise(header, netlist, vdd, process, temp, folder, measured, len(passes), steady_preset, before, points,
+                      tables_dir)
 
+
+def with_noise(header, netlist, vdd, process, temp, folder, measured, passes, preset, before, points=0,
+               tables_dir=None):
+    """The noise bench at the corner, with the switch open, combined with an ISF into L(f) at XOUT."""
     ports, devices = sources.read_block(netlist)
-    noise_folder = folder / "noise"
+    noise_folder = Path(folder) / "noise"
     run(sources.noise_deck(header, netlist, ports, vdd, phasenoise.offsets(), measured.frequency), noise_folder)
     spectra = sources.read_spectra(noise_folder, phasenoise.offsets(), measured.frequency)
     sources.switch_open(spectra, vdd)
@@ -99,8 +105,7 @@ def phase_noise(header, netlist, crystal, vdd, process, temp, folder, preset, jo
     found = phasenoise.contributions(measured, spectra, modulation)
     values = phasenoise.total(found)
     labels = {name: device.label() for name, device in devices.items()}
-    return Result(measured, spectra, found, values, labels, groups, len(passes), steady_preset,
-                  children_cpu() - before, points)
+    return Result(measured, spectra, found, values, labels, groups, passes, preset, children_cpu() - before, points)
 
 
 def charge_swings(design, crystal, corner, response_amplitudes):

@@ -140,6 +140,45 @@ def growth(cycles):
     return Growth(float(rate), float(np.exp(intercept)), len(cycles))
 
 
+# time constants searched for the bias's own settling under the envelope: the feedback resistor's loop
+# at XIN and the PTAT, 2 to 3.3 us at the corners (the ISF notes)
+BIAS_TAUS = tuple(np.geomspace(0.4e-6, 8e-6, 53))
+# a bias mode is fitted out only where it leaves at most this share of the residual without it
+BIAS_GAIN = 0.5
+
+
+def growth_after_bias(cycles, centre, taus=BIAS_TAUS):
+    """Slope of ln(amplitude) with the bias's own settling fitted out, and the fitted amplitude at centre.
+
+    ln a = c + r (t - centre) + s (t - centre)^2 + b exp(-(t - t0) / tau_b), with tau_b from taus by the
+    least residual and t0 the first cycle. The square term takes the envelope's own curvature, which a pass
+    far from steady shows. The fit without the mode stands, and tau_b is zero, where the mode leaves more
+    than BIAS_GAIN of its residual or fits best at either end of taus: a clean envelope's higher curvature
+    fits best at the longest time constant searched, and no mode of the bias is that slow.
+    """
+    if len(cycles) < MIN_CYCLES:
+        raise EnvelopeError(f"{len(cycles)} cycles, fewer than {MIN_CYCLES}: too short to decide")
+    in_order(cycles, 2)
+    middles = np.array([cycle.middle for cycle in cycles])
+    logs = np.log(np.array([cycle.amplitude for cycle in cycles]))
+    start = middles[0]
+
+    def fit(tau):
+        columns = [np.ones_like(middles), middles - centre, (middles - centre) ** 2]
+        columns += [np.exp(-(middles - start) / tau)] if tau else []
+        matrix = np.stack(columns, axis=1)
+        solution = np.linalg.lstsq(matrix, logs, rcond=None)[0]
+        return float(np.sqrt(np.mean((logs - matrix @ solution) ** 2))), solution
+
+    straight, line = fit(0.0)
+    residual, tau_b = min((fit(tau)[0], tau) for tau in taus)
+    if not residual <= BIAS_GAIN * straight or tau_b in (taus[0], taus[-1]):
+        return Growth(float(line[1]), float(np.exp(line[0])), len(cycles)), 0.0
+    _, solution = fit(tau_b)
+    amplitude = np.exp(solution[0] + solution[3] * np.exp(-(centre - start) / tau_b))
+    return Growth(float(solution[1]), float(amplitude), len(cycles)), float(tau_b)
+
+
 def steady(points):
     """a_inf and tau from r*a = (a_inf - a) / tau, fitted to (amplitude, rate) pairs of the passes."""
     try:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from milcos.design import ROOT
-from milcos.sim.envelope import cycles, growth, read_wrdata, settled, steady, witness_holds, witness_loss, \
+from milcos.sim.envelope import cycles, growth_after_bias, read_wrdata, settled, steady, witness_holds, witness_loss, \
     witness_resistance
 from milcos.sim.spice import figure, run
 
@@ -20,6 +20,12 @@ MAX_PASSES = 6
 FIRST_WINDOW = 0.5e-6
 PRESET_TOLERANCE = 0.10
 LIMIT = 0.005
+# The growth rate is fitted from BIAS_FIT_START, or from READY's rise plus the hold's lag and the margin
+# below, to the pass's end, with the bias's own settling (the feedback resistor's loop at XIN, about 2.6 us
+# at the typical corner) fitted out as one mode. A rate from the last window alone read -2 /s where the
+# amplitude went on falling at -20 /s once that mode had gone (a 60 us pass at the typical corner).
+BIAS_FIT_START = 3e-6
+BIAS_FIT_MARGIN = 0.5e-6
 # time constant assumed for the second pass's preset only, before the envelope's own is measured
 TAU_GUESS = 250e-6
 # a pass moves the preset by at most this factor, so a poor first estimate cannot overshoot far
@@ -76,10 +82,18 @@ class Pass:
     amplitude: float
     rate: float
     record: Record
+    bias_tau: float = 0.0
 
 
-def hold_lines(level, vdd):
-    """Bench lines that hold the filtered gate at level while READY is low and for HOLD_LAG after it rises."""
+def hold_lines(level, vdd, release=True):
+    """Bench lines that hold the filtered gate at level while READY is low and for HOLD_LAG after it rises,
+    or, without release, for the whole run."""
+    if not release:
+        return "\n".join([
+            "* filtered gate held at the level given for the whole run",
+            f"Vhold hold_level 0 {level:.9g}",
+            f"Bhold xdut.filtered_gate 0 I = {HOLD_CONDUCTANCE:g} * (v(xdut.filtered_gate) - v(hold_level))",
+        ])
     return "\n".join([
         "* filtered gate held at its operating-point level until the bypass switch has opened",
         f"Vhold hold_level 0 {level:.9g}",
@@ -136,12 +150,15 @@ def switch_check(record, vdd):
     return offset
 
 
-def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP, hold=None):
+def deck(header, netlist, crystal, vdd, preset, stop, data="osc.txt", step=STEP, hold=None, start=0.0, release=True):
+    """The pass deck to stop, written out from start on, with the filtered gate held until READY or, without
+    release, throughout."""
     if hold is None:
         raise OscError("the osc deck needs the filtered gate's hold level")
     fields = {
         "vdd": f"{vdd:g}", "preset": f"{preset:.6g}", "stop": f"{stop:.6g}", "step": f"{step:.6g}", "data": data,
-        "hold": hold_lines(hold, vdd),
+        "start": f"{start:.9g}",
+        "hold": hold_lines(hold, vdd, release),
         "crystal_cpin": f"{crystal.c_pin:.9g}", "crystal_c0": f"{crystal.c0:.9g}", "crystal_rm": f"{crystal.rm:.9g}",
         "witness_rm": f"{witness_resistance(crystal.rm, crystal.lm):.9g}",
         "crystal_lm": f"{crystal.lm:.9g}", "crystal_cm": f"{crystal.cm:.9g}",
@@ -196,9 +213,23 @@ def measure_pass(record, preset, crystal):
     if not witness_holds(ratio):
         raise OscError(f"the witness kept {ratio:.4f} of the amplitude that its Rm predicts; the integration damps")
 
-    window = record.time >= record.time[-1] - WINDOW
-    fit = growth(cycles(record.time[window], record.arm[window]))
-    return Pass(preset, opening, fit.amplitude, fit.rate, record)
+    start = fit_start(record)
+    fitted = [cycle for cycle in cycles(record.time, record.arm) if cycle.start >= start]
+    fit, bias_tau = growth_after_bias(fitted, record.time[-1] - WINDOW / 2)
+    return Pass(preset, opening, fit.amplitude, fit.rate, record, bias_tau)
+
+
+def fit_start(record, earliest=BIAS_FIT_START):
+    """Where the growth fit begins: at earliest, or later where READY rises later, once the hold has let go."""
+    start = earliest
+    if record.ready is not None:
+        high = record.ready > np.max(record.ready) / 2
+        if np.any(high):
+            start = max(start, float(record.time[np.argmax(high)]) + HOLD_LAG + BIAS_FIT_MARGIN)
+    if start > record.time[-1] - WINDOW / 2:
+        raise OscError(f"the growth fit would start {start * 1e6:.3g} us into a pass of {record.time[-1] * 1e6:.3g} us, "
+                       f"too late to leave it {WINDOW / 2 * 1e6:g} us")
+    return start
 
 
 def next_preset(passes):

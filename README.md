@@ -11,7 +11,7 @@ Every size lives in `design/pierce_xo.toml`, and the design crystal in `design/c
 | `make` | sets up the virtual environment, builds every netlist, layout and gm/ID table from the design point for the built-in design crystal, prints the open items, runs the layout checker and runs sign-off |
 | `make test` | the same build, then the tests, the layout checker and sign-off; CI runs this through `.ci/run` |
 
-Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it, and `ISF_TAIL=18e-6` lengthens the record for the corners whose bias loop is slower) for the ISF notes. `make quiet` runs `milcos quiet` at every corner: the core current's settling after EN rises and after a 10 us supply ramp with EN tied high, its stop after EN falls, and the quiet-bias filter's leakage and the step at its switch's opening, written to `doc/quiet_bias_corners.rst` for the quiet-bias notes. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
+Other targets run the studies behind the documents: `make timing` times a crystal transient on the extracted core (the simulation budget), `make core-op` prints the core's operating points at three corners (the core notes), `make headroom` prints the block's stacks at slow_low_cold and `make ptat-op` the PTAT's start-up node and kick current at every corner (the PTAT notes), `make proof` compares the tool with ngspice on two crystals, on the core and on the extracted block (the negative-resistance notes) and `make review-flicker` runs the check behind design-review finding 13. `make mismatch-spread` runs the `nr` bench in 30 mismatch samples at slow_low_cold on our merged extraction and on Magic's per-finger netlist, and fails if their sigmas differ by more than 10 % (design-review finding 23). With 30 samples each sigma scatters by about 13 %, so the comparison takes `SAMPLES=600` (about ten minutes on 8 cores) to decide. `make mc-osc` runs the `osc` bench in 30 mismatch samples at slow_low_cold (`CORNER=` and `SAMPLES=` change them) and writes the table of the osc notes. `make isf` runs `milcos isf` at the typical corner (`ISF_CORNER=` changes it, and `ISF_TAIL=18e-6` lengthens the record for the corners whose bias loop is slower) for the ISF notes. `make quiet` runs `milcos quiet` at every corner: the core current's settling after EN rises and after a 10 us supply ramp with EN tied high, its stop after EN falls, and the quiet-bias filter's leakage and the step at its switch's opening, written to `doc/quiet_bias_corners.rst` for the quiet-bias notes. `make isf-shared` measures the typical corner's ISF on the extracted block and saves it as the shared ISF (`build/isf/shared/isf.npz`), which `make`, `make test` and `make mc-osc` build first, because every run of the `osc` bench scales it. `make isf-shared-check` runs the `osc` bench through `signoff sim` with each run's own ISF as well, at slow_low_cold, slow_high_cold and fast_high_hot and in 5 samples at the typical corner, and writes `doc/isf_shared.rst`; it exits 2 where the shared form lies more than 0.5 dB from the full ISF. `make osc-long CORNER=NAME` runs the `osc` bench, then its last pass's deck for 1 ms from presets 20 % below and above its final one, compares the steady figures and writes `doc/osc_long_NAME.rst`; it exits 2 where a figure differs by more than the bench's 0.5 % settling limit. `make isf-check` compares the ISF with transient noise from 0.5 to 5 MHz and with the frequency shift of DC currents, and `make isf-long` compares it with four 5 ms records of transient noise inside the design crystal's 1/f^2 region and writes `doc/isf_long.rst` (about 100 million time points, an hour and a half on 5 cores; `JOBS=` sets the runs side by side).
 
 The tool itself is the `milcos` command in the virtual environment:
 
@@ -26,7 +26,9 @@ The tool itself is the `milcos` command in the virtual environment:
 | `milcos models CORNER`, `milcos models PROCESS TEMP [--res R --cap C]` | the model lines of a corner of the limits file, or of a process and a temperature from -40 to 150 C, for a deck |
 | `milcos timing [--extracted DIR] [--report FILE]` | the time-point rate of a crystal transient on the extracted core |
 | `milcos mc-osc [--corner NAME] [--samples N] [--jobs N] [--table FILE]` | the `osc` bench in mismatch samples at one corner through `signoff sim`, written as a table into the osc notes |
-| `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--tail S] [--plot FILE]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m` |
+| `milcos isf [--corner NAME] [--crystal FILE] [--jobs N] [--tail S] [--plot FILE] [--shared]` | the block settled as the `osc` bench settles it, then charge injected at 32 phases at XIN and XOUT in N sessions side by side, and the noise bench: the ISF of both pins as a table and a plot, the phase noise at XOUT from 100 Hz to 10 MHz, its contributors at 1 kHz and 1 MHz, and the figures `pn_xout_1k` and `pn_xout_1m`; with `--shared` (typical corner only) the ISF is also saved as the shared one, with the digest of the extraction it was measured on |
+| `milcos isf-shared-check [--corner NAME]... [--samples N] [--jobs N] [--report FILE]` | the `osc` bench through `signoff sim` with `--full-isf`, at the extreme corners and in samples at the typical corner: the shared form's phase noise against each run's own ISF; exits 2 beyond 0.5 dB |
+| `milcos osc-long [--corner NAME] [--crystal FILE] [--jobs N] [--report FILE]` | the `osc` bench, then its last pass's deck for 1 ms from presets 20 % either side with the filtered gate held throughout, and the steady figures compared; exits 2 beyond 0.5 % |
 | `milcos isf-check [--crystal FILE] [--band LOW HIGH] [--record S] [--seeds N] [--dc] [--isf FILE] [--report FILE] [--jobs N]` | the ISF's phase noise at XOUT against transient runs with white noise played into XOUT from a file, over a band of offsets, and with `--dc` the ISF's mean against the frequency shift of DC currents into XIN and XOUT; exits 2 when a comparison misses its limit (2 dB, 20 %) |
 | `milcos quiet [--corner NAME]... [--jobs N] [--extracted DIR] [--table FILE]` | the quiet-bias filter's start-up, shut-down, leakage and switch step on the extracted block, each corner's core current read through a sweep of the filtered gate; exits 2 when a corner misses its limit (90 % within 50 us, stopped within 5 us, under 2 %) |
 | `milcos check-layout` | the layout checker: matched groups share their centroid, matched rows end in dummies, and a closed p+ tap ring encloses the core's nfets, the PTAT's input pair, diode and sink, and the quiet-bias filter's two nfets |
@@ -39,7 +41,7 @@ A crystal file is refused when its values contradict each other: Cm must lie bel
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, with the filtered gate held at its operating-point level until READY opens the filter's switch, for the supply current, the swing and the frequency, and at the typical corner the phase noise at XOUT by the ISF method). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
+The project needs the machine's sign-off command, `signoff`. `make` and `make test` run `signoff run signoff/pierce_xo.toml` whole, which checks DRC, LVS and extraction of every cell and holds each figure against the specification's limits (`signoff/pierce_xo.limits.toml`, a copy of the locked file). The benches are `nr` (gain margin and rest current at the DC operating point, with the start-up check), `stability` (phase margin of the PTAT loop, broken at its amplifier's output) and `osc` (the block in steady oscillation, settled pass by pass from the tool's amplitude, with the filtered gate held at its operating-point level until READY opens the filter's switch, for the supply current, the swing and the frequency, and the phase noise at XOUT by the ISF method, from the typical corner's shared ISF scaled to each run's own amplitude, carrier and envelope time constant and combined with that run's own waveforms and noise sources). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is printed before every run.
 
 Sign-off passes a negative `idd_ua` against the lone max of the supply-current rows, although its own help says such a figure fails (`milcos:tool:negative_max` in `signoff/pending`). Both benches therefore print no `idd_ua` when the supply current is zero or less, and print a line starting `no idd_ua:` with the current instead, so that the rows fail for want of a value. `tests/test_supply_current.py` runs both on stand-in blocks that drive current back into VDD.
 
@@ -75,8 +77,8 @@ The modules are grouped by role into floors. A module imports only from its own 
 | 1 | `sim/`: `spice`, `corners`, `envelope`, `timing`, `steady` | ngspice runs and the kit's models, the specification's corners, cycles and envelopes of a record, the simulation budget, and the osc bench's pass-by-pass settling with the filtered gate's hold |
 | 2 | `model/`: `tables`, `negres`, `predict`, `amplitude`, `block`, `ptat`, `proof` | the tool: gm/ID tables, the negative-resistance model, the operating point and steady amplitude, the PTAT's current and the pin wiring, and the proof against ngspice |
 | 2 | `layout/` | the layout generators, our extraction and the layout checker |
-| 3 | `noise/`: `isf`, `isfbench`, `phasenoise`, `sources`, `isfcheck` | the ISF sessions, the noise sources and L(f), and the checks of the ISF |
-| 4 | `bench/`: `osc`, `stability`, `spread`, `quiet` | the benches that sign-off runs as commands (`python -m milcos.bench.osc`, `python -m milcos.bench.stability`) and the studies run through make |
+| 3 | `noise/`: `isf`, `isfbench`, `phasenoise`, `sources`, `isfcheck`, `shared` | the ISF sessions, the noise sources and L(f), the checks of the ISF, and the shared ISF scaled to a run |
+| 4 | `bench/`: `osc`, `stability`, `spread`, `quiet`, `osclong`, `isfshared` | the benches that sign-off runs as commands (`python -m milcos.bench.osc`, `python -m milcos.bench.stability`) and the studies run through make |
 | 5 | `cli` | the `milcos` command |
 
 Imports stay at the top of a module. Two are kept inside functions: `schematic` in `milcos netlist`, because hdl21 takes about 1.5 s to import, and matplotlib in the plots, whose backend must be chosen before pyplot is imported.
