@@ -10,6 +10,7 @@ from milcos.design import ROOT, load_crystal
 from milcos.sim.corners import corner
 from milcos.sim.spice import model_lines
 from milcos.noise import isfcheck
+from milcos.bench.osc import ISF_SESSIONS
 
 NETLIST = ROOT / "build" / "extracted_merged" / "pierce_xo.spice"
 LOW_Q = ROOT / "tests" / "cases" / "crystal_lowq.toml"
@@ -22,9 +23,10 @@ def check(folder, crystal, band, record, currents):
     where = corner("typical")
     header = Path(folder) / "header.spice"
     header.write_text("\n".join(model_lines(where.process, where.temp)) + "\n")
-    # one ISF session, since each further one repeats the bias settling; the noise runs go side by side
+    # the ISF in the osc bench's two sessions: one session of all 32 pulses fitted a slowest mode too long
+    # for its record on the filtered block (the ISF notes); the noise runs go side by side
     measured, preset, isf_cpu, isf_points = isfcheck.steady_isf(header, NETLIST, crystal, where.vdd, where.name,
-                                                                folder, 1)
+                                                                folder, ISF_SESSIONS)
     comparison, shifts, cpu, points = isfcheck.run_check(header, NETLIST, crystal, where.vdd, folder, preset,
                                                          measured, band, record, [1], 1e-19, currents=currents,
                                                          jobs=JOBS)
