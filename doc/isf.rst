@@ -102,11 +102,13 @@ ngspice's ``trnoise`` source could not be used. Its every sample is a breakpoint
      - 6.574 rad/s
      - -2.5 %
 
-These figures are from ``pytest -s tests/test_isf_checks.py`` on 2026-12-20, which measures the ISF in one session. Earlier runs of ``milcos isf-check`` with four sessions gave -0.92 dB over 0.5 to 2 MHz, -0.21 dB over 50 to 250 kHz on the low-Q crystal, and +4.0 and -0.1 % for the DC currents. The low-Q test crystal (``tests/cases/crystal_lowq.toml``) has Rm = 150 ohm and Cm = 1.2 pF, so Q is about 35 and it runs at 26.4 MHz. Its phase noise for white noise at XOUT falls from -105.8 dBc/Hz at 50 kHz to -116.9 dBc/Hz at 200 kHz by the ISF, well above its additive floor near -127 dBc/Hz at 1 MHz. Its arm decays within the ISF runs' own 10 us of settling, so its steady state comes from one ``osc`` pass, with 2 Lm / Rm standing for the envelope's time constant. Its witness arm takes a resistance of 2 Lm / 100 us, 0.68 ohm, so that it rings through the run; the design crystal's witness keeps its Rm, since 2 Lm / 100 us is 162 ohm there.
+These figures are from ``pytest -s tests/test_isf_checks.py`` on 2026-12-20, which then measured the ISF in one session. Since 2026-12-21 it measures it in the ``osc`` bench's two sessions, because one session's fit refused its record on the filtered block with the ISF deck at the default tolerance (three errors in a ``.ci/run`` that day). Earlier runs of ``milcos isf-check`` with four sessions gave -0.92 dB over 0.5 to 2 MHz, -0.21 dB over 50 to 250 kHz on the low-Q crystal, and +4.0 and -0.1 % for the DC currents. The low-Q test crystal (``tests/cases/crystal_lowq.toml``) has Rm = 150 ohm and Cm = 1.2 pF, so Q is about 35 and it runs at 26.4 MHz. Its phase noise for white noise at XOUT falls from -105.8 dBc/Hz at 50 kHz to -116.9 dBc/Hz at 200 kHz by the ISF, well above its additive floor near -127 dBc/Hz at 1 MHz. Its arm decays within the ISF runs' own 10 us of settling, so its steady state comes from one ``osc`` pass, with 2 Lm / Rm standing for the envelope's time constant. Its witness arm takes a resistance of 2 Lm / 100 us, 0.68 ohm, so that it rings through the run; the design crystal's witness keeps its Rm, since 2 Lm / 100 us is 162 ohm there.
 
 With a fixed seed each comparison is a single draw, so its bands are wide enough that chance alone would rarely move it by 2 dB. CI uses 0.5 to 5 MHz (180 bins of a 40 us record) on the design crystal and 40 to 300 kHz (78 bins of a 300 us record) on the low-Q crystal, where a band mean of that many bins scatters by about 0.4 and 0.6 dB.
 
 The long comparison inside the design crystal's own 1/f^2 region runs through ``make isf-long`` and writes its own report, ``doc/isf_long.rst``. It plays four noisy records of 5 ms, each with its own seed, and one quiet record side by side, and compares 32 bins from 650 Hz to 2.25 kHz. On 2026-12-20 it took 92 minutes of wall time on 5 cores. The transient gave -125.18 dBc/Hz against -128.28 dBc/Hz from the ISF, 3.10 dB apart, outside the 2 dB allowed, so it stands as a listed miss in ``signoff/pending``. With 32 bins the band mean scatters by about 1 dB, so chance alone explains little of it.
+
+The rerun on the filtered block (``make isf-long JOBS=5``, started 2026-12-21 at 00:55) was stopped unfinished at 04:42, after 3 h 47 min of wall time on a machine shared with other runs and, for the last 40 minutes, at lower priority. By then its ISF in five sessions was done, and each of its five 5 ms transient records (four noisy and one quiet) had taken about 2.3 CPU hours, against 78 CPU minutes each before the filter. The close-in comparison on the filtered block is therefore not made, and ``milcos:check:isf_close_in`` keeps the unfiltered block's 3.10 dB. That run's ISF sessions also ran with the deck at a tolerance of 1e-4, which spoils the fit (see the budget below), so its figure would have been read against a spoiled ISF.
 
 In that band the ISF's mean at XOUT is the small difference of two larger parts. The immediate step has a mean of +9.9e6 rad/C and the AM to PM part -11.7e6 rad/C, and the envelope's low-pass weights the second by 0.80 to 0.36 across the band. The prediction is therefore sensitive to the AM to PM part. Without that part it reads -126.65 dBc/Hz, and with twice that part -126.24 dBc/Hz (both 2026-12-20, from the same saved ISF). The AM to PM coefficient comes from two runs 5 % off the steady amplitude, which is a large-signal difference, and the DC current check weights that part by only a tenth. Both are the likeliest places for the error, and neither was changed to meet the check.
 
@@ -240,25 +242,13 @@ Three forms were tried on those files, as attempts at a shared form within 0.5 d
 
 The shared form therefore stays scaled by amplitude and carrier, and its error at each corner is what ``make isf-shared-check`` reports; where it misses, the miss stands in ``signoff/pending`` with its figures.
 
-``make isf-shared-check`` on 2026-12-21, with the shared ISF above, gave the following at the extreme corners. Each full ISF took about 1,300 CPU s.
+``make isf-shared-check`` on 2026-12-21, with the shared ISF above, gave the report below. At the typical corner and in all five samples the shared form lay within 0.45 dB of each run's own ISF at both offsets. At slow_high_cold and fast_high_hot it missed by 0.9 dB at 1 kHz and 1.2 to 1.7 dB at 1 MHz, as the saved files had foretold, and at slow_low_cold the full ISF refused its 14 us record, whose slowest mode was 4.74 us, so that corner gave nothing to compare. The shared form's figures at the extreme corners are therefore listed as ``milcos:check:isf_shared``. They are printed for what they are, and the rows that read them wait for CLKOUT anyway. The command stopped with an error when it read the failed run at slow_low_cold. It now reports such a run as a miss, and the report below was written from the nine runs' logs by its own report function after that change.
 
-.. list-table::
-   :header-rows: 1
+A first run of the check, with the ISF deck still at a tolerance of 1e-4, lost every run to sign-off's 30-minute limit on a machine shared with other runs, so the check's copy of the configuration now multiplies sign-off's time-outs by 4. A second run at that tolerance was stopped after its corners, once the deck's tolerance was found to spoil the fit (below).
 
-   * - Corner
-     - 1 kHz shared / full (dBc/Hz)
-     - 1 MHz shared / full (dBc/Hz)
-   * - slow_high_cold
-     - -138.36 / -139.26
-     - -165.37 / -164.16
-   * - fast_high_hot
-     - -134.70 / -133.81
-     - -164.19 / -165.86
-   * - slow_low_cold
-     - the full ISF refused its 14 us record, whose slowest mode was 4.74 us
-     - none
+The typical corner's own run scales the ISF by ratios near 1, so there the shared form is the full ISF.
 
-Both corners that gave figures miss the 0.5 dB by as much as the saved files foretold, so the shared form's figures away from the typical corner are listed as ``milcos:check:isf_shared``. They are printed for what they are, and the rows that read them wait for CLKOUT anyway. A first run of the check, with the ISF deck still at a tolerance of 1e-4, lost every run to sign-off's 30-minute limit on a machine shared with other runs, so the check's copy of the configuration now multiplies sign-off's time-outs by 4. A second run at that tolerance was stopped after its corners, once the deck's tolerance was found to spoil the fit (below). The five samples at the typical corner were still running when this stop's CI began, and their figures are not written here. The typical corner's own run scales the ISF by ratios near 1, so there the shared form is the full ISF.
+.. include:: isf_shared.rst
 
 Budget
 ------
