@@ -17,9 +17,6 @@ from milcos.noise.isfbench import children_cpu
 from milcos.bench.osc import figures
 
 RUN_DIR = ROOT / "build" / "osc_long"
-# The long runs hold the filtered gate at the bench's last hold level throughout. Released, it drifted
-# -8.7 uV/us at the typical corner at ngspice's reltol of 1e-4 (-18.7 at 1e-3, -0.5 at 1e-5), an integration
-# error on the 50 pF, 40 Mohm node that over a millisecond would move the core current by several percent.
 REPORT = ROOT / "doc" / "osc_long_{corner}.rst"
 # Simulated time of each long run: about 5.5 of the design crystal's envelope time constants (182 us),
 # so a preset 20 % off steady is left about 0.1 % off at the end.
@@ -29,8 +26,8 @@ SPREAD = 0.2
 # only the end of each long run is written out; 50 cycles hold the 20 that the figures take
 SAVED = 2e-6
 COMPARED = ("arm_ma", "xout_vpp", "idd_ua", "freq_ppm")
-# ngspice's limit for one long run, a guard against a hung run rather than a measure (about 14 CPU
-# minutes each at the typical corner on an idle core)
+# ngspice's limit for one long run, a guard against a hung run rather than a measure (47 to 49 CPU
+# minutes each in make osc-long on 2026-12-21)
 LONG_TIMEOUT = 4 * 3600
 
 
@@ -96,6 +93,9 @@ def witness_ratio(record, preset, crystal):
     return float(np.mean(ratios))
 
 
+# The long runs hold the filtered gate at the bench's last hold level throughout. Released, it drifted
+# -8.7 uV/us at the typical corner at ngspice's reltol of 1e-4 (-18.7 at 1e-3, -0.5 at 1e-5), an integration
+# error on the 50 pF, 40 Mohm node that over a millisecond would move the core current by several percent.
 def long_run(header, netlist, crystal, vdd, preset, hold, folder, stop=STOP, saved=SAVED):
     """The bench's pass deck run to stop from preset, with only its end written, and its figures."""
     folder = Path(folder)
