@@ -181,7 +181,7 @@ The block after the bias and tool repairs, the ``osc`` bench and the ISF method 
      - A bypass opened by the regulator's detector never opens at the slow corners. Opened by a timer from EN, it opens before a slowly ramped VDD has started the bias. With the switch open, the filter keeps the core running about 1 ms after EN falls.
      - high
      - The switch is closed while EN is low or the PTAT's start-up detector holds, and opens a fixed delay (3.1 to 7.2 us after EN) once it releases. EN low pulls the filtered gate to VDD. ``.noise`` runs with the switch open, and ``osc`` checks it open in every measured window.
-     - ``make quiet`` at every corner on 2026-12-20: the core current within 10 % at most 3.6 us after EN rises and 2.5 us after a 10 us supply ramp passes 1.62 V with EN tied high, stopped at most 0.52 us after EN falls, leakage at most 0.19 % and the step at opening at most 0.57 % of the core current (the quiet-bias notes). The ``nr`` start-up gate in sign-off. ``tests/test_quiet.py``, ``tests/test_osc.py`` and ``tests/test_sources.py`` hold the checks just past their limits.
+     - ``make quiet`` at every corner on 2026-12-20: the core current within 10 % at most 3.6 us after EN rises and 2.5 us after a 10 us supply ramp passes 1.62 V with EN tied high, stopped at most 0.52 us after EN falls, leakage at most 0.19 % and the step at opening at most 0.57 % of the core current (the quiet-bias notes). The ``nr`` start-up gate in sign-off. ``tests/test_quiet.py``, ``tests/test_osc.py`` and ``tests/test_sources.py`` hold the checks just past their limits. Slower supply ramps with EN tied high remain a limitation, because READY then opens the switch before VDD settles and start-up waits out the filter (the quiet-bias notes).
    * - 33
      - The ``osc`` bench against two 1 ms runs at the typical corner read the arm current 0.66 % high and the swing 0.45 % high, while its remaining-error estimate said about 0.1 %. The growth rate came from the last 6 us alone, where the feedback resistor's bias mode (about 2.6 us) still held the amplitude up.
      - medium

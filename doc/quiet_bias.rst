@@ -27,13 +27,15 @@ The capacitor goes to VDD so that the source's VSG ignores supply ripple above t
 Start-up and shut-down
 ----------------------
 
-A 2 ms time constant cannot be waited out at start-up. A transmission gate therefore shorts the resistor until the PTAT's READY output rises, and the sink then charges the capacitor directly, within 10 % in 2 to 3.6 us.
+A 2 ms time constant cannot be waited out at start-up. A transmission gate therefore shorts the resistor until the PTAT's READY output rises, and the sink then charges the capacitor directly. When EN rises on a settled supply, or when EN is tied high and the supply ramps as fast as the 10 us of ``make quiet``, the core current comes within 10 % in 2 to 3.6 us.
+
+EN should rise only once VDD has settled. With EN tied high on a slower supply ramp, READY rises as soon as the bias runs and opens the switch while VDD is still rising. The filter capacitor goes to VDD, so from then on the filtered gate follows the supply and keeps the core source's VSG of that moment, which lies below its final value. Only the filter resistor corrects it, with the filter's 2 ms time constant, and the crystal hardly grows until it has. Such a start-up waits out the filter and misses the stretch figure of 90 % of the final amplitude within 2 ms.
 
 READY rises a fixed delay after the PTAT's start-up detector releases. While ``su`` is high (EN low, or the bias not yet running) an nfet holds the node ``delay`` at VSS. Once ``su`` falls, a 1 x 8 um pfet on ``pgate`` charges two MiM units of 1.4 pF in all from 1/32 of a PTAT branch's current, and an inverter with a keeper snaps ``delay`` to VDD as it passes the trip point. READY then rises 3.1 to 7.2 us after EN.
 
 The delay follows the PTAT current, so it is longest at the slow corners, while the gate's charging varies much less, and the delay is therefore set by two ends. At fast_low_hot it must outlast the charging, and with a 2 x 0.5 um switch it did not, so the gate was left 1.9 % of the core current off the diode (``make quiet`` on 2026-12-20). At slow_high_cold READY must rise well before the ``osc`` bench's first measured window at 10 us. The wider switch (6 x 0.5 um) finishes the charging sooner, and the step at opening is now under 0.6 % at every corner.
 
-READY never follows the regulator's threshold, because at the slow corners the regulator will not act, and it never runs from EN alone, because with EN tied high the bias starts only once the supply passes about 1.2 V. EN low pulls ``filtered_gate`` to VDD directly, so that the filter's charge cannot keep the core running after EN falls.
+READY does not follow the regulator's threshold, because at the slow corners the regulator will not act. Nor is it timed from EN alone, because with EN tied high the bias starts only once the supply passes about 1.2 V, and a delay counted from EN would open the switch before the bias ran at all. Timing READY from the start-up detector does not make EN tied high safe on a slow ramp, as explained at the start of this section. EN low pulls ``filtered_gate`` to VDD directly, so that the filter's charge cannot keep the core running after EN falls.
 
 The delay capacitor goes to VSS. In the first version it was a pfet MOS capacitor to VDD, and during a 10 us supply ramp with EN tied high that capacitor carried ``delay`` up with the supply. READY then rose while the supply was still ramping, before the sink had pulled the gate down, and the gate was left 72 mV from the diode in a study run (the extracted block with the filter spliced in), which the filter would have taken milliseconds to remove.
 
